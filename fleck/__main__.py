@@ -1,0 +1,47 @@
+# ==============================================================================
+# __main__.py    Command line of the sizing flow
+# ==============================================================================
+
+import argparse
+import sys
+
+from fleck.design import load_design
+from fleck.errors import FleckError
+from fleck.record import load_record, write_record
+from fleck.render import render_stage
+from fleck.sizing import size_pi_stage
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="fleck", description="Sizing of SKY130 RF passives")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    size = commands.add_parser("size", help="design input to design record")
+    size.add_argument("design")
+    size.add_argument("-o", "--record", required=True)
+    size.add_argument("--runs", default="build/runs", help="folder of ngspice run folders")
+
+    render = commands.add_parser("render", help="design record to schematic and layout script")
+    render.add_argument("record")
+    render.add_argument("--schematic", required=True)
+    render.add_argument("--layout", required=True)
+    render.add_argument("--gds", required=True, help="GDS path that the layout script writes")
+
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "size":
+            design = load_design(args.design)
+            record = size_pi_stage(design, run_dir=f"{args.runs}/{design['design']['name']}_ron")
+            write_record(args.record, record, "size", args.design)
+        else:
+            record = load_record(args.record)
+            render_stage(record, f"the {record['design']['cell']} design record",
+                         args.schematic, args.layout, args.gds)
+    except FleckError as error:
+        print(f"fleck: error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

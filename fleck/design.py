@@ -1,0 +1,199 @@
+# ==============================================================================
+# design.py    Design file reader and kit lookup
+# ==============================================================================
+
+import math
+import os
+import re
+import tomllib
+from pathlib import Path
+
+from fleck.errors import DesignError, KitError, SizingError
+from fleck.resistors import KIT_WIDTHS_UM, WIDEST_UM, kit_width
+
+MODEL_LIBRARY          = Path("libs.tech", "combined", "sky130.lib.spice")
+MIN_GATE_LENGTH_UM     = 0.15
+MIN_FINGER_WIDTH_UM    = 0.42
+MAX_SHUNT_RON_FRACTION = 0.1
+MIN_GATE_RESISTOR_UM   = 1.0
+
+_NAME     = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
+_KIT_NAME = re.compile(r"[A-Za-z0-9_][A-Za-z0-9_-]*\Z")
+
+
+# ------------------------------------------------------------------------------
+# Kit
+# ------------------------------------------------------------------------------
+
+def kit_root(kit):
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise KitError(f"PDK_ROOT is not set, so kit {kit} cannot be found")
+    if not isinstance(kit, str) or not _KIT_NAME.match(kit):
+        raise KitError(f"kit name {kit!r} is not a plain directory name")
+
+    path = Path(root) / kit
+    if not path.is_dir():
+        raise KitError(f"kit {kit} is not installed under PDK_ROOT ({path})")
+    return path
+
+
+def model_library(kit):
+    path = kit_root(kit) / MODEL_LIBRARY
+    if not path.is_file():
+        raise KitError(f"kit {kit} has no combined model library ({path})")
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Value rules
+# ------------------------------------------------------------------------------
+# Each rule returns the value to keep, or raises ValueError with the rule text.
+
+def _name(value):
+    if not _NAME.match(value):
+        raise ValueError("must be a name of letters, digits and underscores")
+    return value
+
+
+def _kit_name(value):
+    if not _KIT_NAME.match(value):
+        raise ValueError("must be a plain directory name under PDK_ROOT")
+    return value
+
+
+def _positive(value):
+    if not value > 0:
+        raise ValueError("must be positive")
+    return value
+
+
+def _at_least(limit):
+    def rule(value):
+        if not value >= limit:
+            raise ValueError(f"must be at least {limit}")
+        return value
+    return rule
+
+
+def _shunt_ron_fraction(value):
+    if not 0 < value <= MAX_SHUNT_RON_FRACTION:
+        raise ValueError(f"must satisfy 0 < x <= {MAX_SHUNT_RON_FRACTION}")
+    return value
+
+
+def _kit_width(value):
+    try:
+        return kit_width(value)
+    except SizingError:
+        raise ValueError(f"must be a kit width {KIT_WIDTHS_UM}") from None
+
+
+def _narrow_kit_width(value):
+    width = _kit_width(value)
+    if not width < WIDEST_UM:
+        raise ValueError(f"must be a kit width narrower than {WIDEST_UM}")
+    return width
+
+
+# ------------------------------------------------------------------------------
+# Design file layout
+# ------------------------------------------------------------------------------
+
+SCHEMA = {
+    "design": {
+        "name":               (str,   _name),
+        "kit":                (str,   _kit_name),
+        "cell":               (str,   _name),
+    },
+    "stage": {
+        "step_db":            (float, _positive),
+        "z0_ohm":             (float, _positive),
+        "frequency_ghz":      (float, _positive),
+    },
+    "switch": {
+        "length_um":          (float, _at_least(MIN_GATE_LENGTH_UM)),
+        "series_width_um":    (float, _positive),
+        "series_finger_um":   (float, _at_least(MIN_FINGER_WIDTH_UM)),
+        "shunt_ron_fraction": (float, _shunt_ron_fraction),
+        "shunt_finger_um":    (float, _at_least(MIN_FINGER_WIDTH_UM)),
+    },
+    "resistors": {
+        "series_width_um":    (float, _kit_width),
+        "series_count":       (int,   _at_least(1)),
+        "shunt_width_um":     (float, _narrow_kit_width),
+        "shunt_count":        (int,   _at_least(2)),
+        "gate_length_um":     (float, _at_least(MIN_GATE_RESISTOR_UM)),
+    },
+}
+
+
+def _typed(value, kind):
+    if isinstance(value, bool):
+        return None
+    if kind is float and isinstance(value, (int, float)):
+        value = float(value)
+        return value if math.isfinite(value) else None
+    return value if isinstance(value, kind) else None
+
+
+# ------------------------------------------------------------------------------
+# Loader
+# ------------------------------------------------------------------------------
+
+def load_design(path):
+    path = Path(path)
+    try:
+        with path.open("rb") as stream:
+            raw = tomllib.load(stream)
+    except FileNotFoundError:
+        raise DesignError(f"{path}: design file not found") from None
+    except OSError as error:
+        raise DesignError(f"{path}: design file cannot be read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not valid TOML ({error})") from None
+
+    # Tables
+    for table in raw:
+        if table not in SCHEMA:
+            raise DesignError(f"{path}: unknown table or key [{table}]")
+    design = {}
+    for table, keys in SCHEMA.items():
+        section = raw.get(table)
+        if section is None:
+            raise DesignError(f"{path}: missing table [{table}]")
+        if not isinstance(section, dict):
+            raise DesignError(f"{path}: {table} must be a table")
+
+        # Keys
+        for key in section:
+            if key not in keys:
+                raise DesignError(f"{path}: unknown key {table}.{key}")
+        values = {}
+        for key, (kind, rule) in keys.items():
+            if key not in section:
+                raise DesignError(f"{path}: missing key {table}.{key}")
+            value = _typed(section[key], kind)
+            if value is None:
+                raise DesignError(f"{path}: {table}.{key} = {section[key]!r} "
+                                  f"must be of type {kind.__name__}")
+            try:
+                values[key] = rule(value)
+            except ValueError as error:
+                raise DesignError(f"{path}: {table}.{key} = {value!r} {error}") from None
+        design[table] = values
+
+    # Whole fingers
+    switch = design["switch"]
+    fingers = switch["series_width_um"] / switch["series_finger_um"]
+    if fingers < 1 or abs(fingers - round(fingers)) > 1e-6:
+        raise DesignError(f"{path}: switch.series_width_um = {switch['series_width_um']!r} "
+                          f"must be a whole number of series_finger_um "
+                          f"({switch['series_finger_um']!r})")
+
+    # Kit
+    try:
+        model_library(design["design"]["kit"])
+    except KitError as error:
+        raise KitError(f"{path}: design.kit: {error}") from None
+    return design

@@ -1,0 +1,39 @@
+# ==============================================================================
+# errors.py    Named errors of the sizing flow
+# ==============================================================================
+
+
+class FleckError(Exception):
+    """Base of every error that Fleck raises."""
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+class DesignError(FleckError):
+    """A design file that is garbled, incomplete or asks for the impossible."""
+
+
+class KitError(DesignError):
+    """The requested kit, or a file of it, is not on this machine."""
+
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+class SizingError(FleckError):
+    """A value that no stage can be built from."""
+
+
+class SegmentTooShortError(SizingError):
+    """A resistor segment shorter than the kit's minimum length."""
+
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+
+class SimulationError(FleckError):
+    """ngspice is missing, failed, timed out or left a figure unprinted."""
