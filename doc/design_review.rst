@@ -71,7 +71,7 @@ first release plan, and the section cited under the fix is a section of Fleck ar
      - The plan used 20 log(1 + R/Z0) for a series resistor between 50 ohm ports. A 7.05 ohm resistor then
        gives 1.15 dB instead of 0.59 dB, and a stage pre-sized this way gave a first 8 dB step of 9.2 dB.
      - The relation is 20 log(1 + R/(2 Z0)) (Section 3.1).
-     - tests/test_relations.py::test_through_loss_matches_abcd_series_resistor, which holds the relation
+     - tests/test_relations.py::test_through_loss_matches_abcd_of_series_resistor, which holds the relation
        to the ABCD S21 of a 7.05 ohm series resistor (0.59 dB).
    * - 5 Resistor heads were counted twice, and Rp cannot be a series string
      - Medium
@@ -80,9 +80,9 @@ first release plan, and the section cited under the fix is a section of Fleck ar
        narrower widths have larger heads.
      - The picker uses the single-head formula, Rp is made of parallel narrower segments, and a segment
        under the 0.5 um minimum length is a named error (Section 3.3).
-     - Three cases in tests/test_resistors.py. test_segment_matches_op_run holds the picker to an ngspice
-       .op run of one 5.73 um by 0.8 um segment (about 118 ohm). test_segment_under_minimum_length_fails
-       and test_shunt_arm_needs_parallel_segments cover the other two rules.
+     - Three cases in tests/test_resistors.py. test_segments_match_op_run holds the picker to an ngspice
+       .op run of one 5.73 um by 0.8 um segment (about 118 ohm). test_shunt_segment_just_under_minimum_fails
+       and test_shunt_arm_limits cover the other two rules.
    * - 6 A secant on the unsigned step error diverges
      - Medium
      - Two iterates that straddle the target (0.10 dB and 0.08 dB at Rp -5% and +6%) sent the next Rp to

@@ -6,6 +6,7 @@ import math
 
 import numpy as np
 import pytest
+import skrf
 
 from fleck.errors import SizingError
 from fleck.relations import (abcd_to_s, cascade, parallel, pi_abcd, s21_db, series_abcd,
@@ -126,3 +127,19 @@ def test_parallel_bad_inputs_fail():
         parallel()
     with pytest.raises(SizingError):
         parallel(100.0, -0.01)
+
+
+# ------------------------------------------------------------------------------
+# Second opinion from scikit-rf
+# ------------------------------------------------------------------------------
+
+def test_abcd_to_s_matches_scikit_rf():
+    frequency = np.array([1.0e9, 2.45e9, 5.0e9])
+    omega = 2 * np.pi * frequency
+    z_series = 26.1 + 1 / (1j * omega * 0.2e-12)
+    z_shunt = 185.0 + 19.1 + 1 / (1j * omega * 0.05e-12)
+
+    ours = pi_abcd(z_series, z_shunt, z_shunt * 1.1)
+    theirs = skrf.network.a2s(ours, 50.0)
+
+    assert np.allclose(abcd_to_s(ours, 50.0), theirs, atol=1e-12)
