@@ -141,17 +141,23 @@ def _typed(value, kind):
 # Loader
 # ------------------------------------------------------------------------------
 
-def load_design(path):
+def read_toml(path, what):
+    """TOML file as a dict; a missing, unreadable or garbled file is a DesignError."""
     path = Path(path)
     try:
         with path.open("rb") as stream:
-            raw = tomllib.load(stream)
+            return tomllib.load(stream)
     except FileNotFoundError:
-        raise DesignError(f"{path}: design file not found") from None
+        raise DesignError(f"{path}: {what} not found") from None
     except OSError as error:
-        raise DesignError(f"{path}: design file cannot be read ({error.strerror})") from None
+        raise DesignError(f"{path}: {what} cannot be read ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: not valid TOML ({error})") from None
+
+
+def load_design(path):
+    path = Path(path)
+    raw = read_toml(path, "design file")
 
     # Tables
     for table in raw:

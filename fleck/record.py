@@ -3,9 +3,9 @@
 # ==============================================================================
 
 import math
-import tomllib
 from pathlib import Path
 
+from fleck.design import read_toml
 from fleck.errors import DesignError
 
 RULE   = "# " + "=" * 78 + "\n"
@@ -54,15 +54,18 @@ def dumps(record, command, source):
     return "".join(lines)
 
 
-def write_record(path, record, command, source):
-    """Writes through a temporary file, so that a failure keeps the old record."""
+def write_atomic(path, text):
+    """Writes through a temporary file, so that a failure keeps the old file."""
     path = Path(path)
-    text = dumps(record, command, source)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.name + ".partial")
     partial.write_text(text)
     partial.replace(path)
     return path
+
+
+def write_record(path, record, command, source):
+    return write_atomic(path, dumps(record, command, source))
 
 
 # ------------------------------------------------------------------------------
@@ -71,13 +74,7 @@ def write_record(path, record, command, source):
 
 def load_record(path):
     path = Path(path)
-    try:
-        with path.open("rb") as stream:
-            record = tomllib.load(stream)
-    except FileNotFoundError:
-        raise DesignError(f"{path}: design record not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: not valid TOML ({error})") from None
+    record = read_toml(path, "design record")
     for table, keys in REQUIRED.items():
         section = record.get(table)
         if not isinstance(section, dict):

@@ -8,6 +8,7 @@ from types import SimpleNamespace
 import jinja2
 
 from fleck.errors import DesignError
+from fleck.record import write_atomic
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 
@@ -43,15 +44,6 @@ def stage_context(record, record_name, gds_out):
     }
 
 
-def _write(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    partial.replace(path)
-    return path
-
-
 def render_stage(record, record_name, schematic_path, layout_path, gds_out):
     """Both files are rendered before either is written."""
     env = environment()
@@ -61,4 +53,4 @@ def render_stage(record, record_name, schematic_path, layout_path, gds_out):
         layout = env.get_template("pi_stage.tcl.j2").render(**context)
     except jinja2.TemplateError as error:
         raise DesignError(f"{record_name}: template failed ({error})") from None
-    return _write(schematic_path, schematic), _write(layout_path, layout)
+    return write_atomic(schematic_path, schematic), write_atomic(layout_path, layout)
