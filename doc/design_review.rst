@@ -15,15 +15,17 @@ release plan (Fleck architecture, Section 1) contains two blocks. The step atten
 The envelope detector is a pseudo-differential common-source square-law detector in weak inversion, sized
 by gm/ID from a 10 nA bias.
 
-Design review of the first release plan records eleven faults in this plan. Each is shown with a worked
-case from small ngspice runs on the combined SKY130 library or from lumped ABCD models. The plan was
-changed for each finding, and no limit of the specification was revised.
+Design review of the first release plan records the faults of this plan in three rounds. The table below
+holds the eleven of the first round, and Section 4 the three cases that opened the second. Each fault is
+shown with a worked case from small ngspice runs on the combined SKY130 library or from lumped ABCD models.
+The plan was changed for each finding, and no limit of the specification was revised.
 
 2 Coverage at this stage
 ========================
 
-At this stage the first cell exists. It is one 4 dB pi stage with its resistor picker and closed-form
-relations, and its layout is taken through drc, lvs and pex by the signoff command. A finding is covered
+At this stage the first cell exists. It is one 4 dB pi stage with its resistor picker, closed-form
+relations, switch tables of the nine corners and absorption loop, and its layout is taken through drc, lvs
+and pex by the signoff command. A finding is covered
 by a named pytest case or by a signoff run. Where the covering part is not built yet, the table says
 "not yet covered" and names the missing part. The pending list keeps these parts open until they are
 built (Fleck architecture, Section 7.1).
@@ -50,7 +52,12 @@ first release plan, and the section cited under the fix is a section of Fleck ar
        12.3 ohm (ff 85 C), and Ron2 contributes more than Ron1.
      - W1 (about 160 um) and Ron2 (at most 10% of the shunt leg) are sized for the step spread over the
        nine corners, and the step is centred between its extreme corners (Sections 3.4 and 9).
-     - Not yet covered. The absorption loop and its corner report are missing.
+     - Partly covered. The width search of the sizing flow picks the narrowest series switch whose centred
+       step error over the nine corners stays under 0.3 dB, holds Ron2 to 10% of the leg at the corner of
+       highest Ron, and the loop centres the 8 dB step of two cascaded stages between its extreme corners.
+       tests/test_loop.py::test_schematic_loop_converges runs it on the 2, 4 and 6 dB stages, and
+       tests/test_sizing.py::test_committed_record_holds_its_rules holds the committed record to the same
+       rules. The step_error row after extraction waits for the two-stage block.
    * - 2 No detector output resistance meets conversion and offset
      - High
      - Offset and conversion are both a current times the output resistance, so their ratio is set by
@@ -83,14 +90,18 @@ first release plan, and the section cited under the fix is a section of Fleck ar
      - Three cases in tests/test_resistors.py. test_segments_match_op_run holds the picker to an ngspice
        .op run of one 5.73 um by 0.8 um segment (about 118 ohm). test_shunt_segment_just_under_minimum_fails
        and test_shunt_arm_limits cover the other two rules.
+       tests/test_loop.py::test_segment_at_minimum_passes_and_just_under_fails holds the loop to the same
+       minimum.
    * - 6 A secant on the unsigned step error diverges
      - Medium
      - Two iterates that straddle the target (0.10 dB and 0.08 dB at Rp -5% and +6%) sent the next Rp to
        -2.8 ohm, and equal errors divide by zero.
      - The loop solves signed errors with a bounded Broyden step on Rs and Rp, and a non-positive value is
        a named error (Section 3.4).
-     - Not yet covered. The loop tests (straddling iterates, equal errors, a non-positive step) are
-       missing.
+     - tests/test_loop.py: test_straddling_iterates_converge_with_positive_values,
+       test_equal_errors_on_two_iterates_do_not_divide_by_zero,
+       test_wrong_sign_slope_is_bounded_and_stays_positive, test_non_positive_start_fails and
+       test_impossible_match_fails_with_its_figures, on nine lumped corners.
    * - 7 The swapped Rp relation cannot fail the step row
      - Medium
      - With 1+t and 1-t swapped, Rp + Ron2 starts at 12.9 ohm. The loop either pulls it back to about
@@ -98,7 +109,9 @@ first release plan, and the section cited under the fix is a section of Fleck ar
        catch.
      - The fault is a command fault on the sizing test, which holds Rs and Rp + Ron2 of the 4 dB stage to
        23.85 ohm and 220.97 ohm (Section 7.6).
-     - Not yet covered. The swapped_rp_formula fault entry is missing.
+     - Partly covered. tests/test_sizing.py::test_closed_form_of_the_four_db_stage holds Rs and Rp + Ron2
+       of the 4 dB stage to 23.85 ohm and 220.97 ohm. The swapped_rp_formula fault entry that plants the
+       swap against this test is missing.
    * - 8 Wildcard pending rows hide regressions
      - Medium
      - A row such as envelope_detector:spec:* stays legal for the whole first release, because the area
@@ -120,7 +133,9 @@ first release plan, and the section cited under the fix is a section of Fleck ar
        budget, and the final pass of the loop runs on the extracted stage (Sections 3.4 and 4).
      - Partly covered. The pi stage layout carries the RF path on met3 about 9 um wide with via arrays of
        at least ten cuts, and the signoff command extracts the stage with R and C (pex). The extraction
-       pass of the loop and the insertion_loss row after extraction are not yet covered.
+       pass of the loop runs the loop again on the netlist that Magic extracts, in every make build, and
+       the design record reports its figures. The insertion_loss row after extraction waits for the
+       two-stage block.
    * - 10 Mismatch samples ran at the cold typical corner
      - Medium
      - The samples of a row run at the first typical corner of the locked list, which was tt -40 C. There
@@ -135,3 +150,126 @@ first release plan, and the section cited under the fix is a section of Fleck ar
      - Each [[fault]] entry is added with the part that it tests, once the clean design meets that row. A
        fault that cannot yet be judged stays on the pending list (Section 7.6).
      - Not yet covered. The fault entries are missing.
+
+4 Cases of the second review
+============================
+
+The second round of Design review of the first release plan opens with three cases that were raised against
+the plan (findings 12 to 14). The plan was changed for each. The first two cases were run again as short
+ngspice decks at tt 27 C on the combined SKY130 library, which the committed decks under tests/cases/review2
+hold. The third needs no simulation. The sections cited below are sections of Fleck architecture.
+
+4.1 Diode-connected output load
+-------------------------------
+
+The case holds. A diode-connected sky130_fd_pr__nfet_01v8 of W = 1 um and L = 1 um stays in weak inversion
+over the three currents of the case, and its small-signal resistance goes nearly as one over its current.
+Branch mismatch moves the diode current and therefore the output resistance by the same ratio. With the
+500 Mohm ro of the branch devices in parallel and 120 fF at OUT (100 fF of load and 20 fF of the node), the
+bandwidth is 18.4 kHz at 0.42 nA and 9.8 kHz at 0.19 nA. The nominal load meets the 10 kHz row and the low
+mismatch sample misses it, which only a bandwidth run on the mismatch samples can see. A string of 27
+sky130_fd_pr__res_xhigh_po_0p35 segments, each 100 um long, is 19.9 Mohm. Its small-signal conductance is
+50.250, 50.252 and 50.253 nS with OUT 50 mV below, at and 50 mV above the mid-rail node, a change of less
+than 0.01%.
+
+The following table lists the diode figures of
+tests/test_review_cases.py::test_diode_load_follows_current_and_poly_string_holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 18 18 18
+
+   * - Diode current
+     - gm/ID
+     - Diode alone
+     - Diode with ro
+     - Bandwidth, diode alone
+     - Bandwidth, diode with ro
+   * - 0.80 nA
+     - 28.2
+     - 43.9 Mohm
+     - 40.4 Mohm
+     - 29.6 kHz
+     - 32.2 kHz
+   * - 0.42 nA
+     - 28.5
+     - 82.6 Mohm
+     - 70.9 Mohm
+     - 15.7 kHz
+     - 18.4 kHz
+   * - 0.19 nA
+     - 28.8
+     - 180.8 Mohm
+     - 132.8 Mohm
+     - 7.2 kHz
+     - 9.8 kHz
+
+The plan now requires the output element to hold its small-signal conductance within 10% over plus and minus
+50 mV at OUT and over the mismatch samples. A high-resistance poly resistor from OUT to a mid-rail node that
+REF shares is the example, and the bandwidth also runs on the 30 mismatch samples as the project's own row
+bandwidth_mismatch (Section 5.3). This is not yet covered. The detector, its output element, the sizing test
+of the element's conductance and the row bandwidth_mismatch are not built. The test above holds the two
+candidate elements on their own.
+
+4.2 Load of the attenuator
+--------------------------
+
+The case holds through the return loss. Two copies of the first drawn pi stage schematic (before the
+absorption loop, kept as tests/cases/review2/pi_stage_first_drawn.spice) were placed in cascade and driven from a 50 ohm source, once into 50 ohm and once into 1 Gohm, which stands for the
+unterminated gate. Into the open gate the input return loss is 0.16 dB in the 00 state and 8.0 to 8.6 dB
+in the 4 dB states, against the 10 dB row. The step part of the case did not hold on this schematic. The
+11 step into the open gate is 8.33 dB, and the step error of 0.33 dB meets the 0.5 dB row. Into 50 ohm the
+0 dB loss is 0.78 dB, the step error is 0.05 dB and the return loss is at least 16.9 dB. In the 00 state
+the 50 ohm load receives 0.48 times the voltage of the open gate, so a plain termination halves the gate
+voltage as the case states.
+
+The following table lists the figures of
+tests/test_review_cases.py::test_open_gate_breaks_attenuator_and_50_ohm_does_not. A step into 50 ohm is the
+loss of the state minus the loss of the 00 state. A step into the open gate is the voltage gain of the 00
+state over that of the state, in dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - State
+     - Step into 50 ohm
+     - Return loss with 50 ohm
+     - Step into the open gate
+     - Return loss with the open gate
+   * - 00
+     - 0 dB
+     - 16.9 dB
+     - 0 dB
+     - 0.16 dB
+   * - 01
+     - 3.98 dB
+     - 24.5 dB
+     - 4.14 dB
+     - 8.55 dB
+   * - 10
+     - 3.97 dB
+     - 20.2 dB
+     - 4.26 dB
+     - 7.99 dB
+   * - 11
+     - 7.95 dB
+     - 27.5 dB
+     - 8.33 dB
+     - 16.7 dB
+
+The detector now terminates RFDET in a drawn resistor RT, and an off-chip L-match brings the attenuator's
+50 ohm load up to RT (Section 5.1). A receiver bench of the joined blocks checks the return loss at RFIN,
+the step at the detector output and the conversion in all four states (Section 5.6). This is not yet
+covered. The input network, the sizing of RT and the receiver bench with its rows receiver_return_loss,
+receiver_step_error and receiver_conversion are not built. The test above holds the first drawn stage alone
+into the two loads.
+
+4.3 Detector layout and the first release
+-----------------------------------------
+
+The case holds on the old plan and needs no simulation. The detector's area row is binding and needs a
+layout, which the old plan left to a later release, and no release is cut while the pending list holds a
+row. The plan now draws the detector in the first release and holds its rows on the extracted netlist before
+any release is cut (Sections 5.5 and 10). Only the order of work covers this now. The detector layout is not
+drawn yet and stays on the pending list.

@@ -7,9 +7,11 @@ import sys
 
 from fleck.design import load_design
 from fleck.errors import FleckError
+from fleck.extract import stage_extractor
 from fleck.record import load_record, write_record
 from fleck.render import render_stage
 from fleck.sizing import size_pi_stage
+from fleck.tables import load_switch_table
 
 
 def main(argv=None):
@@ -20,6 +22,10 @@ def main(argv=None):
     size.add_argument("design")
     size.add_argument("-o", "--record", required=True)
     size.add_argument("--runs", default="build/runs", help="folder of ngspice run folders")
+    size.add_argument("--table", required=True, help="switch table of the nine corners")
+    size.add_argument("--extract", metavar="CONFIG",
+                      help="sign-off configuration for the extraction pass; without it the "
+                           "loop stops at the schematic")
 
     render = commands.add_parser("render", help="design record to schematic and layout script")
     render.add_argument("record")
@@ -31,7 +37,13 @@ def main(argv=None):
     try:
         if args.command == "size":
             design = load_design(args.design)
-            record = size_pi_stage(design, run_dir=f"{args.runs}/{design['design']['name']}_ron")
+            name, cell = design["design"]["name"], design["design"]["cell"]
+            table = load_switch_table(args.table)
+            extract = None
+            if args.extract:
+                extract = stage_extractor(args.extract, cell, design["design"]["kit"],
+                                          f"{args.runs}/{name}/layouts")
+            record = size_pi_stage(design, f"{args.runs}/{name}", table, extract)
             write_record(args.record, record, "size", args.design)
         else:
             record = load_record(args.record)

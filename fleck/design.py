@@ -82,6 +82,12 @@ def _shunt_ron_fraction(value):
     return value
 
 
+def _step_fraction(value):
+    if not 0 < value < 1:
+        raise ValueError("must satisfy 0 < x < 1")
+    return value
+
+
 def _kit_width(value):
     try:
         return kit_width(value)
@@ -113,10 +119,17 @@ SCHEMA = {
     },
     "switch": {
         "length_um":          (float, _at_least(MIN_GATE_LENGTH_UM)),
-        "series_width_um":    (float, _positive),
+        "series_width_max_um": (float, _positive),
         "series_finger_um":   (float, _at_least(MIN_FINGER_WIDTH_UM)),
         "shunt_ron_fraction": (float, _shunt_ron_fraction),
         "shunt_finger_um":    (float, _at_least(MIN_FINGER_WIDTH_UM)),
+    },
+    "loop": {
+        "width_budget_db":    (float, _positive),
+        "centre_tol_db":      (float, _positive),
+        "match_db":           (float, _positive),
+        "max_iterations":     (int,   _at_least(1)),
+        "max_step_fraction":  (float, _step_fraction),
     },
     "resistors": {
         "series_width_um":    (float, _kit_width),
@@ -191,9 +204,9 @@ def load_design(path):
 
     # Whole fingers
     switch = design["switch"]
-    fingers = switch["series_width_um"] / switch["series_finger_um"]
+    fingers = switch["series_width_max_um"] / switch["series_finger_um"]
     if fingers < 1 or abs(fingers - round(fingers)) > 1e-6:
-        raise DesignError(f"{path}: switch.series_width_um = {switch['series_width_um']!r} "
+        raise DesignError(f"{path}: switch.series_width_max_um = {switch['series_width_max_um']!r} "
                           f"must be a whole number of series_finger_um "
                           f"({switch['series_finger_um']!r})")
 

@@ -31,6 +31,14 @@ class SegmentTooShortError(SizingError):
     """A resistor segment shorter than the kit's minimum length."""
 
 
+class NonPositiveValueError(SizingError):
+    """A loop value that reached zero or below."""
+
+
+class NotConvergedError(SizingError):
+    """The absorption loop ran out of iterations."""
+
+
 # ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------

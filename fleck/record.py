@@ -43,14 +43,25 @@ def _value(value):
     raise DesignError(f"record value {value!r} has no TOML form here")
 
 
+def _table(name, values, lines):
+    scalars = {key: value for key, value in values.items() if not isinstance(value, dict)}
+    if scalars or not values:
+        lines.append(f"\n[{name}]\n")
+        width = max((len(key) for key in scalars), default=0)
+        for key, value in scalars.items():
+            lines.append(f"{key.ljust(width)} = {_value(value)}\n")
+    for key, value in values.items():
+        if isinstance(value, dict):
+            _table(f"{name}.{key}", value, lines)
+
+
 def dumps(record, command, source):
     cell = record.get("design", {}).get("cell", "unnamed")
     lines = [HEADER.format(cell=cell, command=command, source=source)]
     for table, values in record.items():
-        lines.append(f"\n[{table}]\n")
-        width = max(len(key) for key in values)
-        for key, value in values.items():
-            lines.append(f"{key.ljust(width)} = {_value(value)}\n")
+        if not isinstance(values, dict):
+            raise DesignError(f"record entry {table} must be a table")
+        _table(table, values, lines)
     return "".join(lines)
 
 

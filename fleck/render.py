@@ -9,6 +9,7 @@ import jinja2
 
 from fleck.errors import DesignError
 from fleck.record import write_atomic
+from fleck.switch import diffusion
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 
@@ -28,6 +29,9 @@ def stage_context(record, record_name, gds_out):
         fingers = switch[key]
         if not isinstance(fingers, int) or fingers < 2 or fingers % 2:
             raise DesignError(f"{record_name}: switch.{key} = {fingers!r} must be even and at least 2")
+    def areas(finger_um, fingers):
+        return " ".join(f"{key}={value:.4f}" for key, value in diffusion(finger_um, fingers).items())
+
     return {
         "cell":             record["design"]["cell"],
         "record_name":      record_name,
@@ -38,19 +42,29 @@ def stage_context(record, record_name, gds_out):
         "series_finger_um": switch["series_finger_um"],
         "shunt_fingers":    switch["shunt_fingers"],
         "shunt_finger_um":  switch["shunt_finger_um"],
+        "series_diffusion": areas(switch["series_finger_um"], switch["series_fingers"]),
+        "shunt_diffusion":  areas(switch["shunt_finger_um"], switch["shunt_fingers"]),
         "rs":               SimpleNamespace(**record["rs"]),
         "rp":               SimpleNamespace(**record["rp"]),
         "gate":             SimpleNamespace(**record["gate"]),
     }
 
 
-def render_stage(record, record_name, schematic_path, layout_path, gds_out):
-    """Both files are rendered before either is written."""
+def _render(record, record_name, gds_out, templates):
     env = environment()
     context = stage_context(record, record_name, gds_out)
     try:
-        schematic = env.get_template("pi_stage.spice.j2").render(**context)
-        layout = env.get_template("pi_stage.tcl.j2").render(**context)
+        return [env.get_template(name).render(**context) for name in templates]
     except jinja2.TemplateError as error:
         raise DesignError(f"{record_name}: template failed ({error})") from None
+
+
+def schematic_text(record, record_name):
+    return _render(record, record_name, "", ["pi_stage.spice.j2"])[0]
+
+
+def render_stage(record, record_name, schematic_path, layout_path, gds_out):
+    """Both files are rendered before either is written."""
+    schematic, layout = _render(record, record_name, gds_out,
+                                ["pi_stage.spice.j2", "pi_stage.tcl.j2"])
     return write_atomic(schematic_path, schematic), write_atomic(layout_path, layout)

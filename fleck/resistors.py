@@ -72,11 +72,16 @@ def segment_resistance(width_um, length_um):
     return head_ohm(width_um) + body_sheet_ohm() * (length_um + LENGTH_EXTENSION_UM) / weff
 
 
-def solve_length(width_um, ohm):
+def exact_length(width_um, ohm):
+    """Segment length for a value, off the grid and unchecked against the minimum."""
     if not (math.isfinite(ohm) and ohm > 0):
         raise SizingError(f"res_high_po segment of {ohm} ohm must be positive")
     weff = effective_width_um(width_um)
-    length = (ohm - head_ohm(width_um)) * weff / body_sheet_ohm() - LENGTH_EXTENSION_UM
+    return (ohm - head_ohm(width_um)) * weff / body_sheet_ohm() - LENGTH_EXTENSION_UM
+
+
+def solve_length(width_um, ohm):
+    length = exact_length(width_um, ohm)
     snapped = round(round(length / LENGTH_GRID_UM) * LENGTH_GRID_UM, 6)
 
     if snapped < MIN_LENGTH_UM - 1e-9:

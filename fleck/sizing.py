@@ -1,18 +1,29 @@
 # ==============================================================================
-# sizing.py    First sizing of one MOS-switched pi stage
+# sizing.py    Sizing of one MOS-switched pi stage over the corners
 # ==============================================================================
 
 import math
+from pathlib import Path
 
-from fleck.errors import SizingError
+from fleck.corners import locked_corners
+from fleck.errors import SegmentTooShortError, SizingError
+from fleck.loop import (REFERENCE, STATES, LoopSettings, absorb, centred_error,
+                        centred_worst_error, corner_figures, expected_figures, loop_deck,
+                        lumped_jacobian, measure_commands, parameterise, s_parameters,
+                        worst_corner)
 from fleck.relations import parallel, series_resistance, shunt_leg_resistance, through_loss_db
-from fleck.resistors import pick_series_arm, pick_shunt_arm
-from fleck.switch import measure_ron_per_um
+from fleck.render import schematic_text
+from fleck.resistors import MIN_LENGTH_UM, exact_length, pick_series_arm, pick_shunt_arm
+from fleck.session import CornerSessions, Session
+from fleck.tables import ron_per_um
 
 GATE_DEVICE    = "sky130_fd_pr__res_xhigh_po_0p35"
 GATE_WIDTH_UM  = 0.35
+SWITCH_DEVICE  = "sky130_fd_pr__nfet_01v8"
 CENTRE_LIMIT   = 50
 CENTRE_TOL_DB  = 1e-9
+SHUNT_CHOICES  = 3
+MIN_SERIES     = 4
 
 
 # ------------------------------------------------------------------------------
@@ -38,6 +49,17 @@ def attenuating_step_db(step_db, ron_series_ohm, z0=50.0):
     raise SizingError(f"through loss did not settle within {CENTRE_LIMIT} steps")
 
 
+def closed_form(step_db, ron1, ron2, z0=50.0):
+    """Rs, Rp, leg, attenuating step and through loss of one stage."""
+    design_step, through = attenuating_step_db(step_db, ron1, z0)
+    rs = series_resistance(design_step, z0)
+    leg = shunt_leg_resistance(design_step, z0)
+    rp = leg - ron2
+    if not rp > 0:
+        raise SizingError(f"Ron2 of {ron2:.2f} ohm leaves no room for Rp in a {leg:.2f} ohm leg")
+    return {"rs": rs, "rp": rp, "leg": leg, "attenuating_db": design_step, "through_db": through}
+
+
 # ------------------------------------------------------------------------------
 # Fingers
 # ------------------------------------------------------------------------------
@@ -61,84 +83,264 @@ def shunt_fingers(ron_um, leg_ohm, fraction, finger_um):
 
 
 # ------------------------------------------------------------------------------
+# Stage model in ngspice
+# ------------------------------------------------------------------------------
+
+def check_lengths(arrays, x):
+    """Named error for a loop value that needs a segment under the minimum length."""
+    for name, key, value in (("Rs", "rs", x[0]), ("Rp", "rp", x[1])):
+        array = arrays[key]
+        length = exact_length(array["width_um"], value * array["count"])
+        if length < MIN_LENGTH_UM:
+            raise SegmentTooShortError(f"the loop asks for {name} = {value:.3f} ohm, which needs "
+                                       f"segments of l = {length:.3f} um, under the "
+                                       f"{MIN_LENGTH_UM} um minimum")
+
+
+class StageBench:
+    """The stage's four states at every corner, one ngspice process per corner."""
+
+    def __init__(self, kit, cell, netlist, arrays, frequency_hz, run_root, corners, values):
+        self.arrays = arrays
+        self.frequency_hz = frequency_hz
+        stage, self.found = parameterise(netlist, arrays["rs"]["device"], arrays["rp"]["device"],
+                                         SWITCH_DEVICE)
+        decks = {c.name: loop_deck(kit, c, stage, cell, values, frequency_hz) for c in corners}
+        self.sessions = CornerSessions(decks, run_root)
+        self.values = dict(values)
+
+    def lengths(self, x):
+        rs, rp = x
+        return (exact_length(self.arrays["rs"]["width_um"], rs * self.arrays["rs"]["count"]),
+                exact_length(self.arrays["rp"]["width_um"], rp * self.arrays["rp"]["count"]))
+
+    def check(self, x):
+        check_lengths(self.arrays, x)
+
+    def measure(self, x=None, lengths=None, fingers=None):
+        values = dict(self.values)
+        rs_l, rp_l = lengths if lengths is not None else self.lengths(x)
+        values.update(rs_l=rs_l, rp_l=rp_l)
+        if fingers is not None:
+            values.update(m1_m=fingers[0], m2_m=fingers[1])
+        figures = self.sessions.command(measure_commands(values, self.frequency_hz),
+                                        expect=expected_figures())
+        return {name: s_parameters(f) for name, f in figures.items()}
+
+    def close(self):
+        self.sessions.close()
+
+
+# ------------------------------------------------------------------------------
+# Reports
+# ------------------------------------------------------------------------------
+
+def corner_report(sparams, step_db):
+    report = {}
+    for name, sp in sparams.items():
+        f = corner_figures(sp, step_db)
+        row = {"step_error_db": f.step_error_db}
+        row.update({f"error_{s}_db": f.error_db[s] for s in ("01", "10", "11")})
+        row["loss_00_db"] = f.loss_db["00"]
+        row.update({f"return_{s}_db": f.return_db[s] for s in STATES})
+        row["phase_spread_deg"] = f.phase_spread_deg
+        report[name] = row
+    return report
+
+
+def pass_report(sparams, step_db, result, start, arrays, loads):
+    """Figures of one pass; start is the closed-form (Rs, Rp) that the moves count from."""
+    figures = {name: corner_figures(sp, step_db) for name, sp in sparams.items()}
+    worst = worst_corner(figures)
+    return {
+        "iterations":          result.iterations,
+        "library_loads":       loads,
+        "start_rs_ohm":        float(start[0]),
+        "start_rp_ohm":        float(start[1]),
+        "rs_ohm":              float(result.x[0]),
+        "rp_ohm":              float(result.x[1]),
+        "rs_moved_pct":        100.0 * float(result.x[0] / start[0] - 1.0),
+        "rp_moved_pct":        100.0 * float(result.x[1] / start[1] - 1.0),
+        "rs_length_um":        arrays["rs"].length_um,
+        "rp_length_um":        arrays["rp"].length_um,
+        "bounded_steps":       result.bounded,
+        "kept_slopes":         result.kept_slope,
+        "centred_error_db":    float(centred_error(figures)),
+        "worst_corner":        worst,
+        "worst_step_error_db": figures[worst].step_error_db,
+        "worst_return_db":     min(f.return_db[s] for f in figures.values() for s in STATES),
+        "worst_phase_deg":     max(f.phase_spread_deg for f in figures.values()),
+        "corners":             corner_report(sparams, step_db),
+    }
+
+
+# ------------------------------------------------------------------------------
 # Stage
 # ------------------------------------------------------------------------------
 
-def size_pi_stage(design, run_dir):
-    """Design input to design record of one pi stage at tt 27 C."""
+def _arrays_dict(rs, rp):
+    return {"rs": {"device": rs.device, "width_um": rs.width_um, "count": rs.count},
+            "rp": {"device": rp.device, "width_um": rp.width_um, "count": rp.count}}
+
+
+def size_pi_stage(design, run_dir, table, extract=None, corners=None):
+    """Design input to design record: widths, centred loop and extraction pass."""
     kit      = design["design"]["kit"]
+    cell     = design["design"]["cell"]
     stage    = design["stage"]
     switch   = design["switch"]
     arrays   = design["resistors"]
+    loop     = design["loop"]
     z0       = stage["z0_ohm"]
-    length   = switch["length_um"]
+    step_db  = stage["step_db"]
+    freq     = stage["frequency_ghz"] * 1e9
+    corners  = corners or locked_corners()
+    run_dir  = Path(run_dir)
+    settings = LoopSettings(loop["centre_tol_db"], loop["match_db"], loop["max_iterations"],
+                            loop["max_step_fraction"])
+    loads0   = Session.loads
 
-    # switch on-resistance per micron from ngspice
-    ron_um = measure_ron_per_um(kit=kit, corner="tt", temp_c=27,
-                                finger_um=switch["series_finger_um"], length_um=length,
-                                run_dir=run_dir)
+    # Ron per micron from the switch tables
+    ron_um = {c.name: ron_per_um(table, c.name) for c in corners}
+    ron_tt, ron_high = ron_um[REFERENCE], max(ron_um.values())
+    wf1, wf2 = switch["series_finger_um"], switch["shunt_finger_um"]
 
-    # series switch
-    m1_fingers = series_fingers(switch["series_width_um"], switch["series_finger_um"])
-    m1_width   = m1_fingers * switch["series_finger_um"]
-    ron1       = ron_um / m1_width
+    def candidate(n1, n2):
+        ron1, ron2 = ron_tt / (n1 * wf1), ron_tt / (n2 * wf2)
+        return closed_form(step_db, ron1, ron2, z0)
 
-    # attenuating state sized for the step plus the through loss
-    design_step, through = attenuating_step_db(stage["step_db"], ron1, z0)
-    rs_target  = series_resistance(design_step, z0)
-    leg        = shunt_leg_resistance(design_step, z0)
+    def shunt_floor(n1):
+        leg = candidate(n1, 2)["leg"]
+        return shunt_fingers(ron_high, leg, switch["shunt_ron_fraction"], wf2)
 
-    # shunt switch and Rp
-    m2_fingers = shunt_fingers(ron_um, leg, switch["shunt_ron_fraction"], switch["shunt_finger_um"])
-    m2_width   = m2_fingers * switch["shunt_finger_um"]
-    ron2       = ron_um / m2_width
-    rp_target  = leg - ron2
-    if not rp_target > 0:
-        raise SizingError(f"Ron2 of {ron2:.2f} ohm leaves no room for Rp in a {leg:.2f} ohm leg")
+    # Provisional record for the schematic in the loop
+    n1_max = series_fingers(switch["series_width_max_um"], wf1)
+    first = candidate(n1_max, shunt_floor(n1_max))
+    rs_arr = pick_series_arm(first["rs"], arrays["series_width_um"], arrays["series_count"])
+    rp_arr = pick_shunt_arm(first["rp"], arrays["shunt_width_um"], arrays["shunt_count"])
+    record = stage_record(design, ron_tt, n1_max, shunt_floor(n1_max), first, rs_arr, rp_arr)
+    shape = _arrays_dict(rs_arr, rp_arr)
+    values = {"rs_l": rs_arr.length_um, "rp_l": rp_arr.length_um,
+              "m1_m": n1_max, "m2_m": shunt_floor(n1_max)}
 
-    # resistor arrays
-    rs = pick_series_arm(rs_target, arrays["series_width_um"], arrays["series_count"])
-    rp = pick_shunt_arm(rp_target, arrays["shunt_width_um"], arrays["shunt_count"])
+    bench = StageBench(kit, cell, schematic_text(record, "the provisional record"), shape, freq,
+                       run_dir / "schematic", corners, values)
+    try:
+        # Widths for the step spread
+        search = []
+        for n1 in range(MIN_SERIES, n1_max + 1, 2):
+            floor = shunt_floor(n1)
+            for n2 in range(floor, floor + 2 * SHUNT_CHOICES, 2):
+                start = candidate(n1, n2)
+                sp = bench.measure((start["rs"], start["rp"]), fingers=(n1, n2))
+                figures = {name: corner_figures(s, step_db) for name, s in sp.items()}
+                search.append((n1, n2, centred_worst_error(figures)))
+        passing = [s for s in search if s[2] < loop["width_budget_db"]]
+        if not passing:
+            best = min(search, key=lambda s: s[2])
+            raise SizingError(f"no series width up to {n1_max * wf1:g} um holds the centred step "
+                              f"error under {loop['width_budget_db']} dB; the best is "
+                              f"{best[2]:.3f} dB at {best[0]} and {best[1]} fingers")
+        n1, n2, width_error = min(passing, key=lambda s: (s[0] * wf1 + 2 * s[1] * wf2, s[2]))
 
-    # gate resistors
-    gate_length = arrays["gate_length_um"]
+        # Schematic loop
+        start = candidate(n1, n2)
+        x0 = (start["rs"], start["rp"])
+        ron1, ron2 = ron_tt / (n1 * wf1), ron_tt / (n2 * wf2)
+        jacobian = lumped_jacobian(*x0, ron1, ron2, step_db, freq, z0)
+        fingers = (n1, n2)
+        result = absorb(lambda x: bench.measure(x, fingers=fingers), x0, jacobian, step_db,
+                        settings, bench.check)
+        rs_arr = pick_series_arm(result.x[0], arrays["series_width_um"], arrays["series_count"])
+        rp_arr = pick_shunt_arm(result.x[1], arrays["shunt_width_um"], arrays["shunt_count"])
+        snapped = bench.measure(lengths=(rs_arr.length_um, rp_arr.length_um), fingers=fingers)
+        schematic_pass = pass_report(snapped, step_db, result, x0, {"rs": rs_arr, "rp": rp_arr},
+                                     Session.loads - loads0)
+    finally:
+        bench.close()
 
+    record = stage_record(design, ron_tt, n1, n2, start, rs_arr, rp_arr)
+    record["switch"]["width_search_error_db"] = width_error
+    record["switch"]["width_search_points"] = len(search)
+    record["loop"] = {"schematic": schematic_pass}
+    if extract is None:
+        return record
+
+    # Extraction pass: the loop again on the extracted stage
+    chosen = dict(values, m1_m=n1, m2_m=n2)
+    netlist = extract(record, "extracted")
+    bench = StageBench(kit, cell, netlist, shape, freq, run_dir / "extracted", corners,
+                       dict(chosen, rs_l=rs_arr.length_um, rp_l=rp_arr.length_um))
+    try:
+        x1 = (rs_arr.total_ohm, rp_arr.total_ohm)
+        result = absorb(bench.measure, x1, result.jacobian, step_db, settings, bench.check)
+        rs_new = pick_series_arm(result.x[0], arrays["series_width_um"], arrays["series_count"])
+        rp_new = pick_shunt_arm(result.x[1], arrays["shunt_width_um"], arrays["shunt_count"])
+        moved = (rs_new.length_um, rp_new.length_um) != (rs_arr.length_um, rp_arr.length_um)
+        if not moved:
+            final = bench.measure(lengths=(rs_new.length_um, rp_new.length_um))
+    finally:
+        bench.close()
+
+    record = stage_record(design, ron_tt, n1, n2, start, rs_new, rp_new)
+    record["switch"]["width_search_error_db"] = width_error
+    record["switch"]["width_search_points"] = len(search)
+    if moved:
+        # The lengths moved, so the redrawn stage is extracted and checked once more.
+        netlist = extract(record, "confirmed")
+        bench = StageBench(kit, cell, netlist, shape, freq, run_dir / "confirmed", corners,
+                           dict(chosen, rs_l=rs_new.length_um, rp_l=rp_new.length_um))
+        try:
+            final = bench.measure(lengths=(rs_new.length_um, rp_new.length_um))
+        finally:
+            bench.close()
+    extracted_pass = pass_report(final, step_db, result, x0, {"rs": rs_new, "rp": rp_new},
+                                 Session.loads - loads0)
+    extracted_pass["redrawn"] = moved
+    record["loop"] = {"schematic": schematic_pass, "extracted": extracted_pass}
+    return record
+
+
+def stage_record(design, ron_tt, n1, n2, start, rs, rp):
+    switch, stage, arrays = design["switch"], design["stage"], design["resistors"]
+    wf1, wf2 = switch["series_finger_um"], switch["shunt_finger_um"]
+    ron1, ron2 = ron_tt / (n1 * wf1), ron_tt / (n2 * wf2)
     return {
         "design": {
             "name":   design["design"]["name"],
             "cell":   design["design"]["cell"],
-            "kit":    kit,
+            "kit":    design["design"]["kit"],
         },
         "stage": {
             "step_db":           stage["step_db"],
-            "z0_ohm":            z0,
+            "z0_ohm":            stage["z0_ohm"],
             "frequency_ghz":     stage["frequency_ghz"],
-            "through_loss_db":   through,
-            "attenuating_db":    design_step,
-            "rs_target_ohm":     rs_target,
-            "leg_target_ohm":    leg,
+            "through_loss_db":   start["through_db"],
+            "attenuating_db":    start["attenuating_db"],
+            "rs_target_ohm":     start["rs"],
+            "leg_target_ohm":    start["leg"],
         },
         "switch": {
-            "device":            "sky130_fd_pr__nfet_01v8",
-            "length_um":         length,
-            "ron_um_ohm_um":     ron_um,
-            "ron_corner":        "tt 27 C, VGS 1.8 V, VDS 10 mV",
-            "series_fingers":    m1_fingers,
-            "series_finger_um":  switch["series_finger_um"],
-            "series_width_um":   m1_width,
+            "device":            SWITCH_DEVICE,
+            "length_um":         switch["length_um"],
+            "ron_um_ohm_um":     ron_tt,
+            "ron_corner":        "tt 27 C, VGS 1.8 V, VDS 10 mV, from the switch table",
+            "series_fingers":    n1,
+            "series_finger_um":  wf1,
+            "series_width_um":   n1 * wf1,
             "series_ron_ohm":    ron1,
-            "shunt_fingers":     m2_fingers,
-            "shunt_finger_um":   switch["shunt_finger_um"],
-            "shunt_width_um":    m2_width,
+            "shunt_fingers":     n2,
+            "shunt_finger_um":   wf2,
+            "shunt_width_um":    n2 * wf2,
             "shunt_ron_ohm":     ron2,
-            "shunt_ron_fraction": ron2 / leg,
+            "shunt_ron_fraction": ron2 / (rp.total_ohm + ron2),
         },
-        "rs":   _array(rs, rs_target),
-        "rp":   _array(rp, rp_target),
+        "rs":   _array(rs, start["rs"]),
+        "rp":   _array(rp, start["rp"]),
         "gate": {
             "device":    GATE_DEVICE,
             "width_um":  GATE_WIDTH_UM,
-            "length_um": gate_length,
+            "length_um": arrays["gate_length_um"],
         },
     }
 

@@ -70,7 +70,7 @@ _FUNCTIONS = {"max": max, "min": min, "sqrt": math.sqrt}
 _PARAMETER = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|\S+)")
 
 
-def _evaluate(expression, names):
+def evaluate_expression(expression, names):
     """Arithmetic of a model expression; names outside the given ones are refused."""
     def walk(node):
         if isinstance(node, ast.Expression):
@@ -155,7 +155,7 @@ def corner_vth_shift(kit, corner, finger_um, length_um, device=DEVICE):
         raise KitError(f"corner {corner} is not a section of {library}")
     names = {"mc_pr_switch": 0.0, "mc_mm_switch": 0.0}
     for key, value in re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", section.group(1), re.MULTILINE):
-        names[key.lower()] = _evaluate(value, names)
+        names[key.lower()] = evaluate_expression(value, names)
     include = re.search(r"^\.include\s+(\S*parameters_fet_\w+\.spice)", section.group(1), re.MULTILINE)
     if not include or "corner_factor" not in names:
         raise KitError(f"corner {corner} of {library} names no transistor parameters")
@@ -167,13 +167,13 @@ def corner_vth_shift(kit, corner, finger_um, length_um, device=DEVICE):
                       parameters, re.MULTILINE)
     if not shift:
         raise KitError(f"{include.group(1)} sets no sw_vth0 of {device}")
-    swx_vth = _evaluate(shift.group(1), names)
+    swx_vth = evaluate_expression(shift.group(1), names)
 
     path, statements = _subckt(kit, device)
     for statement in statements:
         delvto = _parameters(statement).get("delvto")
         if delvto:
-            return _evaluate(delvto, {"swx_vth": swx_vth, "l": length_um, "w": finger_um})
+            return evaluate_expression(delvto, {"swx_vth": swx_vth, "l": length_um, "w": finger_um})
     raise KitError(f"{path}: {device} has no delvto")
 
 
@@ -189,7 +189,7 @@ def square_law_ron_per_um(kit="sky130A", corner="tt", finger_um=5.0, length_um=0
     for key in ("u0", "toxe", "vth0", "epsrox"):
         if key not in card:
             raise KitError(f"model {name} has no {key}")
-        values[key] = _evaluate(card[key], {})
+        values[key] = evaluate_expression(card[key], {})
 
     oxide_f_per_m2 = values["epsrox"] * VACUUM_F_PER_M / values["toxe"]
     threshold = values["vth0"] + corner_vth_shift(kit, corner, finger_um, length_um)
@@ -197,3 +197,36 @@ def square_law_ron_per_um(kit="sky130A", corner="tt", finger_um=5.0, length_um=0
     if overdrive <= 0:
         raise SizingError(f"VGS = {vdd} V does not exceed VTH = {threshold:.3f} V of {name}")
     return length_um / (values["u0"] * oxide_f_per_m2 * overdrive)
+
+
+# ------------------------------------------------------------------------------
+# Drawn diffusion
+# ------------------------------------------------------------------------------
+# The kit's nfet_01v8 generator at L = 0.15 um draws 0.33 um strips between
+# gates and 0.31 um strips at the ends. Magic gives each finger half of a
+# shared strip (ad 0.825 um2 and pd 5.33 um at W = 5 um), and the schematic
+# carries the same areas so that it sees the junction capacitance.
+
+INNER_STRIP_UM = 0.33
+OUTER_STRIP_UM = 0.31
+
+
+def diffusion(finger_um, fingers):
+    """ad, as, pd and ps of one finger of an even-fingered switch, drains outside.
+
+    fingers is a count, or the name of a parameter for an expression.
+    """
+    w, inner, outer = finger_um, INNER_STRIP_UM, OUTER_STRIP_UM
+    if isinstance(fingers, str):
+        n = fingers
+        return {"ad": f"{{{w:g}*({2 * outer:g}+({n}/2-1)*{inner:g})/{n}}}",
+                "as": f"{{{w * inner / 2:g}}}",
+                "pd": f"{{(2*({2 * w:g}+{2 * outer:g})+({n}/2-1)*({2 * w:g}+{2 * inner:g}))/{n}}}",
+                "ps": f"{{{w + inner:g}}}"}
+    if fingers < 2 or fingers % 2:
+        raise SizingError(f"a switch of {fingers} fingers has no drain strip at each end")
+    half = fingers // 2
+    return {"ad": w * (2 * outer + (half - 1) * inner) / fingers,
+            "as": w * inner / 2,
+            "pd": (2 * (2 * w + 2 * outer) + (half - 1) * (2 * w + 2 * inner)) / fingers,
+            "ps": w + inner}

@@ -85,12 +85,13 @@ def test_wrong_type_fails(design_variant, old, new, key):
 # ------------------------------------------------------------------------------
 
 STEP = "step_db       = 4.0"
-FRACTION = "shunt_ron_fraction = 0.1"
+FRACTION = "shunt_ron_fraction  = 0.1"
 SHUNT_COUNT = "shunt_count     = 2"
 SHUNT_WIDTH = "shunt_width_um  = 2.85"
 SERIES_WIDTH = "series_width_um = 5.73"
-GATE_LENGTH = "length_um          = 0.15"
-FINGER = "shunt_finger_um    = 5.0"
+GATE_LENGTH = "length_um           = 0.15"
+FINGER = "shunt_finger_um     = 5.0"
+STEP_FRACTION = "max_step_fraction = 0.2"
 
 
 @pytest.mark.parametrize("old, new, key", [
@@ -98,11 +99,15 @@ FINGER = "shunt_finger_um    = 5.0"
     (STEP, "step_db       = -0.01", "stage.step_db"),
     ("z0_ohm        = 50.0", "z0_ohm        = 0.0", "stage.z0_ohm"),
     ("frequency_ghz = 2.45", "frequency_ghz = 0.0", "stage.frequency_ghz"),
-    (FRACTION, "shunt_ron_fraction = 0.1001", "switch.shunt_ron_fraction"),
-    (FRACTION, "shunt_ron_fraction = 0.0", "switch.shunt_ron_fraction"),
-    (GATE_LENGTH, "length_um          = 0.149", "switch.length_um"),
-    (FINGER, "shunt_finger_um    = 0.41", "switch.shunt_finger_um"),
-    ("series_width_um    = 160.0", "series_width_um    = 162.5", "switch.series_width_um"),
+    (FRACTION, "shunt_ron_fraction  = 0.1001", "switch.shunt_ron_fraction"),
+    (FRACTION, "shunt_ron_fraction  = 0.0", "switch.shunt_ron_fraction"),
+    (GATE_LENGTH, "length_um           = 0.149", "switch.length_um"),
+    (FINGER, "shunt_finger_um     = 0.41", "switch.shunt_finger_um"),
+    ("series_width_max_um = 320.0", "series_width_max_um = 322.5", "switch.series_width_max_um"),
+    (STEP_FRACTION, "max_step_fraction = 1.0", "loop.max_step_fraction"),
+    (STEP_FRACTION, "max_step_fraction = 0.0", "loop.max_step_fraction"),
+    ("max_iterations    = 8", "max_iterations    = 0", "loop.max_iterations"),
+    ("centre_tol_db     = 0.05", "centre_tol_db     = 0.0", "loop.centre_tol_db"),
     (SHUNT_COUNT, "shunt_count     = 1", "resistors.shunt_count"),
     (SHUNT_WIDTH, "shunt_width_um  = 5.73", "resistors.shunt_width_um"),
     (SHUNT_WIDTH, "shunt_width_um  = 2.8", "resistors.shunt_width_um"),
@@ -118,10 +123,12 @@ def test_value_past_limit_fails(design_variant, old, new, key):
 
 @pytest.mark.parametrize("old, new", [
     (STEP, "step_db       = 0.01"),
-    (FRACTION, "shunt_ron_fraction = 0.1"),
-    (FRACTION, "shunt_ron_fraction = 0.0001"),
-    (GATE_LENGTH, "length_um          = 0.15"),
-    (FINGER, "shunt_finger_um    = 0.42"),
+    (FRACTION, "shunt_ron_fraction  = 0.1"),
+    (FRACTION, "shunt_ron_fraction  = 0.0001"),
+    (GATE_LENGTH, "length_um           = 0.15"),
+    (FINGER, "shunt_finger_um     = 0.42"),
+    (STEP_FRACTION, "max_step_fraction = 0.999"),
+    ("max_iterations    = 8", "max_iterations    = 1"),
     (SHUNT_COUNT, "shunt_count     = 2"),
     (SHUNT_WIDTH, "shunt_width_um  = 0.35"),
     ("series_count    = 6", "series_count    = 1"),

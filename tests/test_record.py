@@ -107,7 +107,8 @@ def test_command_with_unknown_kit_fails_and_keeps_the_record(design_variant, tmp
     record = tmp_path / "record.toml"
     record.write_text("kept\n")
 
-    assert main(["size", str(design), "-o", str(record), "--runs", str(tmp_path)]) == 2
+    assert main(["size", str(design), "-o", str(record), "--runs", str(tmp_path),
+                 "--table", "designs/tables/nfet_01v8_switch.csv"]) == 2
     assert "nokit" in capsys.readouterr().err
     assert record.read_text() == "kept\n"
 

@@ -1,15 +1,21 @@
 # ==============================================================================
-# test_sizing.py    First sizing of the pi stage
+# test_sizing.py    Closed-form sizing and the committed record
 # ==============================================================================
+
+from pathlib import Path
 
 import pytest
 
-from fleck.design import load_design
 from fleck.errors import SizingError
 from fleck.relations import (abcd_to_s, parallel, pi_abcd, s21_db, series_abcd,
                              series_resistance, shunt_leg_resistance, through_loss_db)
-from fleck import sizing
-from fleck.sizing import attenuating_step_db, series_fingers, shunt_fingers, size_pi_stage
+from fleck.record import load_record
+from fleck.sizing import attenuating_step_db, closed_form, series_fingers, shunt_fingers
+from fleck.tables import load_switch_table, ron_per_um
+
+RECORD  = Path(__file__).resolve().parent.parent / "designs" / "pi_stage.record.toml"
+CORNERS = ("tt_27c", "tt_m40c", "tt_85c", "ss_m40c", "ss_27c", "ss_85c",
+           "ff_m40c", "ff_27c", "ff_85c")
 
 RON_UM = 763.8
 
@@ -90,28 +96,34 @@ def test_shunt_leg_not_positive_fails(leg):
 # Stage
 # ------------------------------------------------------------------------------
 
-def test_shunt_switch_too_large_for_the_leg_fails(reference_case, monkeypatch):
-    design = load_design(reference_case)
-    design["stage"]["step_db"] = 20.0
-    design["switch"]["shunt_ron_fraction"] = 2.0
-    monkeypatch.setattr(sizing, "measure_ron_per_um", lambda **_: RON_UM)
-
+def test_shunt_switch_too_large_for_the_leg_fails():
+    leg = shunt_leg_resistance(attenuating_step_db(4.0, 4.77)[0])
     with pytest.raises(SizingError, match="no room for Rp"):
-        size_pi_stage(design, run_dir=None)
+        closed_form(4.0, 4.77, leg)
+    assert closed_form(4.0, 4.77, leg * 0.999)["rp"] > 0
 
 
-@pytest.mark.ngspice
-def test_reference_stage(reference_case, tmp_path):
-    record = size_pi_stage(load_design(reference_case), run_dir=tmp_path / "ron")
-    switch, stage = record["switch"], record["stage"]
+def test_closed_form_of_the_four_db_stage():
+    start = closed_form(4.0, 1e-6, 0.0)
+    assert start["rs"] == pytest.approx(23.85, abs=0.005)
+    assert start["rp"] == pytest.approx(220.97, abs=0.005)
 
-    assert switch["ron_um_ohm_um"] == pytest.approx(764, rel=0.01)
-    assert switch["series_width_um"] == 160.0
-    assert switch["series_ron_ohm"] == pytest.approx(4.77, abs=0.01)
-    assert switch["shunt_ron_fraction"] <= 0.1
-    assert stage["rs_target_ohm"] == pytest.approx(26.06, abs=0.02)
-    assert stage["leg_target_ohm"] == pytest.approx(204.1, abs=0.1)
-    assert record["rs"]["total_ohm"] == pytest.approx(stage["rs_target_ohm"], rel=0.005)
-    assert record["rp"]["total_ohm"] == pytest.approx(stage["leg_target_ohm"] - switch["shunt_ron_ohm"],
-                                                      rel=0.005)
-    assert record["rs"]["count"] == 6 and record["rp"]["count"] == 2
+
+# ------------------------------------------------------------------------------
+# Committed record
+# ------------------------------------------------------------------------------
+
+def test_committed_record_holds_its_rules():
+    record = load_record(RECORD)
+    switch, table = record["switch"], load_switch_table()
+    highest = max(ron_per_um(table, corner) for corner in CORNERS)
+    leg = record["rp"]["total_ohm"] + switch["shunt_ron_ohm"]
+
+    assert switch["width_search_error_db"] < 0.3
+    assert highest / switch["shunt_width_um"] <= 0.1 * record["stage"]["leg_target_ohm"]
+    assert switch["shunt_ron_fraction"] == pytest.approx(switch["shunt_ron_ohm"] / leg, rel=1e-5)
+    for name in ("schematic", "extracted"):
+        report = record["loop"][name]
+        assert report["iterations"] <= 8
+        assert abs(report["centred_error_db"]) < 0.1
+        assert set(report["corners"]) == set(CORNERS)

@@ -17,11 +17,25 @@ frequency_ghz = 2.45
 # ------------------------------------------------------------------------------
 
 [switch]
-length_um          = 0.15
-series_width_um    = 160.0
-series_finger_um   = 5.0
-shunt_ron_fraction = 0.1
-shunt_finger_um    = 5.0
+length_um           = 0.15
+series_width_max_um = 320.0
+series_finger_um    = 5.0
+shunt_ron_fraction  = 0.1
+shunt_finger_um     = 5.0
+
+# ------------------------------------------------------------------------------
+# Absorption loop
+# ------------------------------------------------------------------------------
+# The series switch is the narrowest whose centred step error over the nine
+# corners stays under the width budget; the loop then centres the 8 dB step
+# and matches the input at tt 27 C.
+
+[loop]
+width_budget_db   = 0.3
+centre_tol_db     = 0.05
+match_db          = 20.0
+max_iterations    = 8
+max_step_fraction = 0.2
 
 # ------------------------------------------------------------------------------
 # Resistor arrays

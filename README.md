@@ -8,22 +8,33 @@ The project is driven by two make targets.
 
 | Command     | Action |
 |-------------|--------|
-| `make`      | Sizes every block from its design input in designs/, renders its schematic and Magic script, draws the layout into build/gds/, and refreshes the committed design records and schematics |
+| `make`      | Writes the switch tables, sizes every block from its design input in designs/, renders its schematic and Magic script, draws the layout into build/gds/, and refreshes the committed tables, design records and schematics |
 | `make test` | Runs pytest, runs `signoff run` on each configuration in signoff/, and prints the open items of signoff/pending |
 
 `make build` does the first part of `make` without touching the committed files, which is what `make test` uses.
 
-## 2 Sign-off
+## 2 Sizing flow
+
+A pi stage is sized in four steps, each of which `fleck size` runs from the design input.
+
+1. The switch table (designs/tables/nfet_01v8_switch.csv, written by `python -m fleck.tables`) gives Ron and Coff per micron of sky130_fd_pr__nfet_01v8 at L = 0.15 um at the nine locked corners, one ngspice process per corner.
+2. The width search sizes the shunt switch for Ron2 at most the stated fraction of the shunt leg at the corner of highest Ron, and picks the narrowest series switch whose step error over the nine corners, once centred, stays under the width budget of the design input.
+3. The absorption loop moves Rs and Rp with a bounded Broyden step until the 8 dB step of two cascaded stages is centred between its extreme corners and the input is matched at tt 27 C. Each corner keeps one ngspice process, and its library, for the whole loop.
+4. With `--extract`, the stage is drawn, extracted with `signoff extract`, and the loop runs again on the extracted netlist, so that routing is absorbed. A stage whose lengths move is drawn and extracted once more and checked.
+
+The design record holds the chosen values, the closed-form starting values, and a report of each pass with the step errors, return loss of every state and phase spread at every corner.
+
+## 3 Sign-off
 
 The project is signed off by `signoff`, a tool that the project needs and does not ship. `signoff run signoff/step_attenuator.toml` judges the layouts, their extraction, the committed views and the specification rows. The last line that it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason.
 
 The limits files in signoff/ are the locked specification, copied unchanged from the project's lock with `rsync -rl --exclude pending ../shared/lock/ .`, and are never edited.
 
-## 3 Requirements
+## 4 Requirements
 
 The flow needs Python 3.11 or later with the packages of pyproject.toml, ngspice, Magic, Netgen, KLayout, `signoff`, and the sky130A PDK under `$PDK_ROOT`. Models are loaded from `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`. `.ci/run` sets up a fresh Python environment and calls `make test`.
 
-## 4 Layout of the repository
+## 5 Layout of the repository
 
 The folders are listed below.
 
@@ -31,7 +42,7 @@ The folders are listed below.
 |------------|----------|
 | fleck/     | The Python package: relations, characterisation, sizing, writers |
 | templates/ | Jinja2 templates of netlists and Magic Tcl |
-| designs/   | Design inputs and the design records that Fleck writes |
+| designs/   | Design inputs, the design records that Fleck writes, and the switch tables (designs/tables/) |
 | cells/     | Schematic netlists of each cell, rendered by Fleck |
 | signoff/   | signoff configurations, the locked limits and the pending list |
 | doc/       | The design review table and short reports |
