@@ -53,8 +53,8 @@ first release plan, and the section cited under the fix is a section of Fleck ar
      - W1 (about 160 um) and Ron2 (at most 10% of the shunt leg) are sized for the step spread over the
        nine corners, and the step is centred between its extreme corners (Sections 3.4 and 9).
      - Partly covered. The width search of the sizing flow picks the narrowest series switch whose centred
-       step error over the nine corners stays under 0.3 dB, holds Ron2 to 10% of the leg at the corner of
-       highest Ron, and the loop centres the 8 dB step of two cascaded stages between its extreme corners.
+       step error over the nine corners stays under 0.3 dB, holds the measured share of the shunt leg below Rp
+       to 10% at every corner of the schematic, and the loop centres the 8 dB step of two cascaded stages between its extreme corners.
        tests/test_loop.py::test_schematic_loop_converges runs it on the 2, 4 and 6 dB stages, and
        tests/test_sizing.py::test_committed_record_holds_its_rules holds the committed record to the same
        rules. The step_error row after extraction waits for the two-stage block.

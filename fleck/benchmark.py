@@ -561,7 +561,7 @@ The following table lists both sides. A library load is one ngspice process read
 
 {summary}
 
-The loop keeps one ngspice process per corner and changes the widths and resistor lengths with alterparam, so it loads the library nine times for each netlist it simulates, however many values it tries. The grid search loads the library once for each point and corner, so its loads grow with the grid ({points} points at {len(corners)} corners). The loop still runs more analyses, {loop.analyses} against {grid.analyses}, because its width search alone tries {loop.notes['width_points']} width pairs.
+The loop keeps one ngspice process per corner and changes the widths and resistor lengths with alterparam, so it loads the library nine times for each netlist it simulates, however many values it tries. The grid search loads the library once for each point and corner, so its loads grow with the grid ({points} points at {len(corners)} corners). The loop still runs more analyses, {loop.analyses} against {grid.analyses}, because its width search alone tries {loop.notes['width_points']} width pairs. Both sides read Ron from the committed switch table, whose nine library loads are counted on neither side.
 
 The wall times differ far less than the loads. Both sides write the model lines of each corner as the included files of its section of the combined library, and a batch run of the grid took a median of {grid.notes['run_median_s']:.2f} s with its library load. Leaving out Magic and extraction, a step of the loop (alterparam, reset and one analysis at each of the nine corners) took {loop.step_seconds:.2f} s on average over its schematic and extracted netlists, and a point of the grid took {grid.step_seconds:.2f} s on the schematic.
 

@@ -39,6 +39,10 @@ class NotConvergedError(SizingError):
     """The absorption loop ran out of iterations."""
 
 
+class MatchLimitError(SizingError):
+    """A reflection that Rs and Rp cannot remove, because it is reactive."""
+
+
 # ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------

@@ -17,6 +17,9 @@ from fleck.switch import diffusion
 
 STATES      = ("00", "01", "10", "11")
 REFERENCE   = "tt_27c"
+# A reactive reflection over the match counts as limited once the real part
+# is under this share of the match
+RESISTIVE_SHARE = 0.1
 PARAMETERS  = ("rs_l", "rp_l", "m1_m", "m2_m")
 
 
@@ -118,6 +121,17 @@ def measure_commands(values, frequency_hz):
     lines = [f"alterparam {k}={values[k]:.9g}" for k in PARAMETERS]
     lines += ["reset", f"ac lin 1 {frequency_hz:.9g} {frequency_hz:.9g}"]
     return lines + sparameter_echoes(STATES)
+
+
+def share_commands(values, drive_v=0.01):
+    """DC share of the input shunt leg that lies below Rp, in the 11 state.
+
+    The leg is IN, Rp, NA, M2a and VSS in series, so V(NA) / V(IN) is Ron2 and
+    its wiring over the whole leg.
+    """
+    lines = [f"alterparam {k}={values[k]:.9g}" for k in PARAMETERS]
+    return lines + ["reset", f"alter vs11 dc={drive_v:g}", "op",
+                    "let shunt_share = v(xa11.na) / v(i11)", 'echo "shunt_share = $&shunt_share"']
 
 
 def expected_figures():
@@ -229,6 +243,7 @@ class LoopResult:
     jacobian:   np.ndarray = None
     bounded:    int = 0
     kept_slope: int = 0
+    match_limited: bool = False
 
     @property
     def worst(self):
@@ -269,6 +284,19 @@ def converged(errors, sparams, settings):
     return abs(errors[0]) < settings.centre_tol_db and match_ok
 
 
+def reactive_limit(sparams, settings):
+    """True where the imaginary part of S11 alone misses the match.
+
+    The loop then stops once the real part is nulled and the step centred, and
+    says so in its result; the caller decides whether that may stand.
+
+    Rs and Rp move the real part of the input reflection; the imaginary part
+    comes from the capacitance of the RF nodes, which only the layout sets.
+    """
+    limit = 10.0 ** (-settings.match_db / 20.0)
+    return abs(sparams[REFERENCE]["11"]["s11"].imag) >= limit
+
+
 def absorb(measure, x0, jacobian, step_db, settings=LoopSettings(), check=None):
     """Bounded Broyden loop on (Rs, Rp) in ohm.
 
@@ -301,6 +329,10 @@ def absorb(measure, x0, jacobian, step_db, settings=LoopSettings(), check=None):
         if converged(errors, sparams, settings):
             return LoopResult(tuple(x), tuple(x0), iteration, figures, sparams, history,
                               jacobian, bounded, kept)
+        if (reactive_limit(sparams, settings) and abs(errors[0]) < settings.centre_tol_db
+                and abs(errors[1]) <= RESISTIVE_SHARE * 10.0 ** (-settings.match_db / 20.0)):
+            return LoopResult(tuple(x), tuple(x0), iteration, figures, sparams, history,
+                              jacobian, bounded, kept, match_limited=True)
 
         step = -np.linalg.solve(jacobian, errors)
         step, was_bounded = bounded_step(x, step, settings.max_step_fraction)

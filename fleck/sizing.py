@@ -6,11 +6,11 @@ import math
 from pathlib import Path
 
 from fleck.corners import locked_corners
-from fleck.errors import SegmentTooShortError, SizingError
+from fleck.errors import MatchLimitError, SegmentTooShortError, SimulationError, SizingError
 from fleck.loop import (REFERENCE, STATES, LoopSettings, absorb, centred_error,
                         centred_worst_error, corner_figures, expected_figures, loop_deck,
                         lumped_jacobian, measure_commands, parameterise, s_parameters,
-                        worst_corner)
+                        share_commands, worst_corner)
 from fleck.relations import parallel, series_resistance, shunt_leg_resistance, through_loss_db
 from fleck.render import schematic_text
 from fleck.resistors import MIN_LENGTH_UM, exact_length, pick_series_arm, pick_shunt_arm
@@ -24,6 +24,7 @@ CENTRE_LIMIT   = 50
 CENTRE_TOL_DB  = 1e-9
 SHUNT_CHOICES  = 3
 MIN_SERIES     = 4
+SHARE_ROUNDS   = 4
 
 
 # ------------------------------------------------------------------------------
@@ -127,6 +128,18 @@ class StageBench:
                                         expect=expected_figures())
         return {name: s_parameters(f) for name, f in figures.items()}
 
+    def shunt_share(self, lengths, fingers=None):
+        """Share of the input shunt leg below Rp at each corner."""
+        values = dict(self.values, rs_l=lengths[0], rp_l=lengths[1])
+        if fingers is not None:
+            values.update(m1_m=fingers[0], m2_m=fingers[1])
+        figures = self.sessions.command(share_commands(values), expect=["shunt_share"])
+        shares = {name: f["shunt_share"] for name, f in figures.items()}
+        for name, share in shares.items():
+            if not 0 < share < 1:
+                raise SimulationError(f"the shunt leg share at {name} came out at {share}")
+        return shares
+
     def close(self):
         self.sessions.close()
 
@@ -135,11 +148,11 @@ class StageBench:
 # Reports
 # ------------------------------------------------------------------------------
 
-def corner_report(sparams, step_db):
+def corner_report(sparams, step_db, shares):
     report = {}
     for name, sp in sparams.items():
         f = corner_figures(sp, step_db)
-        row = {"step_error_db": f.step_error_db}
+        row = {"step_error_db": f.step_error_db, "shunt_share": shares[name]}
         row.update({f"error_{s}_db": f.error_db[s] for s in ("01", "10", "11")})
         row["loss_00_db"] = f.loss_db["00"]
         row.update({f"return_{s}_db": f.return_db[s] for s in STATES})
@@ -148,10 +161,11 @@ def corner_report(sparams, step_db):
     return report
 
 
-def pass_report(sparams, step_db, result, start, arrays, loads):
+def pass_report(sparams, step_db, result, start, arrays, loads, shares):
     """Figures of one pass; start is the closed-form (Rs, Rp) that the moves count from."""
     figures = {name: corner_figures(sp, step_db) for name, sp in sparams.items()}
     worst = worst_corner(figures)
+    share_corner = max(shares, key=shares.get)
     return {
         "iterations":          result.iterations,
         "library_loads":       loads,
@@ -170,7 +184,12 @@ def pass_report(sparams, step_db, result, start, arrays, loads):
         "worst_step_error_db": figures[worst].step_error_db,
         "worst_return_db":     min(f.return_db[s] for f in figures.values() for s in STATES),
         "worst_phase_deg":     max(f.phase_spread_deg for f in figures.values()),
-        "corners":             corner_report(sparams, step_db),
+        "match_limited":       result.match_limited,
+        "reflection_11_re":    sparams[REFERENCE]["11"]["s11"].real,
+        "reflection_11_im":    sparams[REFERENCE]["11"]["s11"].imag,
+        "shunt_share":         shares[share_corner],
+        "shunt_share_corner":  share_corner,
+        "corners":             corner_report(sparams, step_db, shares),
     }
 
 
@@ -202,16 +221,17 @@ def size_pi_stage(design, run_dir, table, extract=None, corners=None):
 
     # Ron per micron from the switch tables
     ron_um = {c.name: ron_per_um(table, c.name) for c in corners}
-    ron_tt, ron_high = ron_um[REFERENCE], max(ron_um.values())
+    ron_tt = ron_um[REFERENCE]
     wf1, wf2 = switch["series_finger_um"], switch["shunt_finger_um"]
 
     def candidate(n1, n2):
         ron1, ron2 = ron_tt / (n1 * wf1), ron_tt / (n2 * wf2)
         return closed_form(step_db, ron1, ron2, z0)
 
+    # Ron2 budget at tt 27 C, as the plan states it
     def shunt_floor(n1):
         leg = candidate(n1, 2)["leg"]
-        return shunt_fingers(ron_high, leg, switch["shunt_ron_fraction"], wf2)
+        return shunt_fingers(ron_tt, leg, switch["shunt_ron_fraction"], wf2)
 
     # Provisional record for the schematic in the loop
     n1_max = series_fingers(switch["series_width_max_um"], wf1)
@@ -225,80 +245,131 @@ def size_pi_stage(design, run_dir, table, extract=None, corners=None):
 
     bench = StageBench(kit, cell, schematic_text(record, "the provisional record"), shape, freq,
                        run_dir / "schematic", corners, values)
+    fraction = switch["shunt_ron_fraction"]
+    shunt_least = 2
+    rounds = []
     try:
-        # Widths for the step spread
-        search = []
-        for n1 in range(MIN_SERIES, n1_max + 1, 2):
-            floor = shunt_floor(n1)
-            for n2 in range(floor, floor + 2 * SHUNT_CHOICES, 2):
-                start = candidate(n1, n2)
-                sp = bench.measure((start["rs"], start["rp"]), fingers=(n1, n2))
-                figures = {name: corner_figures(s, step_db) for name, s in sp.items()}
-                search.append((n1, n2, centred_worst_error(figures)))
-        passing = [s for s in search if s[2] < loop["width_budget_db"]]
-        if not passing:
-            best = min(search, key=lambda s: s[2])
-            raise SizingError(f"no series width up to {n1_max * wf1:g} um holds the centred step "
-                              f"error under {loop['width_budget_db']} dB; the best is "
-                              f"{best[2]:.3f} dB at {best[0]} and {best[1]} fingers")
-        n1, n2, width_error = min(passing, key=lambda s: (s[0] * wf1 + 2 * s[1] * wf2, s[2]))
+        for _ in range(SHARE_ROUNDS):
+            # Widths for the step spread
+            search = []
+            for n1 in range(MIN_SERIES, n1_max + 1, 2):
+                floor = max(shunt_floor(n1), shunt_least)
+                for n2 in range(floor, floor + 2 * SHUNT_CHOICES, 2):
+                    start = candidate(n1, n2)
+                    sp = bench.measure((start["rs"], start["rp"]), fingers=(n1, n2))
+                    figures = {name: corner_figures(s, step_db) for name, s in sp.items()}
+                    search.append((n1, n2, centred_worst_error(figures)))
+            passing = [s for s in search if s[2] < loop["width_budget_db"]]
+            if not passing:
+                best = min(search, key=lambda s: s[2])
+                raise SizingError(f"no series width up to {n1_max * wf1:g} um holds the centred "
+                                  f"step error under {loop['width_budget_db']} dB; the best is "
+                                  f"{best[2]:.3f} dB at {best[0]} and {best[1]} fingers")
+            n1, n2, width_error = min(passing, key=lambda s: (s[0] * wf1 + 2 * s[1] * wf2, s[2]))
 
-        # Schematic loop
-        start = candidate(n1, n2)
-        x0 = (start["rs"], start["rp"])
-        ron1, ron2 = ron_tt / (n1 * wf1), ron_tt / (n2 * wf2)
-        jacobian = lumped_jacobian(*x0, ron1, ron2, step_db, freq, z0)
-        fingers = (n1, n2)
-        result = absorb(lambda x: bench.measure(x, fingers=fingers), x0, jacobian, step_db,
-                        settings, bench.check)
-        rs_arr = pick_series_arm(result.x[0], arrays["series_width_um"], arrays["series_count"])
-        rp_arr = pick_shunt_arm(result.x[1], arrays["shunt_width_um"], arrays["shunt_count"])
-        snapped = bench.measure(lengths=(rs_arr.length_um, rp_arr.length_um), fingers=fingers)
-        schematic_pass = pass_report(snapped, step_db, result, x0, {"rs": rs_arr, "rp": rp_arr},
-                                     Session.loads - loads0)
+            # Schematic loop
+            start = candidate(n1, n2)
+            x0 = (start["rs"], start["rp"])
+            ron1, ron2 = ron_tt / (n1 * wf1), ron_tt / (n2 * wf2)
+            jacobian = lumped_jacobian(*x0, ron1, ron2, step_db, freq, z0)
+            fingers = (n1, n2)
+            result = absorb(lambda x: bench.measure(x, fingers=fingers), x0, jacobian, step_db,
+                            settings, bench.check)
+            require_match(result, "schematic", settings)
+            rs_arr = pick_series_arm(result.x[0], arrays["series_width_um"], arrays["series_count"])
+            rp_arr = pick_shunt_arm(result.x[1], arrays["shunt_width_um"], arrays["shunt_count"])
+            lengths = (rs_arr.length_um, rp_arr.length_um)
+            snapped = bench.measure(lengths=lengths, fingers=fingers)
+            shares = bench.shunt_share(lengths, fingers)
+            schematic_pass = pass_report(snapped, step_db, result, x0,
+                                         {"rs": rs_arr, "rp": rp_arr}, Session.loads - loads0,
+                                         shares)
+            rounds.append((n2, shares[REFERENCE]))
+            if shares[REFERENCE] <= fraction:
+                break
+            shunt_least = more_shunt_fingers(n2, shares[REFERENCE], fraction)
+        else:
+            raise SizingError(f"the shunt switch still takes more than {fraction:.0%} of the leg "
+                              f"at {REFERENCE} after {SHARE_ROUNDS} rounds: " +
+                              ", ".join(f"{n} fingers {s:.1%}" for n, s in rounds))
     finally:
         bench.close()
 
     record = stage_record(design, ron_tt, n1, n2, start, rs_arr, rp_arr)
+    record["loop"] = {"schematic": schematic_pass}
+    if extract is not None:
+        # Extraction pass: the loop again on the extracted stage. Its share of the
+        # shunt leg includes the contacts and wiring, and is reported, not held.
+        result, rs_arr, rp_arr, final, shares, redrawn = _extracted_pass(
+            extract, record, "extracted", kit, cell, shape, freq, run_dir, corners,
+            dict(values, m1_m=n1, m2_m=n2), (rs_arr, rp_arr), result.jacobian, step_db,
+            settings, arrays)
+        extracted_pass = pass_report(final, step_db, result, x0, {"rs": rs_arr, "rp": rp_arr},
+                                     Session.loads - loads0, shares)
+        extracted_pass["redrawn"] = redrawn
+        record = stage_record(design, ron_tt, n1, n2, start, rs_arr, rp_arr)
+        record["loop"] = {"schematic": schematic_pass, "extracted": extracted_pass}
+
     record["switch"]["width_search_error_db"] = width_error
     record["switch"]["width_search_points"] = len(search)
-    record["loop"] = {"schematic": schematic_pass}
-    if extract is None:
-        return record
+    record["switch"]["shunt_rounds"] = len(rounds)
+    return record
 
-    # Extraction pass: the loop again on the extracted stage
-    chosen = dict(values, m1_m=n1, m2_m=n2)
-    netlist = extract(record, "extracted")
+
+def require_match(result, where, settings):
+    """Named error for a loop that stopped on a reactive reflection."""
+    if result.match_limited:
+        s11 = result.sparams[REFERENCE]["11"]["s11"]
+        raise MatchLimitError(
+            f"on the {where} the 11 state at {REFERENCE} reflects {s11.real:+.4f}{s11.imag:+.4f}j; "
+            f"its imaginary part alone misses the {settings.match_db:g} dB match, and Rs and Rp "
+            f"cannot remove a reactive reflection (Rs {result.x[0]:.3f} ohm, "
+            f"Rp {result.x[1]:.3f} ohm)")
+
+
+def more_shunt_fingers(fingers, share, fraction):
+    """Even finger count that brings the measured share of the leg to the fraction.
+
+    The loop holds the whole leg for the match, so the share goes as one over
+    the finger count.
+    """
+    if not (0 < share < 1 and 0 < fraction < 1):
+        raise SizingError(f"a shunt share of {share} against {fraction} cannot be scaled")
+    wanted = math.ceil(fingers * share / fraction - 1e-9)
+    return max(fingers + 2, wanted + wanted % 2)
+
+
+def _extracted_pass(extract, record, tag, kit, cell, shape, freq, run_dir, corners, values,
+                    drawn, jacobian, step_db, settings, arrays):
+    """Loop on the extracted stage; a stage whose lengths move is redrawn and checked."""
+    rs_arr, rp_arr = drawn
+    netlist = extract(record, tag)
     bench = StageBench(kit, cell, netlist, shape, freq, run_dir / "extracted", corners,
-                       dict(chosen, rs_l=rs_arr.length_um, rp_l=rp_arr.length_um))
+                       dict(values, rs_l=rs_arr.length_um, rp_l=rp_arr.length_um))
     try:
         x1 = (rs_arr.total_ohm, rp_arr.total_ohm)
-        result = absorb(bench.measure, x1, result.jacobian, step_db, settings, bench.check)
+        result = absorb(bench.measure, x1, jacobian, step_db, settings, bench.check)
         rs_new = pick_series_arm(result.x[0], arrays["series_width_um"], arrays["series_count"])
         rp_new = pick_shunt_arm(result.x[1], arrays["shunt_width_um"], arrays["shunt_count"])
-        moved = (rs_new.length_um, rp_new.length_um) != (rs_arr.length_um, rp_arr.length_um)
-        if not moved:
-            final = bench.measure(lengths=(rs_new.length_um, rp_new.length_um))
+        lengths = (rs_new.length_um, rp_new.length_um)
+        redrawn = lengths != (rs_arr.length_um, rp_arr.length_um)
+        if not redrawn:
+            return result, rs_new, rp_new, bench.measure(lengths=lengths), \
+                bench.shunt_share(lengths), False
     finally:
         bench.close()
 
-    record = stage_record(design, ron_tt, n1, n2, start, rs_new, rp_new)
-    record["switch"]["width_search_error_db"] = width_error
-    record["switch"]["width_search_points"] = len(search)
-    if moved:
-        # The lengths moved, so the redrawn stage is extracted and checked once more.
-        netlist = extract(record, "confirmed")
-        bench = StageBench(kit, cell, netlist, shape, freq, run_dir / "confirmed", corners,
-                           dict(chosen, rs_l=rs_new.length_um, rp_l=rp_new.length_um))
-        try:
-            final = bench.measure(lengths=(rs_new.length_um, rp_new.length_um))
-        finally:
-            bench.close()
-    extracted_pass = pass_report(final, step_db, result, x0, {"rs": rs_new, "rp": rp_new},
-                                 Session.loads - loads0)
-    extracted_pass["redrawn"] = moved
-    record["loop"] = {"schematic": schematic_pass, "extracted": extracted_pass}
-    return record
+    # The lengths moved, so the redrawn stage is extracted and checked once more.
+    redrawn_record = dict(record, rs=_array(rs_new, record["rs"]["target_ohm"]),
+                          rp=_array(rp_new, record["rp"]["target_ohm"]))
+    netlist = extract(redrawn_record, f"{tag}_confirmed")
+    bench = StageBench(kit, cell, netlist, shape, freq, run_dir / "confirmed", corners,
+                       dict(values, rs_l=lengths[0], rp_l=lengths[1]))
+    try:
+        return result, rs_new, rp_new, bench.measure(lengths=lengths), \
+            bench.shunt_share(lengths), True
+    finally:
+        bench.close()
 
 
 def stage_record(design, ron_tt, n1, n2, start, rs, rp):

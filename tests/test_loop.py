@@ -8,14 +8,18 @@ import numpy as np
 import pytest
 
 from fleck.design import load_design
-from fleck.errors import (NonPositiveValueError, NotConvergedError, SegmentTooShortError,
-                          SimulationError, SizingError)
+from fleck.errors import (MatchLimitError, NonPositiveValueError, NotConvergedError,
+                          SegmentTooShortError, SimulationError, SizingError)
 from fleck.loop import (LoopSettings, absorb, bounded_step, broyden_update, centred_error,
                         centred_worst_error, corner_figures, loop_errors, lumped_jacobian,
                         lumped_sparams, parameterise, worst_corner)
 from fleck.relations import series_resistance, shunt_leg_resistance
-from fleck.sizing import check_lengths, closed_form, size_pi_stage
-from fleck.tables import load_switch_table
+from fleck.sizing import (StageBench, check_lengths, closed_form, more_shunt_fingers,
+                          require_match, size_pi_stage)
+from fleck.corners import locked_corners
+from fleck.record import load_record
+from fleck.render import schematic_text
+from fleck.tables import load_switch_table, ron_per_um
 
 FREQUENCY = 2.45e9
 RON_UM    = 763.8
@@ -215,22 +219,53 @@ def test_singular_starting_slope_fails():
         absorb(lumped_measure(ron1, ron2), x0, np.zeros((2, 2)), 4.0)
 
 
-def test_impossible_match_fails_with_its_figures():
+def test_impossible_match_stops_limited_and_fails_where_required():
     x0, jacobian, ron1, ron2 = lumped_start(4.0)
-    with pytest.raises(NotConvergedError, match=r"8 iterations.*Re\(S11\)"):
-        absorb(lumped_measure(ron1, ron2, offset=0.3j), x0, jacobian, 4.0)
+    result = absorb(lumped_measure(ron1, ron2, offset=0.3j), x0, jacobian, 4.0)
+
+    assert result.match_limited
+    assert abs(result.sparams["tt_27c"]["11"]["s11"].real) <= 0.01
+    assert abs(centred_error(result.figures)) < 0.05
+    with pytest.raises(MatchLimitError, match=r"schematic the 11 state at tt_27c.*\+0\.3000j.*reactive"):
+        require_match(result, "schematic", LoopSettings())
+
+
+def test_impossible_step_fails_with_its_figures():
+    x0, jacobian, ron1, ron2 = lumped_start(4.0)
+
+    def stuck(x):
+        return lumped_measure(ron1, ron2)((x0[0] * 1.2, x0[1]))
+
+    with pytest.raises(NotConvergedError, match=r"8 iterations: centred step error \+0\.[0-9]+ dB"):
+        absorb(stuck, x0, jacobian, 4.0)
 
 
 def test_reflection_just_inside_the_match_converges():
     x0, jacobian, ron1, ron2 = lumped_start(4.0)
     result = absorb(lumped_measure(ron1, ron2, offset=0.099j), x0, jacobian, 4.0)
     assert result.figures["tt_27c"].return_db["11"] >= 20.0
+    assert not result.match_limited
+    require_match(result, "schematic", LoopSettings())
 
 
-def test_reflection_just_outside_the_match_fails():
+def test_reflection_just_outside_the_match_is_limited():
     x0, jacobian, ron1, ron2 = lumped_start(4.0)
-    with pytest.raises(NotConvergedError):
-        absorb(lumped_measure(ron1, ron2, offset=0.101j), x0, jacobian, 4.0)
+    result = absorb(lumped_measure(ron1, ron2, offset=0.101j), x0, jacobian, 4.0)
+    assert result.match_limited
+    with pytest.raises(MatchLimitError):
+        require_match(result, "extracted stage", LoopSettings())
+
+
+@pytest.mark.parametrize("fingers, share, expected", [
+    (10, 0.118, 12), (10, 0.1001, 12), (10, 0.15, 16), (12, 0.2, 24)])
+def test_more_shunt_fingers_scale_the_share(fingers, share, expected):
+    assert more_shunt_fingers(fingers, share, 0.1) == expected
+
+
+@pytest.mark.parametrize("share", [0.0, 1.0, math.nan])
+def test_share_out_of_range_fails(share):
+    with pytest.raises(SizingError, match="cannot be scaled"):
+        more_shunt_fingers(10, share, 0.1)
 
 
 # ------------------------------------------------------------------------------
@@ -329,3 +364,22 @@ def test_schematic_loop_converges(case, tmp_path):
     assert report["library_loads"] == 9
     assert record["switch"]["width_search_error_db"] < 0.3
     assert set(report["corners"]) == set(CORNERS)
+
+
+@pytest.mark.ngspice
+def test_shunt_share_against_hand_calculation(tmp_path):
+    record = load_record("designs/pi_stage.record.toml")
+    rs, rp, switch = record["rs"], record["rp"], record["switch"]
+    corners = [c for c in locked_corners() if c.name == "tt_27c"]
+    values = {"rs_l": rs["length_um"], "rp_l": rp["length_um"],
+              "m1_m": switch["series_fingers"], "m2_m": switch["shunt_fingers"]}
+    bench = StageBench("sky130A", "pi_stage", schematic_text(record, "the committed record"),
+                       {"rs": rs, "rp": rp}, FREQUENCY, tmp_path, corners, values)
+    try:
+        share = bench.shunt_share((rs["length_um"], rp["length_um"]))["tt_27c"]
+    finally:
+        bench.close()
+
+    # Ron2 from the switch table and Rp from the segment model, both at tt 27 C
+    ron2 = ron_per_um(load_switch_table(), "tt_27c") / switch["shunt_width_um"]
+    assert share == pytest.approx(ron2 / (rp["total_ohm"] + ron2), rel=0.03)

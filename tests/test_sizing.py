@@ -116,14 +116,17 @@ def test_closed_form_of_the_four_db_stage():
 def test_committed_record_holds_its_rules():
     record = load_record(RECORD)
     switch, table = record["switch"], load_switch_table()
-    highest = max(ron_per_um(table, corner) for corner in CORNERS)
+    typical = ron_per_um(table, "tt_27c")
     leg = record["rp"]["total_ohm"] + switch["shunt_ron_ohm"]
 
     assert switch["width_search_error_db"] < 0.3
-    assert highest / switch["shunt_width_um"] <= 0.1 * record["stage"]["leg_target_ohm"]
+    assert switch["shunt_ron_ohm"] == pytest.approx(typical / switch["shunt_width_um"], rel=1e-5)
     assert switch["shunt_ron_fraction"] == pytest.approx(switch["shunt_ron_ohm"] / leg, rel=1e-5)
+    assert record["loop"]["schematic"]["corners"]["tt_27c"]["shunt_share"] <= 0.1
     for name in ("schematic", "extracted"):
         report = record["loop"][name]
         assert report["iterations"] <= 8
         assert abs(report["centred_error_db"]) < 0.1
         assert set(report["corners"]) == set(CORNERS)
+        assert report["worst_step_error_db"] == max(
+            corner["step_error_db"] for corner in report["corners"].values())

@@ -19,11 +19,11 @@ The following table lists both sides. A library load is one ngspice process read
 | Library loads while sizing              | 27                        | 729                       |
 | Library loads of the check pass         | 9                         | 9                         |
 | Library loads in all                    | 36                        | 738                       |
-| AC analyses in all                      | 909                       | 738                       |
+| AC analyses in all                      | 927                       | 738                       |
 | Magic extractions                       | 2                         | 1                         |
-| Wall time while sizing (s)              | 74                        | 64                        |
-| Wall time of Magic and extraction (s)   | 16                        | 8                         |
-| Wall time of the check pass (s)         | 8                         | 11                        |
+| Wall time while sizing (s)              | 77                        | 68                        |
+| Wall time of Magic and extraction (s)   | 15                        | 9                         |
+| Wall time of the check pass (s)         | 8                         | 12                        |
 | One-stage step error, worst corner (dB) | 0.202 at ff -40 C         | 0.404 at ff 85 C          |
 | Two-stage step error, worst corner (dB) | 0.274 at ff -40 C         | 0.931 at ff 85 C          |
 | Two-stage 0 dB loss at tt 27 C (dB)     | 1.65                      | 1.65                      |
@@ -34,9 +34,9 @@ The following table lists both sides. A library load is one ngspice process read
 | Rs at tt 27 C (ohm)                     | 28.17                     | 26.95                     |
 | Rp at tt 27 C (ohm)                     | 162.73                    | 191.78                    |
 
-The loop keeps one ngspice process per corner and changes the widths and resistor lengths with alterparam, so it loads the library nine times for each netlist it simulates, however many values it tries. The grid search loads the library once for each point and corner, so its loads grow with the grid (81 points at 9 corners). The loop still runs more analyses, 909 against 738, because its width search alone tries 93 width pairs.
+The loop keeps one ngspice process per corner and changes the widths and resistor lengths with alterparam, so it loads the library nine times for each netlist it simulates, however many values it tries. The grid search loads the library once for each point and corner, so its loads grow with the grid (81 points at 9 corners). The loop still runs more analyses, 927 against 738, because its width search alone tries 93 width pairs. Both sides read Ron from the committed switch table, whose nine library loads are counted on neither side.
 
-The wall times differ far less than the loads. Both sides write the model lines of each corner as the included files of its section of the combined library, and a batch run of the grid took a median of 0.60 s with its library load. Leaving out Magic and extraction, a step of the loop (alterparam, reset and one analysis at each of the nine corners) took 0.57 s on average over its schematic and extracted netlists, and a point of the grid took 0.69 s on the schematic.
+The wall times differ far less than the loads. Both sides write the model lines of each corner as the included files of its section of the combined library, and a batch run of the grid took a median of 0.63 s with its library load. Leaving out Magic and extraction, a step of the loop (alterparam, reset and one analysis at each of the nine corners) took 0.61 s on average over its schematic and extracted netlists, and a point of the grid took 0.73 s on the schematic.
 
 The one-stage step error at each corner is listed below.
 
