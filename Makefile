@@ -6,6 +6,8 @@ PYTHON   ?= python3
 PDK      ?= sky130A
 MAGICRC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS     = pi_stage
+BLOCK     = step_attenuator
+BENCHES   = sparam supply
 CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES   = $(wildcard fleck/*.py)
 
@@ -14,8 +16,12 @@ CONFIG    = signoff/step_attenuator.toml
 
 BUILT_TABLES = $(TABLES:%=build/tables/%.csv)
 RECORDS   = $(CELLS:%=build/records/%.toml)
-NETLISTS  = $(CELLS:%=build/cells/%.spice)
-LAYOUTS   = $(CELLS:%=build/gds/%.gds)
+NETLISTS  = $(CELLS:%=build/cells/%.spice) build/cells/$(BLOCK).spice
+LAYOUTS   = $(CELLS:%=build/gds/%.gds) build/gds/$(BLOCK).gds
+DECKS     = $(BENCHES:%=build/benches/%.sp)
+
+# signoff runs the benches' post scripts as python3 from PATH
+PYTHON_BIN = $(shell $(PYTHON) -c 'import os, sys; print(os.path.dirname(sys.executable))')
 
 .PHONY: all build views test pytest signoff pending clean loop-benchmark
 .SECONDARY:
@@ -26,7 +32,7 @@ all: views
 # Sizing and rendering
 # ------------------------------------------------------------------------------
 
-build: $(BUILT_TABLES) $(RECORDS) $(NETLISTS) $(LAYOUTS)
+build: $(BUILT_TABLES) $(RECORDS) $(NETLISTS) $(LAYOUTS) $(DECKS)
 
 # Switch tables of the nine locked corners, one ngspice process per corner
 build/tables/nfet_01v8_switch.csv: $(SOURCES)
@@ -42,6 +48,17 @@ build/cells/%.spice build/layout/%.tcl: build/records/%.toml templates/%.spice.j
 	$(PYTHON) -m fleck render $< --schematic build/cells/$*.spice \
 	    --layout build/layout/$*.tcl --gds ../gds/$*.gds
 
+# The block reads the stage's GDS, so its script names it relative to build/layout
+build/cells/$(BLOCK).spice build/layout/$(BLOCK).tcl &: designs/$(BLOCK).toml \
+        templates/$(BLOCK).spice.j2 templates/$(BLOCK).tcl.j2 $(SOURCES)
+	$(PYTHON) -m fleck render-block $< --schematic build/cells/$(BLOCK).spice \
+	    --layout build/layout/$(BLOCK).tcl --stage-gds ../gds/pi_stage.gds --gds ../gds/$(BLOCK).gds
+
+build/gds/$(BLOCK).gds: build/gds/pi_stage.gds
+
+$(DECKS) &: designs/$(BLOCK).toml $(BENCHES:%=templates/%.sp.j2) $(SOURCES)
+	$(PYTHON) -m fleck render-benches $< --out build/benches
+
 # Magic writes the GDS beside a log; a script that stops early leaves no GDS.
 build/gds/%.gds: build/layout/%.tcl
 	@mkdir -p build/gds
@@ -53,8 +70,8 @@ build/gds/%.gds: build/layout/%.tcl
 # ------------------------------------------------------------------------------
 # Committed views
 # ------------------------------------------------------------------------------
-# The switch tables, the design record and the schematic are committed;
-# signoff compares them with the ones just built.
+# The switch tables, the design record, the schematics and the benches are
+# committed; signoff compares them with the ones just built.
 
 views: build
 	@for table in $(TABLES); do \
@@ -62,7 +79,12 @@ views: build
 	done
 	@for cell in $(CELLS); do \
 	    cp build/records/$$cell.toml designs/$$cell.record.toml; \
+	done
+	@for cell in $(CELLS) $(BLOCK); do \
 	    cp build/cells/$$cell.spice cells/$$cell.spice; \
+	done
+	@for bench in $(BENCHES); do \
+	    cp build/benches/$$bench.sp benches/$$bench.sp; \
 	done
 
 # ------------------------------------------------------------------------------
@@ -88,7 +110,7 @@ pytest:
 signoff: build
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
+	    PATH="$(PYTHON_BIN):$$PATH" signoff run $$config || exit 1; \
 	done
 
 pending:

@@ -23,9 +23,10 @@ The plan was changed for each finding, and no limit of the specification was rev
 2 Coverage at this stage
 ========================
 
-At this stage the first cell exists. It is one 4 dB pi stage with its resistor picker, closed-form
-relations, switch tables of the nine corners and absorption loop, and its layout is taken through drc, lvs
-and pex by the signoff command. A finding is covered
+At this stage the step attenuator exists. Its 4 dB pi stage is sized by the resistor picker, the
+closed-form relations, the switch tables of the nine corners and the absorption loop. The block holds two
+copies of the stage and their control inverters, and its sparam and supply benches run every attenuator
+row of the specification at the nine corners on the netlist that Magic extracts. A finding is covered
 by a named pytest case or by a signoff run. Where the covering part is not built yet, the table says
 "not yet covered" and names the missing part. The pending list keeps these parts open until they are
 built (Fleck architecture, Section 7.1).
@@ -57,7 +58,8 @@ first release plan, and the section cited under the fix is a section of Fleck ar
        to 10% at every corner of the schematic, and the loop centres the 8 dB step of two cascaded stages between its extreme corners.
        tests/test_loop.py::test_schematic_loop_converges runs it on the 2, 4 and 6 dB stages, and
        tests/test_sizing.py::test_committed_record_holds_its_rules holds the committed record to the same
-       rules. The step_error row after extraction waits for the two-stage block.
+       rules. The step_error row runs on the extracted block at the nine corners in every signoff run.
+       The run recorded in Step attenuator block after extraction (Section 2) gave 0.296 dB at ff -40 C.
    * - 2 No detector output resistance meets conversion and offset
      - High
      - Offset and conversion are both a current times the output resistance, so their ratio is set by
@@ -134,16 +136,20 @@ first release plan, and the section cited under the fix is a section of Fleck ar
      - Partly covered. The pi stage layout carries the RF path on met3 about 9 um wide with via arrays of
        at least ten cuts, and the signoff command extracts the stage with R and C (pex). The extraction
        pass of the loop runs the loop again on the netlist that Magic extracts, in every make build, and
-       the design record reports its figures. The insertion_loss row after extraction waits for the
-       two-stage block.
+       the design record reports its figures. The insertion_loss row runs on the extracted block in every
+       signoff run, and the run recorded in Step attenuator block after extraction (Section 2) gave
+       1.93 dB at ss 85 C. The ground return of the shunt legs is part of the same budget. Through the
+       met1 rings it moved the 8 dB step by about 0.4 dB, and the block now returns it through met3
+       (Section 3 of that report).
    * - 10 Mismatch samples ran at the cold typical corner
      - Medium
      - The samples of a row run at the first typical corner of the locked list, which was tt -40 C. There
        the step error was already 0.48 dB before mismatch.
      - The locked corner list starts with tt 27 C (Sections 7.7 and 9).
-     - Partly covered. The signoff configuration includes the locked limits, whose corner list starts with
-       tt 27 C. The step_error_mismatch row does not run yet, so the corner named in its report is not
-       yet seen.
+     - Covered. The signoff configuration includes the locked limits, whose corner list starts with
+       tt 27 C, and the step_error_mismatch row runs its 30 samples there in every signoff run. The run
+       recorded in Step attenuator block after extraction (Section 2) names tt_27c for its worst sample
+       (0.061 dB).
    * - 11 A fault aimed at a failing row cannot be caught
      - None stated
      - The signoff command refuses a fault whose item already fails on the clean design.

@@ -5,11 +5,11 @@
 import argparse
 import sys
 
-from fleck.design import load_design
+from fleck.design import load_block, load_design
 from fleck.errors import FleckError
 from fleck.extract import stage_extractor
 from fleck.record import load_record, write_record
-from fleck.render import render_stage
+from fleck.render import render_benches, render_block, render_stage
 from fleck.sizing import size_pi_stage
 from fleck.tables import load_switch_table
 
@@ -33,6 +33,17 @@ def main(argv=None):
     render.add_argument("--layout", required=True)
     render.add_argument("--gds", required=True, help="GDS path that the layout script writes")
 
+    block = commands.add_parser("render-block", help="block design input to schematic and layout script")
+    block.add_argument("design")
+    block.add_argument("--schematic", required=True)
+    block.add_argument("--layout", required=True)
+    block.add_argument("--stage-gds", required=True, help="GDS of the stage, as the layout script reads it")
+    block.add_argument("--gds", required=True, help="GDS path that the layout script writes")
+
+    benches = commands.add_parser("render-benches", help="block design input to its benches")
+    benches.add_argument("design")
+    benches.add_argument("--out", required=True, help="folder of the rendered benches")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "size":
@@ -45,6 +56,13 @@ def main(argv=None):
                                           f"{args.runs}/{name}/layouts")
             record = size_pi_stage(design, f"{args.runs}/{name}", table, extract)
             write_record(args.record, record, "size", args.design)
+        elif args.command == "render-block":
+            design = load_block(args.design)
+            render_block(design, f"the {design['design']['cell']} design input",
+                         args.schematic, args.layout, args.stage_gds, args.gds)
+        elif args.command == "render-benches":
+            design = load_block(args.design)
+            render_benches(design, f"the {design['design']['cell']} design input", args.out)
         else:
             record = load_record(args.record)
             render_stage(record, f"the {record['design']['cell']} design record",

@@ -16,6 +16,8 @@ MIN_GATE_LENGTH_UM     = 0.15
 MIN_FINGER_WIDTH_UM    = 0.42
 MAX_SHUNT_RON_FRACTION = 0.1
 MIN_GATE_RESISTOR_UM   = 1.0
+MIN_INVERTER_WIDTH_UM  = 0.6
+MAX_INVERTER_WIDTH_UM  = 5.0
 
 _NAME     = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 _KIT_NAME = re.compile(r"[A-Za-z0-9_][A-Za-z0-9_-]*\Z")
@@ -102,6 +104,14 @@ def _narrow_kit_width(value):
     return width
 
 
+# The inverter layout holds its contacts and gate pads for one contact row
+# of the generator, which these widths keep.
+def _inverter_width(value):
+    if not MIN_INVERTER_WIDTH_UM <= value <= MAX_INVERTER_WIDTH_UM:
+        raise ValueError(f"must lie from {MIN_INVERTER_WIDTH_UM} to {MAX_INVERTER_WIDTH_UM} um")
+    return value
+
+
 # ------------------------------------------------------------------------------
 # Design file layout
 # ------------------------------------------------------------------------------
@@ -141,6 +151,30 @@ SCHEMA = {
 }
 
 
+BLOCK_SCHEMA = {
+    "design": {
+        "name":               (str,   _name),
+        "kit":                (str,   _kit_name),
+        "cell":               (str,   _name),
+    },
+    "block": {
+        "stage":              (str,   _name),
+    },
+    "inverter": {
+        "length_um":          (float, _at_least(MIN_GATE_LENGTH_UM)),
+        "nfet_width_um":      (float, _inverter_width),
+        "pfet_width_um":      (float, _inverter_width),
+    },
+    "bench": {
+        "z0_ohm":             (float, _positive),
+        "frequency_ghz":      (float, _positive),
+        "sweep_start_ghz":    (float, _positive),
+        "sweep_stop_ghz":     (float, _positive),
+        "sweep_points":       (int,   _at_least(2)),
+    },
+}
+
+
 def _typed(value, kind):
     if isinstance(value, bool):
         return None
@@ -168,16 +202,12 @@ def read_toml(path, what):
         raise DesignError(f"{path}: not valid TOML ({error})") from None
 
 
-def load_design(path):
-    path = Path(path)
-    raw = read_toml(path, "design file")
-
-    # Tables
+def _read_tables(path, raw, schema):
     for table in raw:
-        if table not in SCHEMA:
+        if table not in schema:
             raise DesignError(f"{path}: unknown table or key [{table}]")
     design = {}
-    for table, keys in SCHEMA.items():
+    for table, keys in schema.items():
         section = raw.get(table)
         if section is None:
             raise DesignError(f"{path}: missing table [{table}]")
@@ -201,6 +231,19 @@ def load_design(path):
             except ValueError as error:
                 raise DesignError(f"{path}: {table}.{key} = {value!r} {error}") from None
         design[table] = values
+    return design
+
+
+def _check_kit(path, design):
+    try:
+        model_library(design["design"]["kit"])
+    except KitError as error:
+        raise KitError(f"{path}: design.kit: {error}") from None
+
+
+def load_design(path):
+    path = Path(path)
+    design = _read_tables(path, read_toml(path, "design file"), SCHEMA)
 
     # Whole fingers
     switch = design["switch"]
@@ -210,9 +253,24 @@ def load_design(path):
                           f"must be a whole number of series_finger_um "
                           f"({switch['series_finger_um']!r})")
 
-    # Kit
-    try:
-        model_library(design["design"]["kit"])
-    except KitError as error:
-        raise KitError(f"{path}: design.kit: {error}") from None
+    _check_kit(path, design)
+    return design
+
+
+def load_block(path):
+    path = Path(path)
+    design = _read_tables(path, read_toml(path, "block design file"), BLOCK_SCHEMA)
+
+    # Sweep through the centre frequency
+    bench = design["bench"]
+    start, stop, points = bench["sweep_start_ghz"], bench["sweep_stop_ghz"], bench["sweep_points"]
+    if not start < bench["frequency_ghz"] < stop:
+        raise DesignError(f"{path}: bench.frequency_ghz = {bench['frequency_ghz']!r} "
+                          f"must lie inside the sweep ({start!r} to {stop!r})")
+    steps = (bench["frequency_ghz"] - start) / (stop - start) * (points - 1)
+    if abs(steps - round(steps)) > 1e-6:
+        raise DesignError(f"{path}: the sweep of {points} points from {start!r} to {stop!r} GHz "
+                          f"has no point at bench.frequency_ghz = {bench['frequency_ghz']!r}")
+
+    _check_kit(path, design)
     return design

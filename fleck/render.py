@@ -68,3 +68,58 @@ def render_stage(record, record_name, schematic_path, layout_path, gds_out):
     schematic, layout = _render(record, record_name, gds_out,
                                 ["pi_stage.spice.j2", "pi_stage.tcl.j2"])
     return write_atomic(schematic_path, schematic), write_atomic(layout_path, layout)
+
+
+# ------------------------------------------------------------------------------
+# Two-stage block
+# ------------------------------------------------------------------------------
+
+def block_context(design, design_name, stage_gds, gds_out):
+    return {
+        "cell":        design["design"]["cell"],
+        "design_name": design_name,
+        "stage":       design["block"]["stage"],
+        "stage_gds":   stage_gds,
+        "gds_out":     gds_out,
+        "inverter":    SimpleNamespace(**design["inverter"]),
+    }
+
+
+def render_block(design, design_name, schematic_path, layout_path, stage_gds, gds_out):
+    """Both files are rendered before either is written."""
+    env = environment()
+    context = block_context(design, design_name, stage_gds, gds_out)
+    try:
+        schematic, layout = [env.get_template(name).render(**context)
+                             for name in ("step_attenuator.spice.j2", "step_attenuator.tcl.j2")]
+    except jinja2.TemplateError as error:
+        raise DesignError(f"{design_name}: template failed ({error})") from None
+    return write_atomic(schematic_path, schematic), write_atomic(layout_path, layout)
+
+
+BENCHES = ("sparam", "supply")
+
+
+def bench_context(design, design_name):
+    bench = design["bench"]
+    return {
+        "cell":        design["design"]["cell"],
+        "design_name": design_name,
+        "z0_ohm":      bench["z0_ohm"],
+        "start_hz":    f"{bench['sweep_start_ghz'] * 1e9:.6g}",
+        "stop_hz":     f"{bench['sweep_stop_ghz'] * 1e9:.6g}",
+        "points":      bench["sweep_points"],
+        "states":      [SimpleNamespace(code=f"{b1}{b0}", b1=b1, b0=b0)
+                        for b1 in (0, 1) for b0 in (0, 1)],
+    }
+
+
+def render_benches(design, design_name, folder):
+    """Every bench is rendered before any is written."""
+    env = environment()
+    context = bench_context(design, design_name)
+    try:
+        decks = {name: env.get_template(f"{name}.sp.j2").render(**context) for name in BENCHES}
+    except jinja2.TemplateError as error:
+        raise DesignError(f"{design_name}: bench template failed ({error})") from None
+    return [write_atomic(Path(folder) / f"{name}.sp", deck) for name, deck in decks.items()]

@@ -1,0 +1,268 @@
+# ==============================================================================
+# post.py    Figures of the step attenuator benches
+# ==============================================================================
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from fleck.errors import FleckError
+
+STATES      = ("00", "01", "10", "11")
+STEPS_DB    = {"01": 4.0, "10": 4.0, "11": 8.0}
+FREQ_TOL_HZ = 1.0e3
+
+
+class BenchError(FleckError):
+    """A bench output that is missing, garbled or cannot give its figure."""
+
+
+# ------------------------------------------------------------------------------
+# Readers
+# ------------------------------------------------------------------------------
+
+def _numbers(line, count, where):
+    fields = line.split()
+    if len(fields) != count:
+        raise BenchError(f"{where}: {len(fields)} fields where {count} are expected")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise BenchError(f"{where}: a field is not a number") from None
+    if not all(math.isfinite(value) for value in values):
+        raise BenchError(f"{where}: a field is not finite")
+    return values
+
+
+def _lines(path, what):
+    path = Path(path)
+    try:
+        return path.read_text().splitlines()
+    except FileNotFoundError:
+        raise BenchError(f"{path}: {what} not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path}: {what} cannot be read ({error})") from None
+
+
+def read_touchstone(path):
+    """Frequencies and S matrices of a two-port Touchstone file in RI format."""
+    option = None
+    rows = []
+    for number, line in enumerate(_lines(path, "Touchstone file"), 1):
+        text = line.split("!", 1)[0].strip()
+        if not text:
+            continue
+        where = f"{path}:{number}"
+        if text.startswith("#"):
+            if option is not None:
+                raise BenchError(f"{where}: a second option line")
+            option = text[1:].upper().split()
+            if option[:3] != ["HZ", "S", "RI"] or len(option) != 5 or option[3] != "R":
+                raise BenchError(f"{where}: option line '{text}' is not '# Hz S RI R <z0>'")
+            try:
+                z0 = float(option[4])
+            except ValueError:
+                raise BenchError(f"{where}: reference impedance '{option[4]}' is not a number") from None
+            continue
+        if option is None:
+            raise BenchError(f"{where}: data before the option line")
+        rows.append(_numbers(text, 9, where))
+    if option is None:
+        raise BenchError(f"{path}: no option line")
+    if not rows:
+        raise BenchError(f"{path}: no data")
+
+    data = np.array(rows)
+    freq = data[:, 0]
+    if np.any(np.diff(freq) <= 0):
+        raise BenchError(f"{path}: frequencies do not rise")
+    pairs = data[:, 1::2] + 1j * data[:, 2::2]
+    # Touchstone order of a two-port: S11 S21 S12 S22
+    s = np.empty((len(freq), 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = pairs.T
+    return freq, s, z0
+
+
+def read_ports(path):
+    """Frequencies and complex V(1), V(2), I(VP1), I(VP2) written by wrdata."""
+    rows = []
+    for number, line in enumerate(_lines(path, "port data"), 1):
+        if line.strip():
+            rows.append(_numbers(line, 12, f"{path}:{number}"))
+    if not rows:
+        raise BenchError(f"{path}: no data")
+    data = np.array(rows)
+    freq = data[:, 0]
+    for column in (3, 6, 9):
+        if not np.allclose(data[:, column], freq, rtol=0, atol=FREQ_TOL_HZ):
+            raise BenchError(f"{path}: the vectors do not share one frequency axis")
+    values = data[:, 1::3] + 1j * data[:, 2::3]
+    return freq, values
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def _index(freq, frequency, where):
+    k = int(np.argmin(np.abs(freq - frequency)))
+    if abs(freq[k] - frequency) > FREQ_TOL_HZ:
+        raise BenchError(f"{where}: no point at {frequency:g} Hz")
+    return k
+
+
+def db(x):
+    return 20.0 * np.log10(np.abs(x))
+
+
+def sparam_figures(networks, frequency):
+    """Figures at one frequency from the S matrices of the four states.
+
+    networks maps each state code to (freq, s). The phase of S21 is unwrapped
+    along each sweep, which must start well below the band."""
+    missing = [code for code in STATES if code not in networks]
+    if missing:
+        raise BenchError(f"states {', '.join(missing)} are missing")
+
+    loss, s11, s22, phase = {}, {}, {}, {}
+    for code in STATES:
+        freq, s = networks[code]
+        k = _index(freq, frequency, f"state {code}")
+        loss[code] = -float(db(s[k, 1, 0]))
+        s11[code] = -float(db(s[k, 0, 0]))
+        s22[code] = -float(db(s[k, 1, 1]))
+        phase[code] = float(np.degrees(np.unwrap(np.angle(s[:k + 1, 1, 0])))[k])
+
+    errors = {code: abs(loss[code] - loss["00"] - step) for code, step in STEPS_DB.items()}
+    return {
+        "step_error_db":         max(errors.values()),
+        "insertion_loss_db":     loss["00"],
+        "return_loss_db":        min(s11.values()),
+        "output_return_loss_db": min(s22.values()),
+        "phase_spread_deg":      max(phase.values()) - min(phase.values()),
+    }, {"loss_db": loss, "step_error_db": errors, "s11_db": s11, "s22_db": s22, "phase_deg": phase}
+
+
+def port_impedance(first, second):
+    """Z of a two-port from two excitations: Z = V I^-1, with the current
+    taken into the network (the port sources report it the other way)."""
+    volts = np.stack([first[:, :2], second[:, :2]], axis=-1)
+    amps = -np.stack([first[:, 2:], second[:, 2:]], axis=-1)
+    if np.any(np.abs(np.linalg.det(amps)) == 0):
+        raise BenchError("the two excitations are not independent")
+    return volts @ np.linalg.inv(amps)
+
+
+def skrf_delta_db(networks, impedances, z0, frequency):
+    """Largest difference of |S21| and |S11| in dB at one frequency between
+    the ngspice S-parameters and scikit-rf's conversion of Z."""
+    import skrf
+
+    worst = 0.0
+    for code in STATES:
+        freq, s = networks[code]
+        zfreq, z = impedances[code]
+        k = _index(freq, frequency, f"state {code}")
+        j = _index(zfreq, frequency, f"state {code} port data")
+        theirs = skrf.network.z2s(z[j:j + 1], z0)[0]
+        for row, column in ((1, 0), (0, 0)):
+            delta = abs(float(db(s[k, row, column]) - db(theirs[row, column])))
+            if not math.isfinite(delta):
+                raise BenchError(f"state {code}: S{row + 1}{column + 1} is not finite")
+            worst = max(worst, delta)
+    return worst
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def sparam_bench(folder, frequency):
+    folder = Path(folder)
+    networks, impedances, z0 = {}, {}, None
+    for code in STATES:
+        freq, s, ref = read_touchstone(folder / f"sparam_{code}.s2p")
+        if z0 is not None and ref != z0:
+            raise BenchError(f"state {code}: reference impedance {ref} ohm differs from {z0} ohm")
+        z0 = ref
+        networks[code] = (freq, s)
+        f1, first = read_ports(folder / f"ports_{code}_p1.txt")
+        f2, second = read_ports(folder / f"ports_{code}_p2.txt")
+        if len(f1) != len(f2) or np.any(np.abs(f1 - f2) > FREQ_TOL_HZ):
+            raise BenchError(f"state {code}: the two AC runs have different frequencies")
+        impedances[code] = (f1, port_impedance(first, second))
+
+    figures, detail = sparam_figures(networks, frequency)
+    figures["skrf_delta_db"] = skrf_delta_db(networks, impedances, z0, frequency)
+    return figures, detail
+
+
+_IDD = re.compile(r"^\s*idd_(\d\d)_na\s*=\s*(\S+)\s*$")
+
+
+def supply_figures(log_text):
+    """Largest static current of the four states from the bench's log."""
+    currents = {}
+    for line in log_text.splitlines():
+        match = _IDD.match(line)
+        if not match:
+            continue
+        code, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise BenchError(f"idd_{code}_na = {text} is not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"idd_{code}_na = {text} is not finite")
+        if code in currents:
+            raise BenchError(f"idd_{code}_na is printed twice")
+        currents[code] = value
+    missing = [code for code in STATES if code not in currents]
+    if missing:
+        raise BenchError(f"no current printed for states {', '.join(missing)}")
+    return {"idd_max_na": max(currents.values())}, currents
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="fleck.post", description="Figures of a bench run")
+    parser.add_argument("bench", choices=("sparam", "supply"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--frequency", type=float, default=2.45e9, help="Hz")
+    args = parser.parse_args(argv)
+    if not args.dir:
+        print("fleck.post: error: no run folder (--dir or SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+
+    try:
+        if args.bench == "sparam":
+            figures, detail = sparam_bench(args.dir, args.frequency)
+            for code in STATES:
+                print(f"state {code}: loss {detail['loss_db'][code]:.4f} dB, "
+                      f"S11 {-detail['s11_db'][code]:.3f} dB, S22 {-detail['s22_db'][code]:.3f} dB, "
+                      f"phase {detail['phase_deg'][code]:.3f} deg")
+        else:
+            figures, _ = supply_figures(_read_log(Path(args.dir) / "run.log"))
+    except FleckError as error:
+        print(f"fleck.post: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def _read_log(path):
+    return "\n".join(_lines(path, "bench log"))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

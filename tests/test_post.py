@@ -1,0 +1,324 @@
+# ==============================================================================
+# test_post.py    Figures of the sparam and supply benches
+# ==============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+from fleck.post import (BenchError, port_impedance, read_touchstone, skrf_delta_db,
+                        sparam_bench, sparam_figures, supply_figures)
+
+ROOT    = Path(__file__).resolve().parents[1]
+FIXTURE = Path(__file__).parent / "fixtures" / "sparam_tt_27c"
+STATES  = ("00", "01", "10", "11")
+BAND    = 2.45e9
+FREQ    = np.arange(1, 61) * 50e6
+FIGURES = {"step_error_db", "insertion_loss_db", "return_loss_db", "output_return_loss_db",
+           "phase_spread_deg", "skrf_delta_db"}
+
+
+# ------------------------------------------------------------------------------
+# Synthetic networks
+# ------------------------------------------------------------------------------
+
+def two_port(loss_db, s11_db, s22_db, phase_deg, freq=FREQ):
+    """Reciprocal two-port whose S21 phase is linear in frequency."""
+    s = np.zeros((len(freq), 2, 2), dtype=complex)
+    s21 = 10.0 ** (-loss_db / 20.0) * np.exp(1j * np.radians(phase_deg * freq / BAND))
+    s[:, 1, 0] = s[:, 0, 1] = s21
+    s[:, 0, 0] = 10.0 ** (s11_db / 20.0)
+    s[:, 1, 1] = 10.0 ** (s22_db / 20.0)
+    return freq, s
+
+
+def networks(**changes):
+    """Four states at 1/5/5/9 dB loss, with some values changed."""
+    values = {
+        "loss_db":   {"00": 1.0, "01": 5.0, "10": 5.0, "11": 9.0},
+        "s11_db":    dict.fromkeys(STATES, -20.0),
+        "s22_db":    dict.fromkeys(STATES, -20.0),
+        "phase_deg": dict.fromkeys(STATES, -10.0),
+    }
+    for name, change in changes.items():
+        values[name].update(change)
+    return {code: two_port(*(values[name][code] for name in values)) for code in STATES}
+
+
+def figure(name, **changes):
+    return sparam_figures(networks(**changes), BAND)[0][name]
+
+
+def tee_impedance(freq=FREQ):
+    """Z of a resistive tee, 20 and 30 ohm arms on a 100 ohm leg."""
+    z = np.array([[120.0, 100.0], [100.0, 130.0]], dtype=complex)
+    return np.broadcast_to(z, (len(freq), 2, 2)).copy()
+
+
+# ------------------------------------------------------------------------------
+# Figure arithmetic
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, changes, value", [
+    ("step_error_db",         {"loss_db": {"11": 9.51}},   0.51),
+    ("step_error_db",         {"loss_db": {"11": 9.49}},   0.49),
+    ("step_error_db",         {"loss_db": {"01": 5.51}},   0.51),
+    ("step_error_db",         {"loss_db": {"01": 5.49}},   0.49),
+    ("step_error_db",         {"loss_db": {"10": 4.49}},   0.51),
+    ("insertion_loss_db",     {"loss_db": {"00": 3.01}},   3.01),
+    ("insertion_loss_db",     {"loss_db": {"00": 2.99}},   2.99),
+    ("insertion_loss_db",     {"loss_db": {"00": 2.01}},   2.01),
+    ("insertion_loss_db",     {"loss_db": {"00": 1.99}},   1.99),
+    ("return_loss_db",        {"s11_db": {"10": -9.99}},   9.99),
+    ("return_loss_db",        {"s11_db": {"10": -10.01}},  10.01),
+    ("output_return_loss_db", {"s22_db": {"01": -9.99}},   9.99),
+    ("output_return_loss_db", {"s22_db": {"01": -10.01}},  10.01),
+    ("phase_spread_deg",      {"phase_deg": {"11": -1.99}}, 8.01),
+    ("phase_spread_deg",      {"phase_deg": {"11": -2.01}}, 7.99),
+])
+def test_figure_at_its_limit(name, changes, value):
+    assert figure(name, **changes) == pytest.approx(value, abs=1e-9)
+
+
+@pytest.mark.parametrize("delta_db, code, row, column", [
+    (0.051, "10", 1, 0),
+    (0.049, "10", 1, 0),
+    (0.051, "01", 0, 0),
+    (0.049, "01", 0, 0),
+])
+def test_skrf_delta_at_its_limit(delta_db, code, row, column):
+    impedances = {state: (FREQ, tee_impedance()) for state in STATES}
+    ours = {state: (FREQ, skrf.network.z2s(tee_impedance(), 50.0)) for state in STATES}
+    ours[code][1][:, row, column] *= 10.0 ** (delta_db / 20.0)
+
+    assert skrf_delta_db(ours, impedances, 50.0, BAND) == pytest.approx(delta_db, abs=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Worst of the states, both orders
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, changes, value", [
+    ("step_error_db",         {"loss_db": {"01": 5.6, "10": 5.3}},             0.6),
+    ("step_error_db",         {"loss_db": {"01": 5.3, "10": 5.7}},             0.7),
+    ("return_loss_db",        {"s11_db": {"00": -11.0, "11": -14.0}},          11.0),
+    ("return_loss_db",        {"s11_db": {"00": -14.0, "11": -12.0}},          12.0),
+    ("output_return_loss_db", {"s22_db": {"00": -11.0, "11": -14.0}},          11.0),
+    ("output_return_loss_db", {"s22_db": {"00": -14.0, "11": -12.0}},          12.0),
+    ("phase_spread_deg",      {"phase_deg": {"00": -4.0, "11": -11.0}},        7.0),
+    ("phase_spread_deg",      {"phase_deg": {"00": -11.0, "11": -4.0}},        7.0),
+    ("phase_spread_deg",      {"phase_deg": {"00": -12.0, "10": -6.0}},        6.0),
+])
+def test_worst_state_in_either_order(name, changes, value):
+    assert figure(name, **changes) == pytest.approx(value, abs=1e-9)
+
+
+def test_phase_spread_across_the_wrap():
+    # The 10 and 11 states pass -180 deg below the band and read +179/+177 deg wrapped
+    phases = {"00": -177.0, "01": -179.5, "10": -181.0, "11": -183.0}
+    figures, detail = sparam_figures(networks(phase_deg=phases), BAND)
+
+    assert figures["phase_spread_deg"] == pytest.approx(6.0, abs=1e-9)
+    assert detail["phase_deg"]["11"] == pytest.approx(-183.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("currents, value", [
+    ({"00": 3.0, "01": 100.01, "10": 5.0, "11": 4.0}, 100.01),
+    ({"00": 3.0, "01": 99.99, "10": 5.0, "11": 4.0},  99.99),
+    ({"00": 60.0, "01": 2.0, "10": 5.0, "11": 40.0},  60.0),
+    ({"00": 40.0, "01": 2.0, "10": 5.0, "11": 60.0},  60.0),
+])
+def test_supply_largest_current(currents, value):
+    log = "\n".join(["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+                    + [f"idd_{code}_na = {current}" for code, current in currents.items()])
+
+    assert supply_figures(log)[0]["idd_max_na"] == pytest.approx(value, abs=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Sign and sense
+# ------------------------------------------------------------------------------
+
+def test_four_db_more_loss_is_no_step_error():
+    assert figure("step_error_db") == pytest.approx(0.0, abs=1e-9)
+
+
+def test_touchstone_column_order(tmp_path):
+    path = tmp_path / "order.s2p"
+    path.write_text("# Hz S RI R 50\n2.45e9 0.1 0.0 0.5 0.0 0.2 0.0 0.3 0.0\n")
+    _, s, z0 = read_touchstone(path)
+
+    assert z0 == 50.0
+    assert np.allclose(s[0], [[0.1, 0.2], [0.5, 0.3]], rtol=0, atol=0)
+
+
+def test_port_impedance_takes_current_into_the_network():
+    z = tee_impedance()
+    runs = []
+    for port in (0, 1):
+        # 1 V behind 50 ohm on the driven port, 50 ohm on the other
+        drive = np.zeros((len(FREQ), 2), dtype=complex)
+        drive[:, port] = 1.0
+        into = np.linalg.solve(z + 50.0 * np.eye(2), drive[..., None])[..., 0]
+        volts = (z @ into[..., None])[..., 0]
+        runs.append(np.concatenate([volts, -into], axis=1))
+
+    assert np.allclose(port_impedance(*runs), z, rtol=1e-12, atol=0)
+
+
+@pytest.fixture
+def run_folder(tmp_path):
+    folder = tmp_path / "tt_27c"
+    shutil.copytree(FIXTURE, folder)
+    return folder
+
+
+def test_fixture_agrees_with_skrf(run_folder):
+    assert sparam_bench(run_folder, BAND)[0]["skrf_delta_db"] < 1e-3
+
+
+def test_reversed_currents_are_caught(run_folder):
+    for run in ("p1", "p2"):
+        path = run_folder / f"ports_01_{run}.txt"
+        data = np.loadtxt(path)
+        data[:, [7, 8, 10, 11]] *= -1.0
+        np.savetxt(path, data, fmt="%.10e")
+
+    assert sparam_bench(run_folder, BAND)[0]["skrf_delta_db"] > 1.0
+
+
+# ------------------------------------------------------------------------------
+# Missing and garbled inputs
+# ------------------------------------------------------------------------------
+
+def rewrite(path, change):
+    path.write_text("\n".join(change(path.read_text().splitlines())) + "\n")
+
+
+def first_row(lines):
+    return next(k for k, line in enumerate(lines) if line.strip()[:1].isdigit())
+
+
+def garble_number(lines):
+    k = first_row(lines)
+    fields = lines[k].split()
+    fields[3] = fields[3].replace("e", "x")
+    return lines[:k] + [" ".join(fields)] + lines[k + 1:]
+
+
+def eight_fields(lines):
+    k = first_row(lines)
+    return lines[:k] + [" ".join(lines[k].split()[:8])] + lines[k + 1:]
+
+
+def swap_rows(lines):
+    k = first_row(lines)
+    return lines[:k] + [lines[k + 1], lines[k]] + lines[k + 2:]
+
+
+TOUCHSTONE_FAULTS = {
+    "garbled_number": garble_number,
+    "eight_fields":   eight_fields,
+    "no_option":      lambda lines: [line for line in lines if not line.startswith("#")],
+    "ma_format":      lambda lines: [line.replace("# Hz S RI", "# Hz S MA") for line in lines],
+    "db_format":      lambda lines: [line.replace("# Hz S RI", "# Hz S DB") for line in lines],
+    "falling_freq":   swap_rows,
+}
+
+
+@pytest.mark.parametrize("fault", TOUCHSTONE_FAULTS)
+def test_garbled_touchstone_fails(run_folder, fault):
+    path = run_folder / "sparam_10.s2p"
+    before = path.read_text()
+    rewrite(path, TOUCHSTONE_FAULTS[fault])
+    assert path.read_text() != before
+
+    with pytest.raises(BenchError):
+        sparam_bench(run_folder, BAND)
+
+
+@pytest.mark.parametrize("name", ["sparam_10.s2p", "ports_01_p2.txt"])
+def test_missing_file_fails(run_folder, name):
+    (run_folder / name).unlink()
+
+    with pytest.raises(BenchError):
+        sparam_bench(run_folder, BAND)
+
+
+def test_garbled_ports_file_fails(run_folder):
+    rewrite(run_folder / "ports_11_p1.txt",
+            lambda lines: [lines[0].replace(lines[0].split()[4], "abc", 1)] + lines[1:])
+
+    with pytest.raises(BenchError):
+        sparam_bench(run_folder, BAND)
+
+
+def test_sweep_without_band_point_fails():
+    states = networks()
+    states["01"] = two_port(5.0, -20.0, -20.0, -10.0, freq=FREQ + 10e6)
+
+    with pytest.raises(BenchError):
+        sparam_figures(states, BAND)
+
+
+def test_missing_state_fails():
+    states = networks()
+    del states["10"]
+
+    with pytest.raises(BenchError):
+        sparam_figures(states, BAND)
+
+
+@pytest.mark.parametrize("lines", [
+    ["idd_00_na = 1.5", "idd_01_na = 2.5", "idd_11_na = 3.5"],
+    ["idd_00_na = 1.5", "idd_01_na = nan", "idd_10_na = 2.5", "idd_11_na = 3.5"],
+    ["idd_00_na = 1.5", "idd_01_na = abc", "idd_10_na = 2.5", "idd_11_na = 3.5"],
+    ["idd_00_na = 1.5", "idd_01_na = 2.5", "idd_10_na = 2.5", "idd_11_na = 3.5", "idd_11_na = 3.5"],
+], ids=["missing_state", "nan", "not_a_number", "printed_twice"])
+def test_bad_supply_log_fails(lines):
+    with pytest.raises(BenchError):
+        supply_figures("\n".join(lines))
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def post(*args):
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    return subprocess.run([sys.executable, "-m", "fleck.post", *args], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=120)
+
+
+def test_command_prints_six_figures(run_folder):
+    result = post("sparam", "--dir", str(run_folder))
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    expected = sparam_bench(run_folder, BAND)[0]
+
+    assert result.returncode == 0, result.stderr
+    assert set(printed) == FIGURES
+    for name, value in printed.items():
+        assert float(value) == pytest.approx(expected[name], rel=1e-5, abs=1e-9)
+
+
+def test_command_fails_on_missing_file(run_folder):
+    (run_folder / "ports_11_p1.txt").unlink()
+    result = post("sparam", "--dir", str(run_folder))
+
+    assert result.returncode != 0
+    assert "error" in result.stderr
+    assert not re.search(r"^\w+ = ", result.stdout, re.MULTILINE)
+
+
+def test_command_fails_without_folder():
+    result = post("sparam")
+
+    assert result.returncode != 0
+    assert "error" in result.stderr

@@ -26,26 +26,42 @@ The loop stops with a named error for a value that is not positive, a segment un
 
 The design record holds the chosen values, the closed-form starting values, and a report of each pass with the step errors, return loss of every state and phase spread at every corner.
 
-## 3 Sign-off
+## 3 Block and benches
+
+The step attenuator (cells/step_attenuator.spice) contains two copies of the sized pi stage in cascade and one control inverter per stage. The design input designs/step_attenuator.toml holds the inverter sizes (L = 0.5 um) and the bench sweep. Stage 1 attenuates when B0 is high and stage 2 when B1 is high. Each bit drives the shunt switches of its stage directly and the series switch through its inverter, and all gates are fed through the stage's poly resistors.
+
+`fleck render-block` writes the block's schematic and its Magic script, which reads the stage's GDS, places the two stages one above the other and joins the output bar of stage 1 to the input bar of stage 2 with a met3 strap. The shunt legs of both stages return to the VSS port through a met3 ground plate over the stages' left rings, because a return through the 0.8 um met1 rings cut the 8 dB step by about 0.4 dB (Step attenuator block after extraction, Section 3). A p+ ring surrounds the block.
+
+`fleck render-benches` writes the two benches that signoff runs (benches/).
+
+| Bench  | Analysis | Figures |
+|--------|----------|---------|
+| sparam | .sp with 50 ohm ports from 0.05 to 3 GHz in all four states, and two AC runs per state with one port driven at a time | step_error_db, insertion_loss_db, return_loss_db, output_return_loss_db, phase_spread_deg, skrf_delta_db |
+| supply | .op in all four states | idd_max_na |
+
+Each sparam run writes a Touchstone file of each state (sparam_00.s2p to sparam_11.s2p) in its run folder. The post script `python3 -m fleck.post` reads these files and prints the figures at 2.45 GHz. It also rebuilds each state from the Z-parameters of the AC runs with scikit-rf and prints the largest difference of |S21| and |S11| as skrf_delta_db. The post scripts need Fleck's Python environment first on PATH, which `make test` arranges. A missing or garbled output file fails the bench.
+
+## 4 Sign-off
 
 The project is signed off by `signoff`, a tool that the project needs and does not ship. `signoff run signoff/step_attenuator.toml` judges the layouts, their extraction, the committed views and the specification rows. The last line that it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason.
 
 The limits files in signoff/ are the locked specification, copied unchanged from the project's lock with `rsync -rl --exclude pending ../shared/lock/ .`, and are never edited.
 
-## 4 Requirements
+## 5 Requirements
 
 The flow needs Python 3.11 or later with the packages of pyproject.toml, ngspice, Magic, Netgen, KLayout, `signoff`, and the sky130A PDK under `$PDK_ROOT`. Models are loaded from `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`. `.ci/run` sets up a fresh Python environment and calls `make test`.
 
-## 5 Layout of the repository
+## 6 Layout of the repository
 
 The folders are listed below.
 
 | Folder     | Contents |
 |------------|----------|
 | fleck/     | The Python package: relations, characterisation, sizing, writers |
-| templates/ | Jinja2 templates of netlists and Magic Tcl |
+| templates/ | Jinja2 templates of netlists, benches and Magic Tcl |
 | designs/   | Design inputs, the design records that Fleck writes, and the switch tables (designs/tables/) |
 | cells/     | Schematic netlists of each cell, rendered by Fleck |
+| benches/   | ngspice benches that signoff runs, rendered by Fleck |
 | signoff/   | signoff configurations, the locked limits and the pending list |
 | doc/       | The design review table and short reports |
 | tests/     | pytest cases; cases/ holds own inputs, fixtures/ outside files, faults/ patches |
