@@ -16,6 +16,7 @@ MIN_GATE_LENGTH_UM     = 0.15
 MIN_FINGER_WIDTH_UM    = 0.42
 MAX_SHUNT_RON_FRACTION = 0.1
 MIN_GATE_RESISTOR_UM   = 1.0
+MIN_BODY_RESISTOR_UM   = 5.0
 MIN_INVERTER_WIDTH_UM  = 0.6
 MAX_INVERTER_WIDTH_UM  = 5.0
 
@@ -129,6 +130,7 @@ SCHEMA = {
     },
     "switch": {
         "length_um":          (float, _at_least(MIN_GATE_LENGTH_UM)),
+        "series_width_min_um": (float, _positive),
         "series_width_max_um": (float, _positive),
         "series_finger_um":   (float, _at_least(MIN_FINGER_WIDTH_UM)),
         "shunt_ron_fraction": (float, _shunt_ron_fraction),
@@ -147,6 +149,7 @@ SCHEMA = {
         "shunt_width_um":     (float, _narrow_kit_width),
         "shunt_count":        (int,   _at_least(2)),
         "gate_length_um":     (float, _at_least(MIN_GATE_RESISTOR_UM)),
+        "body_length_um":     (float, _at_least(MIN_BODY_RESISTOR_UM)),
     },
 }
 
@@ -247,11 +250,14 @@ def load_design(path):
 
     # Whole fingers
     switch = design["switch"]
-    fingers = switch["series_width_max_um"] / switch["series_finger_um"]
-    if fingers < 1 or abs(fingers - round(fingers)) > 1e-6:
-        raise DesignError(f"{path}: switch.series_width_max_um = {switch['series_width_max_um']!r} "
-                          f"must be a whole number of series_finger_um "
-                          f"({switch['series_finger_um']!r})")
+    for key in ("series_width_min_um", "series_width_max_um"):
+        fingers = switch[key] / switch["series_finger_um"]
+        if fingers < 1 or abs(fingers - round(fingers)) > 1e-6:
+            raise DesignError(f"{path}: switch.{key} = {switch[key]!r} must be a whole number "
+                              f"of series_finger_um ({switch['series_finger_um']!r})")
+    if switch["series_width_min_um"] > switch["series_width_max_um"]:
+        raise DesignError(f"{path}: switch.series_width_min_um = {switch['series_width_min_um']!r} "
+                          f"exceeds series_width_max_um = {switch['series_width_max_um']!r}")
 
     _check_kit(path, design)
     return design

@@ -124,14 +124,14 @@ def measure_commands(values, frequency_hz):
 
 
 def share_commands(values, drive_v=0.01):
-    """DC share of the input shunt leg that lies below Rp, in the 11 state.
+    """DC share of the input shunt leg taken by the switch, in the 11 state.
 
-    The leg is IN, Rp, NA, M2a and VSS in series, so V(NA) / V(IN) is Ron2 and
-    its wiring over the whole leg.
+    The leg is IN, M2a, NA, Rp and VSS in series, so 1 - V(NA) / V(IN) is
+    Ron2 and its wiring over the whole leg.
     """
     lines = [f"alterparam {k}={values[k]:.9g}" for k in PARAMETERS]
     return lines + ["reset", f"alter vs11 dc={drive_v:g}", "op",
-                    "let shunt_share = v(xa11.na) / v(i11)", 'echo "shunt_share = $&shunt_share"']
+                    "let shunt_share = 1 - v(xa11.na) / v(i11)", 'echo "shunt_share = $&shunt_share"']
 
 
 def expected_figures():

@@ -21,6 +21,7 @@ REQUIRED = {
     "rs":     ("device", "width_um", "length_um", "count", "total_ohm"),
     "rp":     ("device", "width_um", "length_um", "count", "total_ohm"),
     "gate":   ("device", "width_um", "length_um"),
+    "body":   ("device", "width_um", "length_um"),
 }
 
 

@@ -47,6 +47,7 @@ def stage_context(record, record_name, gds_out):
         "rs":               SimpleNamespace(**record["rs"]),
         "rp":               SimpleNamespace(**record["rp"]),
         "gate":             SimpleNamespace(**record["gate"]),
+        "body":             SimpleNamespace(**record["body"]),
     }
 
 

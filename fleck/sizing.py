@@ -129,7 +129,7 @@ class StageBench:
         return {name: s_parameters(f) for name, f in figures.items()}
 
     def shunt_share(self, lengths, fingers=None):
-        """Share of the input shunt leg below Rp at each corner."""
+        """Share of the input shunt leg taken by the switch at each corner."""
         values = dict(self.values, rs_l=lengths[0], rp_l=lengths[1])
         if fingers is not None:
             values.update(m1_m=fingers[0], m2_m=fingers[1])
@@ -235,6 +235,7 @@ def size_pi_stage(design, run_dir, table, extract=None, corners=None):
 
     # Provisional record for the schematic in the loop
     n1_max = series_fingers(switch["series_width_max_um"], wf1)
+    n1_min = max(MIN_SERIES, series_fingers(switch["series_width_min_um"], wf1))
     first = candidate(n1_max, shunt_floor(n1_max))
     rs_arr = pick_series_arm(first["rs"], arrays["series_width_um"], arrays["series_count"])
     rp_arr = pick_shunt_arm(first["rp"], arrays["shunt_width_um"], arrays["shunt_count"])
@@ -252,7 +253,7 @@ def size_pi_stage(design, run_dir, table, extract=None, corners=None):
         for _ in range(SHARE_ROUNDS):
             # Widths for the step spread
             search = []
-            for n1 in range(MIN_SERIES, n1_max + 1, 2):
+            for n1 in range(n1_min, n1_max + 1, 2):
                 floor = max(shunt_floor(n1), shunt_least)
                 for n2 in range(floor, floor + 2 * SHUNT_CHOICES, 2):
                     start = candidate(n1, n2)
@@ -262,7 +263,8 @@ def size_pi_stage(design, run_dir, table, extract=None, corners=None):
             passing = [s for s in search if s[2] < loop["width_budget_db"]]
             if not passing:
                 best = min(search, key=lambda s: s[2])
-                raise SizingError(f"no series width up to {n1_max * wf1:g} um holds the centred "
+                raise SizingError(f"no series width from {n1_min * wf1:g} to {n1_max * wf1:g} um "
+                                  f"holds the centred "
                                   f"step error under {loop['width_budget_db']} dB; the best is "
                                   f"{best[2]:.3f} dB at {best[0]} and {best[1]} fingers")
             n1, n2, width_error = min(passing, key=lambda s: (s[0] * wf1 + 2 * s[1] * wf2, s[2]))
@@ -412,6 +414,11 @@ def stage_record(design, ron_tt, n1, n2, start, rs, rp):
             "device":    GATE_DEVICE,
             "width_um":  GATE_WIDTH_UM,
             "length_um": arrays["gate_length_um"],
+        },
+        "body": {
+            "device":    GATE_DEVICE,
+            "width_um":  GATE_WIDTH_UM,
+            "length_um": arrays["body_length_um"],
         },
     }
 

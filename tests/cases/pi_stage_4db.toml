@@ -18,6 +18,7 @@ frequency_ghz = 2.45
 
 [switch]
 length_um           = 0.15
+series_width_min_um = 20.0
 series_width_max_um = 320.0
 series_finger_um    = 5.0
 shunt_ron_fraction  = 0.1
@@ -47,3 +48,4 @@ series_count    = 6
 shunt_width_um  = 2.85
 shunt_count     = 2
 gate_length_um  = 4.0
+body_length_um  = 10.0

@@ -18,7 +18,7 @@ The project is driven by two make targets.
 A pi stage is sized in four steps, each of which `fleck size` runs from the design input.
 
 1. The switch table (designs/tables/nfet_01v8_switch.csv, written by `python -m fleck.tables`) gives Ron and Coff per micron of sky130_fd_pr__nfet_01v8 at L = 0.15 um at the nine locked corners, one ngspice process per corner.
-2. The width search starts the shunt switch at Ron2 of the stated fraction of the shunt leg at the corner of highest Ron, and picks the narrowest series switch whose step error over the nine corners, once centred, stays under the width budget of the design input. Once the loop has centred the stage, the share of the shunt leg below Rp is measured at every corner on the schematic, and a share over the fraction widens the shunt switch and repeats the search.
+2. The width search starts the shunt switch at Ron2 of the stated fraction of the shunt leg at the corner of highest Ron, and picks the narrowest series switch, from the least width of the design input, whose step error over the nine corners, once centred, stays under the width budget. Once the loop has centred the stage, the share of the shunt leg taken by the switch is measured at every corner on the schematic, and a share over the fraction widens the shunt switch and repeats the search.
 3. The absorption loop moves Rs and Rp with a bounded Broyden step until the 8 dB step of two cascaded stages is centred between its extreme corners and the input is matched at tt 27 C. Each corner keeps one ngspice process, and its library, for the whole loop.
 4. With `--extract`, the stage is drawn, extracted with `signoff extract`, and the loop runs again on the extracted netlist, so that routing is absorbed. A stage whose lengths move is drawn and extracted once more and checked. The share of the shunt leg on the extracted stage holds the contacts and wiring too, and is reported, not held.
 
@@ -26,7 +26,10 @@ The loop stops with a named error for a value that is not positive, a segment un
 
 The design record holds the chosen values, the closed-form starting values, and a report of each pass with the step errors, return loss of every state and phase spread at every corner.
 
-## 3 Block and benches
+## 3 Stage, block and benches
+
+In each pi stage the series switch M1 lies across Rs, and each shunt leg is the shunt switch M2 at the RF node in series with Rp to VSS. M1 sits in a p-well over deep n-well whose body is held at VSS through a 10 um xhigh_po resistor, so that its junctions follow the RF node in the 0 dB state. Through-state capacitance of the pi stage (a report in doc/reports/) gives the capacitance of each RF node before and after these choices, and `python -m fleck.capacitance` and `python -m fleck.stage_report` give the breakdown and the figures of one extracted stage.
+
 
 The step attenuator (cells/step_attenuator.spice) contains two copies of the sized pi stage in cascade and one control inverter per stage. The design input designs/step_attenuator.toml holds the inverter sizes (L = 0.5 um) and the bench sweep. Stage 1 attenuates when B0 is high and stage 2 when B1 is high. Each bit drives the shunt switches of its stage directly and the series switch through its inverter, and all gates are fed through the stage's poly resistors.
 

@@ -6,7 +6,7 @@ The step_attenuator cell contains two copies of the sized pi stage (designs/pi_s
 
 ## 2 Figures at the locked corners
 
-The figures below come from `signoff run signoff/step_attenuator.toml` on the netlist that Magic extracts with R and C, run on this machine after `make views` on the committed sources. Every binding row was met. The following table gives each corner.
+These are the figures of the first drawn block, before the changes to its stage that Through-state capacitance of the pi stage (Section 4) records with the block's figures after them. The figures below come from `signoff run signoff/step_attenuator.toml` on the netlist that Magic extracts with R and C, run on this machine after `make views` on the committed sources. Every binding row was met. The following table gives each corner.
 
 | Corner  | Step error (dB) | 0 dB loss (dB) | Return loss (dB) | Output return loss (dB) | Phase spread (deg) | Static current (nA) |
 |---------|-------|-------|--------|--------|-------|--------|
