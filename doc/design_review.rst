@@ -16,7 +16,8 @@ The envelope detector is a pseudo-differential common-source square-law detector
 by gm/ID from a 10 nA bias.
 
 Design review of the first release plan records the faults of this plan in three rounds. The table below
-holds the eleven of the first round, and Section 4 the three cases that opened the second. Each fault is
+holds the eleven of the first round, Section 4 the three cases that opened the second, and Section 5 the
+third round with the review of the later change of the pi stage. Each fault is
 shown with a worked case from small ngspice runs on the combined SKY130 library or from lumped ABCD models.
 The plan was changed for each finding, and no limit of the specification was revised.
 
@@ -279,3 +280,71 @@ layout, which the old plan left to a later release, and no release is cut while 
 row. The plan now draws the detector in the first release and holds its rows on the extracted netlist before
 any release is cut (Sections 5.5 and 10). Only the order of work covers this now. The detector layout is not
 drawn yet and stays on the pending list.
+
+5 Third round and the change of the stage
+=========================================
+
+5.1 Findings 20 to 23
+---------------------
+
+The third round of Design review of the first release plan withdrew the tracking switch M3 and corrected the
+budgets of the paper's cell. Its four findings are now covered by signoff runs on the extracted block and by
+the one-stage measurements of Through-state capacitance of the pi stage. The figures below are from the runs
+that report names (Sections 4 and 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 40 34
+
+   * - Finding
+     - Covered by
+     - Figure
+   * - 20 M3 takes the 0 dB state's return-loss margin
+     - The return_loss row of every signoff run, and the rival cell measured once on the improved stage
+       (``python -m fleck.stage_report ... --pair --rival-m3 80 160 240``)
+     - 15.47 dB at ss 85 C for the block. With M3 of 80 um two stages give 12.48 dB, so M3 stays out.
+   * - 21 The 0 dB loss budget was about half the real figure
+     - The insertion_loss and insertion_loss_stretch rows of every signoff run
+     - 1.355 dB at ss 85 C, against 1.927 dB before the change of the stage
+   * - 22 The step budget left out the resistor corner
+     - The loop's nine locked corners with their resistor and capacitor files
+       (tests/test_loop.py, tests/test_corners.py) and the step_error row of every signoff run
+     - 0.303 dB at ff -40 C
+   * - 23 The phase budget was low by almost half
+     - The phase_difference row of every signoff run, and the one-stage phase difference of
+       ``python -m fleck.stage_report``
+     - 1.10 deg at ff 85 C for the block and 0.29 deg for one stage. The crossing runs are not made yet.
+
+5.2 Review of the change of the stage
+-------------------------------------
+
+Two changes were made to the pi stage to raise the 0 dB state's return loss and to cut the phase
+difference between the states. The shunt switch now sits at the RF node with Rp to ground, and M1 sits in
+an isolated p-well over deep n-well whose body is held at VSS through a 10 um xhigh_po resistor
+(Through-state capacitance of the pi stage, Section 1). The change was given with the specification to one
+reviewer that had no part in it. It worked cases at the worst corners by hand calculation and short ngspice
+runs on the extracted stage and block, and reported two faults.
+
+The first fault was that the shunt switch took 10.67% of the shunt leg with the final Rp, against the rule
+that holds Ron2 to at most 10% of the leg. The share was checked on the schematic only (9.09%), before the
+extraction pass moved Rp from 189.9 to 159.9 ohm, and the 8-finger shunt switch had passed the width
+budget by 0.001 dB. The sizing now checks the fraction again with the final Rp and widens the shunt switch
+from the width search on when it is exceeded. The committed stage took a second round, which gave 10
+fingers and 8.4%. This is covered by tests/test_sizing.py (the committed record and three cases of the
+repeated check).
+
+The second fault is not mended. The p-well to deep n-well junction has no device in the schematic, and
+Magic's technology file gives it 120 aF/um2, where the kit's parasitic diode model
+sky130_fd_pr__model__parasitic__diode_pw2dn gives 0.38 fF/um2 and 0.37 fF/um at zero bias. For the
+110 um2 well that is 14.8 fF extracted against 60 fF at tt 27 C. On the intermediate stage (M1 of 170 um,
+M2 of 8 fingers), the reviewer's runs with the kit's junction in place of Magic's raised the block's
+0 dB loss at ss 85 C from 1.284 to 1.420 dB and lowered its worst return loss from 16.00 to 15.89 dB and
+one stage's 0 dB return loss at ss 85 C from 21.71 to 21.46 dB. No row and no target broke. A diode in the
+schematic would fail LVS, because Magic extracts none, and the signoff run simulates Magic's netlist, so the
+signed-off figures hold the smaller capacitance. This is a listed miss.
+
+The reviewer found no fault in the Rp relation and the closed-form start, the phase, the output port and
+the two 4 dB codes, the large-signal behaviour of the 0 dB and 8 dB states up to +10 dBm (compression
+under 1 dB at +10 dBm in its runs), the settling of the body after a change of state, the noise of the body
+resistor and the static current. It did not run mismatch samples, DRC of the well, or compression on the
+extracted netlist.

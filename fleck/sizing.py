@@ -203,7 +203,29 @@ def _arrays_dict(rs, rp):
 
 
 def size_pi_stage(design, run_dir, table, extract=None, corners=None):
-    """Design input to design record: widths, centred loop and extraction pass."""
+    """Design input to design record: widths, centred loop and extraction pass.
+
+    The extraction pass moves Rp, so the shunt switch is held to its fraction
+    of the leg once more with the final Rp, and widened from the width search
+    on when it takes more.
+    """
+    fraction = design["switch"]["shunt_ron_fraction"]
+    shunt_least, taken = 2, []
+    for _ in range(SHARE_ROUNDS):
+        record = _size_once(design, run_dir, table, extract, corners, shunt_least)
+        switch = record["switch"]
+        taken.append((switch["shunt_fingers"], switch["shunt_ron_fraction"]))
+        if extract is None or switch["shunt_ron_fraction"] <= fraction:
+            switch["final_shunt_rounds"] = len(taken)
+            return record
+        shunt_least = more_shunt_fingers(switch["shunt_fingers"], switch["shunt_ron_fraction"],
+                                         fraction)
+    raise SizingError(f"with the final Rp the shunt switch still takes more than {fraction:.0%} "
+                      f"of the leg after {SHARE_ROUNDS} rounds: " +
+                      ", ".join(f"{n} fingers {s:.1%}" for n, s in taken))
+
+
+def _size_once(design, run_dir, table, extract, corners, shunt_least):
     kit      = design["design"]["kit"]
     cell     = design["design"]["cell"]
     stage    = design["stage"]
@@ -247,7 +269,6 @@ def size_pi_stage(design, run_dir, table, extract=None, corners=None):
     bench = StageBench(kit, cell, schematic_text(record, "the provisional record"), shape, freq,
                        run_dir / "schematic", corners, values)
     fraction = switch["shunt_ron_fraction"]
-    shunt_least = 2
     rounds = []
     try:
         for _ in range(SHARE_ROUNDS):

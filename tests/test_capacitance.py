@@ -3,8 +3,8 @@
 # ==============================================================================
 
 import json
-import os
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -47,9 +47,8 @@ HAND_NET       = "VG"
 HAND_TOLERANCE = 0.35
 
 # Area of each metal layer of one labelled net that lies over field (no
-# conductor of any net below it), and the perimeter of its merged shapes.
-# Runs under the Python that PYTHON_EXE names, because the project's venv lacks
-# klayout.db.
+# conductor of any net below it), and the perimeter of its merged shapes,
+# from KLayout's Python module in a process of its own.
 GEOMETRY = """
 import json, sys
 import klayout.db as db
@@ -100,10 +99,7 @@ print(json.dumps(shapes))
 
 
 def net_geometry(layout, name):
-    interpreter = os.environ.get("PYTHON_EXE")
-    if not interpreter:
-        pytest.fail("PYTHON_EXE is not set; it must name a Python that has klayout.db")
-    result = subprocess.run([interpreter, "-c", GEOMETRY, str(layout), name],
+    result = subprocess.run([sys.executable, "-c", GEOMETRY, str(layout), name],
                             capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, f"geometry script failed: {result.stderr.strip()}"
     return json.loads(result.stdout)

@@ -10,7 +10,9 @@ from fleck.errors import SizingError
 from fleck.relations import (abcd_to_s, parallel, pi_abcd, s21_db, series_abcd,
                              series_resistance, shunt_leg_resistance, through_loss_db)
 from fleck.record import load_record
-from fleck.sizing import attenuating_step_db, closed_form, series_fingers, shunt_fingers
+import fleck.sizing
+from fleck.sizing import (attenuating_step_db, closed_form, series_fingers, shunt_fingers,
+                          size_pi_stage)
 from fleck.tables import load_switch_table, ron_per_um
 
 RECORD  = Path(__file__).resolve().parent.parent / "designs" / "pi_stage.record.toml"
@@ -123,6 +125,8 @@ def test_committed_record_holds_its_rules():
     assert switch["shunt_ron_ohm"] == pytest.approx(typical / switch["shunt_width_um"], rel=1e-5)
     assert switch["shunt_ron_fraction"] == pytest.approx(switch["shunt_ron_ohm"] / leg, rel=1e-5)
     assert record["loop"]["schematic"]["corners"]["tt_27c"]["shunt_share"] <= 0.1
+    # with the final Rp too, once the extraction pass has moved it
+    assert switch["shunt_ron_fraction"] <= 0.1
     for name in ("schematic", "extracted"):
         report = record["loop"][name]
         assert report["iterations"] <= 8
@@ -130,3 +134,43 @@ def test_committed_record_holds_its_rules():
         assert set(report["corners"]) == set(CORNERS)
         assert report["worst_step_error_db"] == max(
             corner["step_error_db"] for corner in report["corners"].values())
+
+
+# ------------------------------------------------------------------------------
+# Shunt fraction with the final Rp
+# ------------------------------------------------------------------------------
+
+def fake_rounds(monkeypatch, fractions):
+    """Stand-in for one sizing round: each call takes the next fraction."""
+    calls = []
+
+    def once(design, run_dir, table, extract, corners, shunt_least):
+        calls.append(shunt_least)
+        fingers = max(8, shunt_least)
+        return {"switch": {"shunt_fingers": fingers,
+                           "shunt_ron_fraction": fractions[len(calls) - 1]}}
+
+    monkeypatch.setattr(fleck.sizing, "_size_once", once)
+    return calls
+
+
+DESIGN = {"switch": {"shunt_ron_fraction": 0.1}}
+
+
+def test_final_fraction_just_past_the_limit_widens_the_shunt_switch(monkeypatch):
+    calls = fake_rounds(monkeypatch, [0.1067, 0.0839])
+    record = size_pi_stage(DESIGN, "unused", None, extract=object())
+    assert calls == [2, 10]
+    assert record["switch"]["final_shunt_rounds"] == 2
+
+
+def test_final_fraction_at_the_limit_stops(monkeypatch):
+    calls = fake_rounds(monkeypatch, [0.1, 0.05])
+    record = size_pi_stage(DESIGN, "unused", None, extract=object())
+    assert calls == [2] and record["switch"]["final_shunt_rounds"] == 1
+
+
+def test_final_fraction_that_never_holds_fails(monkeypatch):
+    fake_rounds(monkeypatch, [0.2, 0.15, 0.12, 0.11])
+    with pytest.raises(SizingError, match="after 4 rounds"):
+        size_pi_stage(DESIGN, "unused", None, extract=object())

@@ -20,7 +20,7 @@ A pi stage is sized in four steps, each of which `fleck size` runs from the desi
 1. The switch table (designs/tables/nfet_01v8_switch.csv, written by `python -m fleck.tables`) gives Ron and Coff per micron of sky130_fd_pr__nfet_01v8 at L = 0.15 um at the nine locked corners, one ngspice process per corner.
 2. The width search starts the shunt switch at Ron2 of the stated fraction of the shunt leg at the corner of highest Ron, and picks the narrowest series switch, from the least width of the design input, whose step error over the nine corners, once centred, stays under the width budget. Once the loop has centred the stage, the share of the shunt leg taken by the switch is measured at every corner on the schematic, and a share over the fraction widens the shunt switch and repeats the search.
 3. The absorption loop moves Rs and Rp with a bounded Broyden step until the 8 dB step of two cascaded stages is centred between its extreme corners and the input is matched at tt 27 C. Each corner keeps one ngspice process, and its library, for the whole loop.
-4. With `--extract`, the stage is drawn, extracted with `signoff extract`, and the loop runs again on the extracted netlist, so that routing is absorbed. A stage whose lengths move is drawn and extracted once more and checked. The share of the shunt leg on the extracted stage holds the contacts and wiring too, and is reported, not held.
+4. With `--extract`, the stage is drawn, extracted with `signoff extract`, and the loop runs again on the extracted netlist, so that routing is absorbed. A stage whose lengths move is drawn and extracted once more and checked. The share of the shunt leg on the extracted stage holds the contacts and wiring too, and is reported, not held. Ron2 from the switch table is held to the stated fraction of the leg once more with the final Rp, and a shunt switch that takes more is widened and the sizing repeated.
 
 The loop stops with a named error for a value that is not positive, a segment under the minimum length, and eight iterations without convergence. A reflection whose imaginary part alone misses the match cannot be removed by Rs and Rp. The loop then stops once the step is centred and the real part nulled, and says so; on the schematic that is a named error, and on the extracted stage the record reports it as a target of the layout.
 
