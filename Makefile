@@ -23,7 +23,7 @@ DECKS     = $(BENCHES:%=build/benches/%.sp)
 # signoff runs the benches' post scripts as python3 from PATH
 PYTHON_BIN = $(shell $(PYTHON) -c 'import os, sys; print(os.path.dirname(sys.executable))')
 
-.PHONY: all build views test pytest signoff pending clean loop-benchmark
+.PHONY: all build views test pytest signoff pending clean loop-benchmark mc300
 .SECONDARY:
 
 all: views
@@ -97,6 +97,21 @@ views: build
 loop-benchmark: designs/pi_stage.toml designs/tables/nfet_01v8_switch.csv
 	$(PYTHON) -m fleck.benchmark $< --table designs/tables/nfet_01v8_switch.csv \
 	    --extract $(CONFIG) --runs build/runs/benchmark -o doc/reports/loop_benchmark.md
+
+# ------------------------------------------------------------------------------
+# Mismatch samples
+# ------------------------------------------------------------------------------
+# Step error of the extracted block on 300 fixed-seed mismatch samples, with
+# its first 30 against a 30-sample run, and the report written to
+# doc/reports/. Like the sign-off, it takes the layout last built in
+# build/gds, because build depends on every source and would size the stage
+# again first. Each run keeps to one core to leave the others free.
+
+mc300:
+	PATH="$(PYTHON_BIN):$$PATH" signoff sim $(CONFIG) sparam --samples 300 -j 1 --out build/mc300
+	PATH="$(PYTHON_BIN):$$PATH" signoff sim $(CONFIG) sparam --samples 30 -j 1 --out build/mc30
+	$(PYTHON) -m fleck.mismatch build/mc300 --samples 300 --first 30 --against build/mc30 \
+	    --config $(CONFIG) -o doc/reports/mismatch_300.md
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

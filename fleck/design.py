@@ -65,6 +65,10 @@ def _kit_name(value):
     return value
 
 
+def _any(value):
+    return value
+
+
 def _positive(value):
     if not value > 0:
         raise ValueError("must be positive")
@@ -174,6 +178,11 @@ BLOCK_SCHEMA = {
         "sweep_start_ghz":    (float, _positive),
         "sweep_stop_ghz":     (float, _positive),
         "sweep_points":       (int,   _at_least(2)),
+        "power_start_dbm":    (int,   _any),
+        "power_stop_dbm":     (int,   _any),
+        "settle_cycles":      (int,   _at_least(1)),
+        "measured_cycles":    (int,   _at_least(1)),
+        "steps_per_cycle":    (int,   _at_least(20)),
     },
 }
 
@@ -277,6 +286,9 @@ def load_block(path):
     if abs(steps - round(steps)) > 1e-6:
         raise DesignError(f"{path}: the sweep of {points} points from {start!r} to {stop!r} GHz "
                           f"has no point at bench.frequency_ghz = {bench['frequency_ghz']!r}")
+    if not bench["power_start_dbm"] < bench["power_stop_dbm"]:
+        raise DesignError(f"{path}: bench.power_start_dbm = {bench['power_start_dbm']!r} must lie "
+                          f"below power_stop_dbm = {bench['power_stop_dbm']!r}")
 
     _check_kit(path, design)
     return design

@@ -229,12 +229,113 @@ def supply_figures(log_text):
 
 
 # ------------------------------------------------------------------------------
+# Compression
+# ------------------------------------------------------------------------------
+
+def read_waves(path):
+    """Time and the two voltages written by wrdata on a uniform grid."""
+    rows = []
+    for number, line in enumerate(_lines(path, "transient data"), 1):
+        if line.strip():
+            rows.append(_numbers(line, 4, f"{path}:{number}"))
+    if len(rows) < 2:
+        raise BenchError(f"{path}: too few points")
+    data = np.array(rows)
+    if not np.allclose(data[:, 0], data[:, 2], rtol=0, atol=1e-15):
+        raise BenchError(f"{path}: the two vectors do not share one time axis")
+    step = np.diff(data[:, 0])
+    if np.any(step <= 0) or np.ptp(step) > 1e-3 * step.mean():
+        raise BenchError(f"{path}: the time grid is not uniform")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def fundamental(time, wave, frequency, cycles):
+    """Peak amplitude at the frequency over the last whole cycles."""
+    step = time[1] - time[0]
+    per_cycle = 1.0 / (frequency * step)
+    if abs(per_cycle - round(per_cycle)) > 1e-3:
+        raise BenchError(f"the time step {step:g} s is no whole fraction of a period")
+    count = int(round(per_cycle)) * cycles
+    if count > len(time):
+        raise BenchError(f"{len(time)} points hold fewer than {cycles} cycles")
+    t, v = time[-count:], wave[-count:]
+    return float(abs(2.0 / count * np.sum(v * np.exp(-2j * np.pi * frequency * t))))
+
+
+def compression_point(points, limit_db=1.0):
+    """Input power at which the gain has fallen by the limit from that of the
+    lowest power, by linear interpolation, and whether the sweep reached it.
+
+    points are (available input power, gain) in rising input power."""
+    if len(points) < 2:
+        raise BenchError("a power sweep needs at least two points")
+    inputs = [p for p, _ in points]
+    if any(b <= a for a, b in zip(inputs, inputs[1:])):
+        raise BenchError("the input powers do not rise")
+    target = points[0][1] - limit_db
+    for (p0, g0), (p1, g1) in zip(points, points[1:]):
+        if g1 <= target:
+            return p0 + (p1 - p0) * (g0 - target) / (g0 - g1), True
+    return points[-1][0], False
+
+
+_AVAILABLE = re.compile(r"^\s*available_dbm_(\d\d)\s*=\s*(\S+)\s*$")
+
+
+def available_powers(log_text):
+    """Available input power of each point, as the deck printed it."""
+    powers = {}
+    for line in log_text.splitlines():
+        match = _AVAILABLE.match(line)
+        if not match:
+            continue
+        index, text = int(match.group(1)), match.group(2)
+        try:
+            value = float(text)
+        except ValueError:
+            raise BenchError(f"available_dbm_{index:02d} = {text} is not a number") from None
+        if index in powers:
+            raise BenchError(f"available_dbm_{index:02d} is printed twice")
+        powers[index] = value
+    return powers
+
+
+def compression_bench(folder, frequency, cycles=10, log_name="run.log"):
+    """Input 1 dB compression point of a power sweep.
+
+    The gain is the output fundamental over half the source's, so the
+    interpolation that linearize applies to both cancels, and the input
+    power is the available power that the deck printed."""
+    folder = Path(folder)
+    files = sorted(folder.glob("compression_*.txt"))
+    if not files:
+        raise BenchError(f"{folder}: no compression_*.txt files")
+    expected = [f"compression_{k:02d}.txt" for k in range(len(files))]
+    if [f.name for f in files] != expected:
+        raise BenchError(f"{folder}: the power points are not numbered 00 to {len(files) - 1:02d}")
+    powers = available_powers("\n".join(_lines(folder / log_name, "bench log")))
+    if sorted(powers) != list(range(len(files))):
+        raise BenchError(f"{folder}: the log gives available powers for points "
+                         f"{sorted(powers)}, not for the {len(files)} files")
+    points = []
+    for k, path in enumerate(files):
+        time, source, output = read_waves(path)
+        ratio = fundamental(time, output, frequency, cycles) / (
+            fundamental(time, source, frequency, cycles) / 2.0)
+        if not ratio > 0:
+            raise BenchError(f"{path}: no output at {frequency:g} Hz")
+        points.append((powers[k], 20.0 * math.log10(ratio)))
+    p1db, reached = compression_point(points)
+    return {"input_p1db_dbm": p1db}, {"points": points, "reached": reached}
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="fleck.post", description="Figures of a bench run")
-    parser.add_argument("bench", choices=("sparam", "supply"))
+    parser.add_argument("bench", choices=("sparam", "supply", "compression"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--frequency", type=float, default=2.45e9, help="Hz")
@@ -250,6 +351,13 @@ def main(argv=None):
                 print(f"state {code}: loss {detail['loss_db'][code]:.4f} dB, "
                       f"S11 {-detail['s11_db'][code]:.3f} dB, S22 {-detail['s22_db'][code]:.3f} dB, "
                       f"phase {detail['phase_deg'][code]:.3f} deg")
+        elif args.bench == "compression":
+            figures, detail = compression_bench(args.dir, args.frequency)
+            for available, gain in detail["points"]:
+                print(f"input {available:+.2f} dBm: gain {gain:.4f} dB")
+            if not detail["reached"]:
+                print("the gain does not fall by 1 dB within the sweep: input_p1db_dbm is the top "
+                      "of the sweep, a lower bound")
         else:
             figures, _ = supply_figures(_read_log(Path(args.dir) / "run.log"))
     except FleckError as error:

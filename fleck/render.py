@@ -2,6 +2,7 @@
 # render.py    Schematic and layout script from a design record
 # ==============================================================================
 
+import math
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -98,11 +99,12 @@ def render_block(design, design_name, schematic_path, layout_path, stage_gds, gd
     return write_atomic(schematic_path, schematic), write_atomic(layout_path, layout)
 
 
-BENCHES = ("sparam", "supply")
+BENCHES = ("sparam", "supply", "compression")
 
 
 def bench_context(design, design_name):
     bench = design["bench"]
+    frequency = bench["frequency_ghz"] * 1e9
     return {
         "cell":        design["design"]["cell"],
         "design_name": design_name,
@@ -112,7 +114,19 @@ def bench_context(design, design_name):
         "points":      bench["sweep_points"],
         "states":      [SimpleNamespace(code=f"{b1}{b0}", b1=b1, b0=b0)
                         for b1 in (0, 1) for b0 in (0, 1)],
+        "frequency_hz": f"{frequency:.6g}",
+        "powers":      [SimpleNamespace(dbm=dbm, amplitude_v=source_amplitude(dbm, bench["z0_ohm"]))
+                        for dbm in range(bench["power_start_dbm"], bench["power_stop_dbm"] + 1)],
+        "steps_per_cycle": bench["steps_per_cycle"],
+        "measured_cycles": bench["measured_cycles"],
+        "step_s":      f"{1.0 / frequency / bench['steps_per_cycle']:.6g}",
+        "stop_s":      f"{(bench['settle_cycles'] + bench['measured_cycles']) / frequency:.6g}",
     }
+
+
+def source_amplitude(dbm, z0):
+    """Open-circuit peak voltage of a z0 source whose available power is dbm."""
+    return math.sqrt(8.0 * z0 * 1e-3 * 10.0 ** (dbm / 10.0))
 
 
 def render_benches(design, design_name, folder):

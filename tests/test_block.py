@@ -44,6 +44,9 @@ def test_block_input_loads():
     ("stage = \"pi_stage\"", "stage = \"pi stage\"", r"block.stage"),
     ("[inverter]", "[inverters]", r"unknown table"),
     ("[bench]", "[bench", r"not valid TOML"),
+    ("power_stop_dbm  = 10", "power_stop_dbm  = -10", r"must lie below power_stop_dbm"),
+    ("steps_per_cycle = 25", "steps_per_cycle = 19", r"steps_per_cycle .* at least 20"),
+    ("settle_cycles   = 5", "settle_cycles   = 0", r"settle_cycles .* at least 1"),
 ])
 def test_bad_block_input_fails(block_variant, old, new, message):
     path = block_variant(old, new)
@@ -93,7 +96,7 @@ def test_schematic_drives_each_stage_from_its_bit(tmp_path):
 
 def test_benches_set_each_state_from_its_code(tmp_path):
     design = load_block(BLOCK)
-    sparam, supply = render_benches(design, "the test input", tmp_path)
+    sparam, supply, compression = render_benches(design, "the test input", tmp_path)
     for deck in (sparam, supply):
         text = Path(deck).read_text()
         for code in ("00", "01", "10", "11"):
@@ -103,3 +106,19 @@ def test_benches_set_each_state_from_its_code(tmp_path):
     text = Path(sparam).read_text()
     assert text.count("sp lin 60 5e+07 3e+09") == 4
     assert "wrs2p sparam_11.s2p" in text
+
+
+def test_compression_sweep_steps_the_available_power(tmp_path):
+    design = load_block(BLOCK)
+    text = Path(render_benches(design, "the test input", tmp_path)[2]).read_text()
+    amplitudes = [float(line.split()[5]) for line in text.splitlines()
+                  if line.startswith("alter @VS[sin]")]
+    assert len(amplitudes) == 21
+    # -10 dBm available from 50 ohm is 0.2 V open-circuit peak, and each
+    # step is 1 dB
+    assert amplitudes[0] == pytest.approx(0.2, rel=1e-5)
+    ratios = [b / a for a, b in zip(amplitudes, amplitudes[1:])]
+    assert all(r == pytest.approx(10 ** (1 / 20), rel=1e-5) for r in ratios)
+    # the 0 dB state: both bits low
+    assert "VB0 B0 0 0" in text and "VB1 B1 0 0" in text
+    assert text.count("wrdata compression_") == 21

@@ -13,8 +13,10 @@ import numpy as np
 import pytest
 import skrf
 
-from fleck.post import (BenchError, port_impedance, read_touchstone, skrf_delta_db,
-                        sparam_bench, sparam_figures, supply_figures)
+from fleck.ngspice import run_deck
+from fleck.post import (BenchError, compression_bench, compression_point, fundamental,
+                        port_impedance, read_touchstone, read_waves, skrf_delta_db, sparam_bench,
+                        sparam_figures, supply_figures)
 
 ROOT    = Path(__file__).resolve().parents[1]
 FIXTURE = Path(__file__).parent / "fixtures" / "sparam_tt_27c"
@@ -322,3 +324,113 @@ def test_command_fails_without_folder():
 
     assert result.returncode != 0
     assert "error" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Compression
+# ------------------------------------------------------------------------------
+
+F0      = 2.45e9
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
+
+def sine(amplitude, cycles=20, per_cycle=32, frequency=F0):
+    time = np.arange(cycles * per_cycle + 1) / (per_cycle * frequency)
+    return time, amplitude * np.sin(2 * np.pi * frequency * time + 0.3)
+
+
+def write_waves(path, time, source, output):
+    path.write_text("".join(f" {t:.9e} {s:.9e} {t:.9e} {o:.9e}\n"
+                            for t, s, o in zip(time, source, output)))
+
+
+def test_fundamental_of_a_sine():
+    time, wave = sine(0.7)
+    assert fundamental(time, wave, F0, 10) == pytest.approx(0.7, rel=1e-6)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t: t * np.where(np.arange(len(t)) == 5, 1.001, 1.0), "not uniform"),
+    (lambda t: t * 1.01, "whole fraction"),
+])
+def test_bad_time_grid_fails(tmp_path, change, message):
+    time, wave = sine(0.5)
+    path = tmp_path / "compression_00.txt"
+    write_waves(path, change(time), wave, wave)
+    with pytest.raises(BenchError, match=message):
+        t, s, _ = read_waves(path)
+        fundamental(t, s, F0, 10)
+
+
+def test_too_few_cycles_fail():
+    time, wave = sine(0.5, cycles=5)
+    with pytest.raises(BenchError, match="fewer than 10 cycles"):
+        fundamental(time, wave, F0, 10)
+
+
+@pytest.mark.parametrize("drop, reached", [(1.01, True), (0.99, False)])
+def test_compression_just_past_and_inside_1_db(drop, reached):
+    points = [(-10.0, -1.2), (0.0, -1.2), (10.0, -1.2 - drop)]
+    p1db, found = compression_point(points)
+    assert found is reached
+    if reached:
+        assert p1db == pytest.approx(10.0 - 10.0 * 0.01 / drop)
+    else:
+        assert p1db == 10.0
+
+
+@pytest.mark.parametrize("points", [[(-10.0, -1.0)], [(0.0, -1.0), (-1.0, -1.0)]])
+def test_short_or_falling_sweep_fails(points):
+    with pytest.raises(BenchError):
+        compression_point(points)
+
+
+def test_missing_or_gapped_power_points_fail(tmp_path):
+    with pytest.raises(BenchError, match="no compression"):
+        compression_bench(tmp_path, F0)
+    time, wave = sine(0.5)
+    write_waves(tmp_path / "compression_00.txt", time, wave, wave)
+    write_waves(tmp_path / "compression_02.txt", time, wave, wave)
+    with pytest.raises(BenchError, match="not numbered"):
+        compression_bench(tmp_path, F0)
+    (tmp_path / "compression_02.txt").rename(tmp_path / "compression_01.txt")
+    with pytest.raises(BenchError, match="run.log: bench log not found"):
+        compression_bench(tmp_path, F0)
+    (tmp_path / "run.log").write_text("available_dbm_00 = -10\n")
+    with pytest.raises(BenchError, match="not for the 2 files"):
+        compression_bench(tmp_path, F0)
+    (tmp_path / "run.log").write_text("available_dbm_00 = -10\navailable_dbm_01 = -9\n")
+    # an output equal to the open-circuit source is 6 dB of gain
+    assert compression_bench(tmp_path, F0)[1]["points"][1] == (-9.0, pytest.approx(20 * np.log10(2)))
+    (tmp_path / "compression_01.txt").write_text("1.0 2.0 abc 4.0\n")
+    with pytest.raises(BenchError, match="not a number"):
+        compression_bench(tmp_path, F0)
+
+
+@pytest.mark.parametrize("log, message", [
+    ("available_dbm_00 = -10\navailable_dbm_00 = -9\n", "printed twice"),
+    ("available_dbm_00 = minus\n", "not a number"),
+])
+def test_garbled_power_log_fails(tmp_path, log, message):
+    time, wave = sine(0.5)
+    write_waves(tmp_path / "compression_00.txt", time, wave, wave)
+    (tmp_path / "run.log").write_text(log)
+    with pytest.raises(BenchError, match=message):
+        compression_bench(tmp_path, F0)
+
+
+def test_ideal_resistive_network_does_not_compress(tmp_path):
+    # A 10 ohm series resistor in place of the block: its gain between 50 ohm
+    # ports is -20 log(1 + 10/100) = -0.828 dB at every power.
+    deck = (BENCHES / "compression.sp").read_text()
+    title, body = deck.split("\n", 1)
+    dut = (".param vdd=1.8\n.subckt step_attenuator RFIN RFOUT B0 B1 VDD VSS\n"
+           "R1 RFIN RFOUT 10\n.ends step_attenuator\n")
+    run_deck(f"{title}\n{dut}{body}", tmp_path)
+    figures, detail = compression_bench(tmp_path, F0, log_name="deck.log")
+    gains = [gain for _, gain in detail["points"]]
+    assert len(gains) == 21
+    assert max(gains) - min(gains) < 1e-3
+    assert gains[0] == pytest.approx(-20 * np.log10(1.1), abs=0.01)
+    assert not detail["reached"]
+    assert figures["input_p1db_dbm"] == 10.0

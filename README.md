@@ -10,6 +10,7 @@ The project is driven by two make targets.
 |-------------|--------|
 | `make`      | Writes the switch tables, sizes every block from its design input in designs/, renders its schematic and Magic script, draws the layout into build/gds/, and refreshes the committed tables, design records and schematics |
 | `make test` | Runs pytest, runs `signoff run` on each configuration in signoff/, and prints the open items of signoff/pending |
+| `make mc300` | Runs the sparam bench on 300 mismatch samples and on 30 with `signoff sim`, and writes doc/reports/mismatch_300.md |
 
 `make build` does the first part of `make` without touching the committed files, which is what `make test` uses.
 
@@ -35,12 +36,15 @@ The step attenuator (cells/step_attenuator.spice) contains two copies of the siz
 
 `fleck render-block` writes the block's schematic and its Magic script, which reads the stage's GDS, places the two stages one above the other and joins the output bar of stage 1 to the input bar of stage 2 with a met3 strap. The shunt legs of both stages return to the VSS port through a met3 ground plate over the stages' left rings, because a return through the 0.8 um met1 rings cut the 8 dB step by about 0.4 dB (Step attenuator block after extraction, Section 3). A p+ ring surrounds the block.
 
-`fleck render-benches` writes the two benches that signoff runs (benches/).
+`fleck render-benches` writes the three benches that signoff runs (benches/).
 
 | Bench  | Analysis | Figures |
 |--------|----------|---------|
 | sparam | .sp with 50 ohm ports from 0.05 to 3 GHz in all four states, and two AC runs per state with one port driven at a time | step_error_db, insertion_loss_db, return_loss_db, output_return_loss_db, phase_spread_deg, skrf_delta_db |
 | supply | .op in all four states | idd_max_na |
+| compression | transients of the 0 dB state from -10 to +10 dBm available in 1 dB steps | input_p1db_dbm |
+
+The compression bench prints +10 dBm, the top of its sweep, when the gain does not fall by 1 dB within it, which makes the figure a lower bound. `python -m fleck.crossings` runs the sparam and supply benches on the extracted block at the crossing corners outside the locked table (slow and fast transistors with the opposite passives, and fast at 85 C with VDD = 1.62 V) and writes doc/reports/crossings.md.
 
 Each sparam run writes a Touchstone file of each state (sparam_00.s2p to sparam_11.s2p) in its run folder. The post script `python3 -m fleck.post` reads these files and prints the figures at 2.45 GHz. It also rebuilds each state from the Z-parameters of the AC runs with scikit-rf and prints the largest difference of |S21| and |S11| as skrf_delta_db. The post scripts need Fleck's Python environment first on PATH, which `make test` arranges. A missing or garbled output file fails the bench.
 

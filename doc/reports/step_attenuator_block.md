@@ -46,4 +46,4 @@ In the first drawn block the VSS port sat on the block ring, and the shunt legs 
 
 ## 4 Not run
 
-The compression bench, the mismatch run of 300 samples and the crossing corners are not run yet. The opposite pairings of transistor and passive corners are not run.
+The compression bench, the mismatch run of 300 samples and the crossing corners were not run on this block. Compression of the step attenuator, Step error on 300 mismatch samples and Step attenuator at the crossing corners record them on the block after the changes to its stage.

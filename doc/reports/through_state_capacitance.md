@@ -120,4 +120,4 @@ A review of the change, recorded in Fleck first release plan findings (Section 5
 
 ## 7 Not run
 
-The crossing corners, the compression sweep and the mismatch runs beyond the 30 samples of signoff were not run on the changed stage. The large-signal behaviour of the floating body and of the zero-biased deep n-well junctions was simulated only by the review, on the intermediate stage, and not by a bench of the project. The rival cell was not drawn, and its wiring is an estimate.
+The crossing corners, the compression sweep and the 300 mismatch samples were run on the final stage afterwards, and Step attenuator at the crossing corners, Compression of the step attenuator and Step error on 300 mismatch samples record them. The large-signal behaviour of the floating body and of the zero-biased deep n-well junctions was simulated only by the review, on the intermediate stage, and not by a bench of the project. The rival cell was not drawn, and its wiring is an estimate.
