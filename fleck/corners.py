@@ -4,11 +4,10 @@
 
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from fleck.design import model_library
+from fleck.design import model_library, read_toml
 from fleck.errors import DesignError, KitError
 
 LIMITS    = Path(__file__).resolve().parent.parent / "signoff" / "step_attenuator.limits.toml"
@@ -55,13 +54,7 @@ def _corner(entry, where):
 def locked_corners(path=LIMITS):
     """The nine corners of the specification, in their locked order."""
     path = Path(path)
-    try:
-        with path.open("rb") as stream:
-            limits = tomllib.load(stream)
-    except FileNotFoundError:
-        raise DesignError(f"{path}: limits file not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: not valid TOML ({error})") from None
+    limits = read_toml(path, "limits file")
     entries = limits.get("corner")
     if not isinstance(entries, list) or not entries:
         raise DesignError(f"{path}: no [[corner]] entries")

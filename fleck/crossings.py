@@ -10,13 +10,12 @@ import shlex
 import shutil
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 from fleck.corners import LIMITS, corner_by_name, header, locked_corners
-from fleck.design import load_block
+from fleck.design import load_block, read_toml
 from fleck.errors import DesignError, FleckError, SimulationError
 from fleck.ngspice import LOG_NAME, run_deck
 from fleck.post import BenchError, sparam_bench, supply_figures
@@ -209,13 +208,7 @@ def load_rows(path=LIMITS):
     """Rows of the specification on the figures of the sparam and supply
     benches, leaving out the mismatch rows."""
     path = Path(path)
-    try:
-        with path.open("rb") as stream:
-            limits = tomllib.load(stream)
-    except FileNotFoundError:
-        raise DesignError(f"{path}: limits file not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: not valid TOML ({error})") from None
+    limits = read_toml(path, "limits file")
 
     rows = []
     for entry in limits.get("spec", []):

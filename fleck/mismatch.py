@@ -9,11 +9,11 @@ import math
 import re
 import statistics
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from fleck.errors import FleckError
+from fleck.design import read_toml
+from fleck.errors import DesignError, FleckError
 from fleck.record import write_atomic
 
 FIGURE       = "sparam.step_error_db"
@@ -48,12 +48,9 @@ def _spec_entries(path, seen=()):
     if path in seen:
         raise MismatchError(f"{path}: included twice")
     try:
-        with path.open("rb") as stream:
-            data = tomllib.load(stream)
-    except FileNotFoundError:
-        raise MismatchError(f"{path}: configuration not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise MismatchError(f"{path}: not valid TOML ({error})") from None
+        data = read_toml(path, "configuration")
+    except DesignError as error:
+        raise MismatchError(str(error)) from None
 
     # Included paths are relative to the project's root, as signoff reads them
     includes = data.get("include", [])
