@@ -31,7 +31,6 @@ The design record holds the chosen values, the closed-form starting values, and 
 
 In each pi stage the series switch M1 lies across Rs, and each shunt leg is the shunt switch M2 at the RF node in series with Rp to VSS. M1 sits in a p-well over deep n-well whose body is held at VSS through a 10 um xhigh_po resistor, so that its junctions follow the RF node in the 0 dB state. Through-state capacitance of the pi stage (a report in doc/reports/) gives the capacitance of each RF node before and after these choices, and `python -m fleck.capacitance` and `python -m fleck.stage_report` give the breakdown and the figures of one extracted stage.
 
-
 The step attenuator (cells/step_attenuator.spice) contains two copies of the sized pi stage in cascade and one control inverter per stage. The design input designs/step_attenuator.toml holds the inverter sizes (L = 0.5 um) and the bench sweep. Stage 1 attenuates when B0 is high and stage 2 when B1 is high. Each bit drives the shunt switches of its stage directly and the series switch through its inverter, and all gates are fed through the stage's poly resistors.
 
 `fleck render-block` writes the block's schematic and its Magic script, which reads the stage's GDS, places the two stages one above the other and joins the output bar of stage 1 to the input bar of stage 2 with a met3 strap. The shunt legs of both stages return to the VSS port through a met3 ground plate over the stages' left rings, because a return through the 0.8 um met1 rings cut the 8 dB step by about 0.4 dB (Step attenuator block after extraction, Section 3). A p+ ring surrounds the block.
