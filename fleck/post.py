@@ -202,26 +202,33 @@ def sparam_bench(folder, frequency):
     return figures, detail
 
 
-_IDD = re.compile(r"^\s*idd_(\d\d)_na\s*=\s*(\S+)\s*$")
+def log_values(log_text, name):
+    """Values that a deck printed as "name = value", with a two-digit index
+    in place of XX in the name, keyed by that index."""
+    prefix, suffix = name.split("XX")
+    pattern = re.compile(rf"^\s*{re.escape(prefix)}(\d\d){re.escape(suffix)}\s*=\s*(\S+)\s*$")
+    values = {}
+    for line in log_text.splitlines():
+        match = pattern.match(line)
+        if not match:
+            continue
+        index, text = match.groups()
+        label = f"{prefix}{index}{suffix}"
+        try:
+            value = float(text)
+        except ValueError:
+            raise BenchError(f"{label} = {text} is not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{label} = {text} is not finite")
+        if index in values:
+            raise BenchError(f"{label} is printed twice")
+        values[index] = value
+    return values
 
 
 def supply_figures(log_text):
     """Largest static current of the four states from the bench's log."""
-    currents = {}
-    for line in log_text.splitlines():
-        match = _IDD.match(line)
-        if not match:
-            continue
-        code, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise BenchError(f"idd_{code}_na = {text} is not a number") from None
-        if not math.isfinite(value):
-            raise BenchError(f"idd_{code}_na = {text} is not finite")
-        if code in currents:
-            raise BenchError(f"idd_{code}_na is printed twice")
-        currents[code] = value
+    currents = log_values(log_text, "idd_XX_na")
     missing = [code for code in STATES if code not in currents]
     if missing:
         raise BenchError(f"no current printed for states {', '.join(missing)}")
@@ -279,25 +286,9 @@ def compression_point(points, limit_db=1.0):
     return points[-1][0], False
 
 
-_AVAILABLE = re.compile(r"^\s*available_dbm_(\d\d)\s*=\s*(\S+)\s*$")
-
-
 def available_powers(log_text):
     """Available input power of each point, as the deck printed it."""
-    powers = {}
-    for line in log_text.splitlines():
-        match = _AVAILABLE.match(line)
-        if not match:
-            continue
-        index, text = int(match.group(1)), match.group(2)
-        try:
-            value = float(text)
-        except ValueError:
-            raise BenchError(f"available_dbm_{index:02d} = {text} is not a number") from None
-        if index in powers:
-            raise BenchError(f"available_dbm_{index:02d} is printed twice")
-        powers[index] = value
-    return powers
+    return {int(index): value for index, value in log_values(log_text, "available_dbm_XX").items()}
 
 
 def compression_bench(folder, frequency, cycles=10, log_name="run.log"):
