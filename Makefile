@@ -23,7 +23,7 @@ DECKS     = $(BENCHES:%=build/benches/%.sp)
 # signoff runs the benches' post scripts as python3 from PATH
 PYTHON_BIN = $(shell $(PYTHON) -c 'import os, sys; print(os.path.dirname(sys.executable))')
 
-.PHONY: all build views test pytest signoff pending clean loop-benchmark mc300
+.PHONY: all build views redraw test pytest signoff guard-rings pending clean loop-benchmark mc300
 .SECONDARY:
 
 all: views
@@ -66,6 +66,16 @@ build/gds/%.gds: build/layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl > $*.magic.log 2>&1 < /dev/null
 	@grep -q "^$* layout written" build/layout/$*.magic.log && test -s $@ \
 	    || { tail -20 build/layout/$*.magic.log; rm -f $@; echo "magic: $* layout not written"; exit 1; }
+
+# Redraw from the committed design record, with no sizing: the schematics,
+# layout scripts and GDS of the stage and the block. The planted faults build
+# with this, so that a patched record or layout script is drawn as it stands
+# and not sized again around the fault.
+redraw:
+	@mkdir -p build/records
+	cp designs/pi_stage.record.toml build/records/pi_stage.toml
+	$(MAKE) --always-make -o build/records/pi_stage.toml -o build/tables/nfet_01v8_switch.csv \
+	    $(NETLISTS) $(LAYOUTS)
 
 # ------------------------------------------------------------------------------
 # Committed views
@@ -117,7 +127,7 @@ mc300:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: pytest signoff pending
+test: pytest signoff guard-rings pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -127,6 +137,12 @@ signoff: build
 	    echo "signoff run $$config"; \
 	    PATH="$(PYTHON_BIN):$$PATH" signoff run $$config || exit 1; \
 	done
+
+# A closed p+ tap ring on VSS around every device of each cell, a layout
+# check of the project's own that signoff does not make. It reads the layouts
+# that signoff has just judged, and builds nothing.
+guard-rings:
+	$(PYTHON) -m fleck.guard_ring $(LAYOUTS)
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -112,9 +112,10 @@ first release plan, and the section cited under the fix is a section of Fleck ar
        catch.
      - The fault is a command fault on the sizing test, which holds Rs and Rp + Ron2 of the 4 dB stage to
        23.85 ohm and 220.97 ohm (Section 7.6).
-     - Partly covered. tests/test_sizing.py::test_closed_form_of_the_four_db_stage holds Rs and Rp + Ron2
-       of the 4 dB stage to 23.85 ohm and 220.97 ohm. The swapped_rp_formula fault entry that plants the
-       swap against this test is missing.
+     - Covered. tests/test_sizing.py::test_closed_form_of_the_four_db_stage holds Rs and Rp + Ron2
+       of the 4 dB stage to 23.85 ohm and 220.97 ohm and prints what it found. The swapped_rp_formula
+       fault entry plants the swap against this test, which then prints Rp + Ron2 = 11.31 ohm; signoff's
+       faults check runs it in every signoff run.
    * - 8 Wildcard pending rows hide regressions
      - Medium
      - A row such as envelope_detector:spec:* stays legal for the whole first release, because the area
@@ -156,7 +157,12 @@ first release plan, and the section cited under the fix is a section of Fleck ar
      - The signoff command refuses a fault whose item already fails on the clean design.
      - Each [[fault]] entry is added with the part that it tests, once the clean design meets that row. A
        fault that cannot yet be judged stays on the pending list (Section 7.6).
-     - Not yet covered. The fault entries are missing.
+     - Covered for the step attenuator. Its seven [[fault]] entries were added once the clean block met
+       every row that they are aimed at, and signoff's faults check runs them in every signoff run. Two are
+       not caught and stay on the pending list with their figures: half_series_w, which leaves the worst
+       insertion loss at 1.960 dB under the 3 dB row, and short_rs_layout_step, whose layout signoff
+       refuses to extract because its RF ports are shorted. The detector faults are not planted yet and
+       stay on the pending list.
 
 4 Cases of the second review
 ============================

@@ -106,9 +106,19 @@ def test_shunt_switch_too_large_for_the_leg_fails():
 
 
 def test_closed_form_of_the_four_db_stage():
-    start = closed_form(4.0, 1e-6, 0.0)
-    assert start["rs"] == pytest.approx(23.85, abs=0.005)
-    assert start["rp"] == pytest.approx(220.97, abs=0.005)
+    """The sizing test that the swapped_rp_formula fault is aimed at.
+
+    With a negligible Ron1 the attenuating step is the 4 dB step itself, and
+    the matched pi gives Rs = 23.85 ohm and Rp + Ron2 = 220.97 ohm in 50 ohm.
+    """
+    ron2 = 10.0
+    start = closed_form(4.0, 1e-6, ron2)
+    found = (f"4 dB stage from the closed form: Rs = {start['rs']:.2f} ohm, "
+             f"Rp + Ron2 = {start['rp'] + ron2:.2f} ohm")
+    print(found)
+    assert start["rs"] == pytest.approx(23.85, abs=0.005), found
+    assert start["rp"] + ron2 == pytest.approx(220.97, abs=0.005), found
+    assert start["leg"] == pytest.approx(start["rp"] + ron2, rel=1e-12), found
 
 
 # ------------------------------------------------------------------------------

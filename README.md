@@ -9,7 +9,8 @@ The project is driven by two make targets.
 | Command     | Action |
 |-------------|--------|
 | `make`      | Writes the switch tables, sizes every block from its design input in designs/, renders its schematic and Magic script, draws the layout into build/gds/, and refreshes the committed tables, design records and schematics |
-| `make test` | Runs pytest, runs `signoff run` on each configuration in signoff/, and prints the open items of signoff/pending |
+| `make test` | Runs pytest, runs `signoff run` on each configuration in signoff/, runs the guard ring check on the built layouts, and prints the open items of signoff/pending |
+| `make redraw` | Draws the schematics and layouts of the stage and the block into build/ from the committed design record, without sizing |
 | `make mc300` | Runs the sparam bench on 300 mismatch samples and on 30 with `signoff sim`, and writes doc/reports/mismatch_300.md |
 
 `make build` does the first part of `make` without touching the committed files, which is what `make test` uses.
@@ -52,6 +53,24 @@ Each sparam run writes a Touchstone file of each state (sparam_00.s2p to sparam_
 The project is signed off by `signoff`, a tool that the project needs and does not ship. `signoff run signoff/step_attenuator.toml` judges the layouts, their extraction, the committed views and the specification rows. The last line that it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason.
 
 The limits files in signoff/ are the locked specification, copied unchanged from the project's lock with `rsync -rl --exclude pending ../shared/lock/ .`, and are never edited.
+
+### 4.1 Planted faults
+
+Each [[fault]] entry of signoff/step_attenuator.toml plants a patch from tests/faults/ in a copy of the project, and signoff requires the named check to fail in that copy and to pass without it. Each patch says in its first lines that it is a deliberate test bug. The layout and record faults build with `make redraw`, which draws the schematics and layouts of the stage and the block from the committed design record without sizing, so that a planted fault is drawn as it stands and not sized away.
+
+| Fault | Patched file | Must fail |
+|-------|--------------|-----------|
+| half_series_w | design record: M1 from 32 to 16 fingers | spec:insertion_loss |
+| half_series_w_step | the same patch | spec:step_error |
+| short_rp_segment | layout script: met1 across one Rp segment | spec:step_error |
+| short_rs_layout | layout script: met1 across one Rs segment | lvs |
+| short_rs_layout_step | the same patch | spec:step_error |
+| swapped_rp_formula | Fleck's shunt leg relation: 1 + t and 1 - t swapped | the sizing test of the 4 dB stage's closed form |
+| no_guard_ring | layout script: the stage's guard ring removed | `make guard-rings` |
+
+A fault that is not caught stays in signoff/pending as a listed miss with its measured figure.
+
+`make guard-rings` runs `python -m fleck.guard_ring` on the built layouts of the stage and the block. It is a layout check of the project's own, which signoff does not make. Each transistor gate, poly resistor body and MIM capacitor must lie inside a closed p+ tap ring whose net carries the VSS label of the top cell. `make test` runs it after signoff.
 
 ## 5 Requirements
 
