@@ -13,17 +13,23 @@ SOURCES   = $(wildcard fleck/*.py)
 
 TABLES    = nfet_01v8_switch
 CONFIG    = signoff/step_attenuator.toml
+RUN_DIR   = build/signoff/$(BLOCK)
+DATASHEET = doc/$(BLOCK).md
 
 BUILT_TABLES = $(TABLES:%=build/tables/%.csv)
 RECORDS   = $(CELLS:%=build/records/%.toml)
 NETLISTS  = $(CELLS:%=build/cells/%.spice) build/cells/$(BLOCK).spice
 LAYOUTS   = $(CELLS:%=build/gds/%.gds) build/gds/$(BLOCK).gds
 DECKS     = $(BENCHES:%=build/benches/%.sp)
+LEFS      = build/lef/$(BLOCK).lef
+SYMBOLS   = build/views/$(BLOCK).sym
+MODELS    = build/views/pi_stage_parasitics.toml build/views/$(BLOCK).va build/views/$(BLOCK).osdi
 
 # signoff runs the benches' post scripts as python3 from PATH
 PYTHON_BIN = $(shell $(PYTHON) -c 'import os, sys; print(os.path.dirname(sys.executable))')
 
-.PHONY: all build views redraw test pytest signoff guard-rings pending clean loop-benchmark mc300
+.PHONY: all build views redraw test pytest signoff guard-rings veriloga datasheet datasheet-check pending clean \
+        loop-benchmark mc300
 .SECONDARY:
 
 all: views
@@ -32,7 +38,7 @@ all: views
 # Sizing and rendering
 # ------------------------------------------------------------------------------
 
-build: $(BUILT_TABLES) $(RECORDS) $(NETLISTS) $(LAYOUTS) $(DECKS)
+build: $(BUILT_TABLES) $(RECORDS) $(NETLISTS) $(LAYOUTS) $(DECKS) $(LEFS) $(SYMBOLS) $(MODELS)
 
 # Switch tables of the nine locked corners, one ngspice process per corner
 build/tables/nfet_01v8_switch.csv: $(SOURCES)
@@ -75,7 +81,39 @@ redraw:
 	@mkdir -p build/records
 	cp designs/pi_stage.record.toml build/records/pi_stage.toml
 	$(MAKE) --always-make -o build/records/pi_stage.toml -o build/tables/nfet_01v8_switch.csv \
-	    $(NETLISTS) $(LAYOUTS)
+	    $(NETLISTS) $(LAYOUTS) $(LEFS)
+
+# xschem symbol of the block, with the ports of its schematic in their order
+build/views/%.sym: build/cells/%.spice $(SOURCES)
+	$(PYTHON) -m fleck.symbol $< $* -o $@
+
+# Verilog-A model of the block: the parasitics of the extracted stage at
+# tt 27 C, the model rendered from them with the record and the switch table,
+# and its OpenVAF build that ngspice loads
+build/views/pi_stage_parasitics.toml: build/gds/pi_stage.gds build/cells/pi_stage.spice \
+        build/records/pi_stage.toml build/tables/nfet_01v8_switch.csv $(CONFIG) $(SOURCES)
+	PATH="$(PYTHON_BIN):$$PATH" $(PYTHON) -m fleck.veriloga characterise --config $(CONFIG) \
+	    -D gds=build/gds -D cells=build/cells --record build/records/pi_stage.toml \
+	    --table build/tables/nfet_01v8_switch.csv --runs build/runs/veriloga_char -o $@
+
+build/views/$(BLOCK).va: build/records/pi_stage.toml build/tables/nfet_01v8_switch.csv \
+        build/views/pi_stage_parasitics.toml templates/$(BLOCK).va.j2 $(SOURCES)
+	$(PYTHON) -m fleck.veriloga render build/records/pi_stage.toml \
+	    build/tables/nfet_01v8_switch.csv build/views/pi_stage_parasitics.toml -o $@
+
+build/views/%.osdi: build/views/%.va
+	$(PYTHON) -m fleck.veriloga compile $< -o $@
+
+# LEF abstract of the block, written by Magic from its GDS, with every layer
+# other than the pins hidden under obstructions
+build/lef/%.lef: build/gds/%.gds
+	@mkdir -p build/lef
+	@rm -f $@
+	printf 'gds read %s\nload %s\nlef write %s -hide\nquit -noprompt\n' \
+	    $(abspath $<) $* $(abspath $@) \
+	    | magic -dnull -noconsole -rcfile $(MAGICRC) > build/lef/$*.magic.log 2>&1
+	@test -s $@ || { tail -20 build/lef/$*.magic.log; echo "magic: $* LEF not written"; exit 1; }
+	@sed -i '1i # $*.lef: written by Magic with lef write -hide from the GDS of make build\n# (Makefile rule build/lef/%.lef). Do not edit: rerun make.' $@
 
 # ------------------------------------------------------------------------------
 # Committed views
@@ -96,6 +134,8 @@ views: build
 	@for bench in $(BENCHES); do \
 	    cp build/benches/$$bench.sp benches/$$bench.sp; \
 	done
+	@mkdir -p views
+	cp $(LEFS) $(SYMBOLS) build/views/pi_stage_parasitics.toml build/views/$(BLOCK).va views/
 
 # ------------------------------------------------------------------------------
 # Loop benchmark
@@ -127,7 +167,7 @@ mc300:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: pytest signoff guard-rings pending
+test: pytest signoff guard-rings veriloga datasheet-check pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -143,6 +183,29 @@ signoff: build
 # that signoff has just judged, and builds nothing.
 guard-rings:
 	$(PYTHON) -m fleck.guard_ring $(LAYOUTS)
+
+# The Verilog-A model against the extracted block at tt 27 C, from the sparam
+# run of the last signoff run. Steps 01 and 11 miss their 0.10 dB tolerance
+# by 0.010 and 0.036 dB (listed misses: the legs of the extracted stage
+# conduct more at 2.45 GHz than at DC, and the block is not quite two stages
+# in cascade). A listed miss that comes within tolerance fails the compare.
+VA_MISSES = --listed-miss "step 01" --listed-miss "step 11"
+
+veriloga:
+	$(PYTHON) -m fleck.veriloga compare --model build/views/$(BLOCK).osdi \
+	    --extracted $(RUN_DIR)/spec/sparam/tt_27c --runs build/runs/veriloga $(VA_MISSES)
+
+# The datasheet from the spec folder of the last signoff run, with S21 and
+# S11 plots of the extracted block at tt 27 C. make test holds the committed
+# datasheet to the run that it has just made, within 2% on each figure.
+datasheet:
+	$(PYTHON) -m fleck.datasheet --spec $(RUN_DIR)/spec --config $(CONFIG) \
+	    --touchstone $(RUN_DIR)/spec/sparam/tt_27c --design designs/$(BLOCK).toml \
+	    --run "The command was \`signoff run $(CONFIG)\` of make signoff, run at commit $$(git describe --always --dirty) on the layouts that make build drew into build/gds." \
+	    -o $(DATASHEET)
+
+datasheet-check:
+	$(PYTHON) -m fleck.datasheet --check $(DATASHEET) --spec $(RUN_DIR)/spec --config $(CONFIG)
 
 pending:
 	@echo "Open items (signoff/pending):"

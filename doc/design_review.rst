@@ -24,11 +24,12 @@ The plan was changed for each finding, and no limit of the specification was rev
 2 Coverage at this stage
 ========================
 
-At this stage the step attenuator exists. Its 4 dB pi stage is sized by the resistor picker, the
-closed-form relations, the switch tables of the nine corners and the absorption loop. The block holds two
-copies of the stage and their control inverters, and its sparam and supply benches run every attenuator
-row of the specification at the nine corners on the netlist that Magic extracts. A finding is covered
-by a named pytest case or by a signoff run. Where the covering part is not built yet, the table says
+At this stage the step attenuator exists with its hand-over views. Its 4 dB pi stage is sized by the
+resistor picker, the closed-form relations, the switch tables of the nine corners and the absorption loop.
+The block holds two copies of the stage and their control inverters, and its sparam, supply and compression
+benches run every attenuator row of the specification at the nine corners on the netlist that Magic
+extracts. Its planted faults run in every signoff run. The envelope detector is not built yet. A finding is
+covered by a named pytest case or by a signoff run. Where the covering part is not built yet, the table says
 "not yet covered" and names the missing part. The pending list keeps these parts open until they are
 built (Fleck architecture, Section 7.1).
 
@@ -54,13 +55,14 @@ first release plan, and the section cited under the fix is a section of Fleck ar
        12.3 ohm (ff 85 C), and Ron2 contributes more than Ron1.
      - W1 (about 160 um) and Ron2 (at most 10% of the shunt leg) are sized for the step spread over the
        nine corners, and the step is centred between its extreme corners (Sections 3.4 and 9).
-     - Partly covered. The width search of the sizing flow picks the narrowest series switch whose centred
+     - Covered. The width search of the sizing flow picks the narrowest series switch whose centred
        step error over the nine corners stays under 0.3 dB, holds the measured share of the shunt leg below Rp
-       to 10% at every corner of the schematic, and the loop centres the 8 dB step of two cascaded stages between its extreme corners.
-       tests/test_loop.py::test_schematic_loop_converges runs it on the 2, 4 and 6 dB stages, and
-       tests/test_sizing.py::test_committed_record_holds_its_rules holds the committed record to the same
-       rules. The step_error row runs on the extracted block at the nine corners in every signoff run.
-       The run recorded in Step attenuator block after extraction (Section 2) gave 0.296 dB at ff -40 C.
+       to 10% at every corner of the schematic, and the loop centres the 8 dB step of two cascaded stages
+       between its extreme corners. tests/test_loop.py::test_schematic_loop_converges runs it on the 2, 4
+       and 6 dB stages, and tests/test_sizing.py::test_committed_record_holds_its_rules holds the committed
+       record to the same rules. The step_error row runs on the extracted block at the nine corners in
+       every signoff run; the run of CI at commit 1263c18 gave 0.303 dB at ff -40 C. The
+       half_series_w_step fault shows that the row sees a series switch of half the width (0.673 dB).
    * - 2 No detector output resistance meets conversion and offset
      - High
      - Offset and conversion are both a current times the output resistance, so their ratio is set by
@@ -135,14 +137,14 @@ first release plan, and the section cited under the fix is a section of Fleck ar
        1.15 dB to 1.57 dB.
      - The RF path is about 9 um of met3 with via arrays of ten cuts or more, routing is part of the loss
        budget, and the final pass of the loop runs on the extracted stage (Sections 3.4 and 4).
-     - Partly covered. The pi stage layout carries the RF path on met3 about 9 um wide with via arrays of
+     - Covered. The pi stage layout carries the RF path on met3 about 9 um wide with via arrays of
        at least ten cuts, and the signoff command extracts the stage with R and C (pex). The extraction
        pass of the loop runs the loop again on the netlist that Magic extracts, in every make build, and
        the design record reports its figures. The insertion_loss row runs on the extracted block in every
-       signoff run, and the run recorded in Step attenuator block after extraction (Section 2) gave
-       1.93 dB at ss 85 C. The ground return of the shunt legs is part of the same budget. Through the
-       met1 rings it moved the 8 dB step by about 0.4 dB, and the block now returns it through met3
-       (Section 3 of that report).
+       signoff run; the run of CI at commit 1263c18 gave 1.355 dB at ss 85 C. The ground return of the
+       shunt legs is part of the same budget. Through the met1 rings it moved the 8 dB step by about
+       0.4 dB, and the block now returns it through met3 (Step attenuator block after extraction,
+       Section 3).
    * - 10 Mismatch samples ran at the cold typical corner
      - Medium
      - The samples of a row run at the first typical corner of the locked list, which was tt -40 C. There
@@ -150,8 +152,7 @@ first release plan, and the section cited under the fix is a section of Fleck ar
      - The locked corner list starts with tt 27 C (Sections 7.7 and 9).
      - Covered. The signoff configuration includes the locked limits, whose corner list starts with
        tt 27 C, and the step_error_mismatch row runs its 30 samples there in every signoff run. The run
-       recorded in Step attenuator block after extraction (Section 2) names tt_27c for its worst sample
-       (0.061 dB).
+       of CI at commit 1263c18 names tt_27c for its worst sample (0.128 dB).
    * - 11 A fault aimed at a failing row cannot be caught
      - None stated
      - The signoff command refuses a fault whose item already fails on the clean design.
@@ -319,7 +320,8 @@ that report names (Sections 4 and 5).
    * - 23 The phase budget was low by almost half
      - The phase_difference row of every signoff run, and the one-stage phase difference of
        ``python -m fleck.stage_report``
-     - 1.10 deg at ff 85 C for the block and 0.29 deg for one stage. The crossing runs are not made yet.
+     - 1.10 deg at ff 85 C for the block and 0.29 deg for one stage. At the crossing corners the worst
+       is 1.148 deg at ff 85 C with VDD = 1.62 V (Step attenuator at the crossing corners, Section 3).
 
 5.2 Review of the change of the stage
 -------------------------------------

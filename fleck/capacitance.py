@@ -163,15 +163,18 @@ def parse_netlist(text, cell="pi_stage", source="netlist"):
     return netlist
 
 
-def read_netlist(path, cell="pi_stage"):
+def netlist_text(path):
     path = Path(path)
     try:
-        text = path.read_text()
+        return path.read_text()
     except FileNotFoundError:
         raise DesignError(f"{path}: netlist not found") from None
     except UnicodeDecodeError:
         raise DesignError(f"{path}: netlist is not text") from None
-    return parse_netlist(text, cell, str(path))
+
+
+def read_netlist(path, cell="pi_stage"):
+    return parse_netlist(netlist_text(path), cell, str(Path(path)))
 
 
 # ------------------------------------------------------------------------------

@@ -214,6 +214,24 @@ def read_toml(path, what):
         raise DesignError(f"{path}: not valid TOML ({error})") from None
 
 
+def spec_entries(path, seen=()):
+    """[[spec]] rows of a signoff configuration and the files it includes,
+    each with the path of the file that holds it."""
+    path = Path(path)
+    if path in seen:
+        raise DesignError(f"{path}: included twice")
+    data = read_toml(path, "configuration")
+
+    # Included paths are relative to the project's root, as signoff reads them
+    includes = data.get("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+    entries = [(path, entry) for entry in data.get("spec", [])]
+    for include in includes:
+        entries += spec_entries(include, (*seen, path))
+    return entries
+
+
 def _read_tables(path, raw, schema):
     for table in raw:
         if table not in schema:

@@ -12,7 +12,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from fleck.design import read_toml
+from fleck.design import spec_entries
 from fleck.errors import DesignError, FleckError
 from fleck.record import write_atomic
 
@@ -43,23 +43,11 @@ class Row:
     samples: int
 
 
-def _spec_entries(path, seen=()):
-    path = Path(path)
-    if path in seen:
-        raise MismatchError(f"{path}: included twice")
+def _spec_entries(path):
     try:
-        data = read_toml(path, "configuration")
+        return spec_entries(path)
     except DesignError as error:
         raise MismatchError(str(error)) from None
-
-    # Included paths are relative to the project's root, as signoff reads them
-    includes = data.get("include", [])
-    if isinstance(includes, str):
-        includes = [includes]
-    entries = [(path, entry) for entry in data.get("spec", [])]
-    for include in includes:
-        entries += _spec_entries(include, (*seen, path))
-    return entries
 
 
 def _row(path, entry):

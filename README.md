@@ -9,7 +9,8 @@ The project is driven by two make targets.
 | Command     | Action |
 |-------------|--------|
 | `make`      | Writes the switch tables, sizes every block from its design input in designs/, renders its schematic and Magic script, draws the layout into build/gds/, and refreshes the committed tables, design records and schematics |
-| `make test` | Runs pytest, runs `signoff run` on each configuration in signoff/, runs the guard ring check on the built layouts, and prints the open items of signoff/pending |
+| `make test` | Runs pytest, runs `signoff run` on each configuration in signoff/, runs the guard ring check, the Verilog-A comparison and the datasheet check on what it built, and prints the open items of signoff/pending |
+| `make datasheet` | Writes doc/step_attenuator.md and its plots from the last signoff run |
 | `make redraw` | Draws the schematics and layouts of the stage and the block into build/ from the committed design record, without sizing |
 | `make mc300` | Runs the sparam bench on 300 mismatch samples and on 30 with `signoff sim`, and writes doc/reports/mismatch_300.md |
 
@@ -48,6 +49,19 @@ The compression bench prints +10 dBm, the top of its sweep, when the gain does n
 
 Each sparam run writes a Touchstone file of each state (sparam_00.s2p to sparam_11.s2p) in its run folder. The post script `python3 -m fleck.post` reads these files and prints the figures at 2.45 GHz. It also rebuilds each state from the Z-parameters of the AC runs with scikit-rf and prints the largest difference of |S21| and |S11| as skrf_delta_db. The post scripts need Fleck's Python environment first on PATH, which `make test` arranges. A missing or garbled output file fails the bench.
 
+### 3.1 Hand-over views
+
+The views that a chip team takes over are in views/ and doc/. Each is built by `make build` and held in CI.
+
+| View | File | Built by | Held by |
+|------|------|----------|---------|
+| xschem symbol | views/step_attenuator.sym | `python -m fleck.symbol` from the .subckt line of the schematic | signoff's rebuilt check; tests/test_symbol.py netlists views/step_attenuator_tb.sch with xschem |
+| LEF abstract | views/step_attenuator.lef | Magic's `lef write -hide` from the block's GDS | signoff's rebuilt and lef checks |
+| Verilog-A model | views/step_attenuator.va | `python -m fleck.veriloga render` from the design record, the switch table and the parasitics measured on the extracted stage | signoff's rebuilt check; `make veriloga` compiles it with OpenVAF and compares it with the extracted block at tt 27 C |
+| Datasheet | doc/step_attenuator.md with its S21 and S11 plots | `make datasheet` from the spec folder of a signoff run | `make datasheet-check` holds its figures to the run of `make test` within 2% |
+
+The testbench views/step_attenuator_tb.sch places the symbol between 50 ohm ports from xschem's own device library. views/xschemrc points xschem at that library and at views/.
+
 ## 4 Sign-off
 
 The project is signed off by `signoff`, a tool that the project needs and does not ship. `signoff run signoff/step_attenuator.toml` judges the layouts, their extraction, the committed views and the specification rows. The last line that it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason.
@@ -74,7 +88,7 @@ A fault that is not caught stays in signoff/pending as a listed miss with its me
 
 ## 5 Requirements
 
-The flow needs Python 3.11 or later with the packages of pyproject.toml, ngspice, Magic, Netgen, KLayout, `signoff`, and the sky130A PDK under `$PDK_ROOT`. Models are loaded from `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`. `.ci/run` sets up a fresh Python environment and calls `make test`.
+The flow needs Python 3.11 or later with the packages of pyproject.toml, ngspice, Magic, Netgen, KLayout, xschem, OpenVAF, `signoff`, and the sky130A PDK under `$PDK_ROOT`. Models are loaded from `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`. `.ci/run` sets up a fresh Python environment and calls `make test`.
 
 ## 6 Layout of the repository
 
@@ -88,5 +102,6 @@ The folders are listed below.
 | cells/     | Schematic netlists of each cell, rendered by Fleck |
 | benches/   | ngspice benches that signoff runs, rendered by Fleck |
 | signoff/   | signoff configurations, the locked limits and the pending list |
+| views/     | The hand-over views of the block: xschem symbol and testbench, LEF abstract and Verilog-A model |
 | doc/       | The design review table and short reports |
 | tests/     | pytest cases; cases/ holds own inputs, fixtures/ outside files, faults/ patches |
