@@ -11,7 +11,7 @@ BENCHES   = sparam supply
 CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES   = $(wildcard fleck/*.py)
 
-TABLES    = nfet_01v8_switch
+TABLES    = nfet_01v8_switch nfet_01v8_gmid pfet_01v8_gmid
 CONFIG    = signoff/step_attenuator.toml
 RUN_DIR   = build/signoff/$(BLOCK)
 DATASHEET = doc/$(BLOCK).md
@@ -38,7 +38,15 @@ all: views
 # Sizing and rendering
 # ------------------------------------------------------------------------------
 
-build: $(BUILT_TABLES) $(RECORDS) $(NETLISTS) $(LAYOUTS) $(DECKS) $(LEFS) $(SYMBOLS) $(MODELS)
+DETECTOR  = envelope_detector
+NETWORK   = envelope_detector_network
+NETWORK_SPARAM = build/network/attenuator/spec/sparam
+DETECTOR_BENCHES = bias baseband
+DETECTOR_BUILT = build/records/$(NETWORK).toml build/records/$(DETECTOR).toml \
+                 build/cells/$(DETECTOR).spice $(DETECTOR_BENCHES:%=build/benches/%.sp)
+
+build: $(BUILT_TABLES) $(RECORDS) $(NETLISTS) $(LAYOUTS) $(DECKS) $(LEFS) $(SYMBOLS) $(MODELS) \
+       $(DETECTOR_BUILT)
 
 # Switch tables of the nine locked corners, one ngspice process per corner
 build/tables/nfet_01v8_switch.csv: $(SOURCES)
@@ -53,6 +61,38 @@ build/records/%.toml: designs/%.toml build/tables/nfet_01v8_switch.csv templates
 build/cells/%.spice build/layout/%.tcl: build/records/%.toml templates/%.spice.j2 templates/%.tcl.j2 $(SOURCES)
 	$(PYTHON) -m fleck render $< --schematic build/cells/$*.spice \
 	    --layout build/layout/$*.tcl --gds ../gds/$*.gds
+
+# gm/ID tables of nfet_01v8 and pfet_01v8 over the nine locked corners, one
+# ngspice process per corner and two at a time
+build/tables/nfet_01v8_gmid.csv build/tables/pfet_01v8_gmid.csv &: $(SOURCES)
+	$(PYTHON) -m fleck.gmid -o build/tables/ --runs build/runs/gmid
+
+# ------------------------------------------------------------------------------
+# Envelope detector
+# ------------------------------------------------------------------------------
+# The input network is sized through the extracted attenuator, from its
+# sparam bench at the nine corners; the detector then from its gm/ID tables,
+# the network's record and the attenuator's 0 dB loss.
+
+$(NETWORK_SPARAM)/tt_27c/sparam_00.s2p: build/gds/$(BLOCK).gds build/cells/$(BLOCK).spice \
+        build/benches/sparam.sp $(CONFIG)
+	PATH="$(PYTHON_BIN):$$PATH" signoff sim $(CONFIG) sparam --samples 0 -j 2 \
+	    -D gds=build/gds -D cells=build/cells --out build/network/attenuator
+
+build/records/$(NETWORK).toml: designs/$(NETWORK).toml $(NETWORK_SPARAM)/tt_27c/sparam_00.s2p $(SOURCES)
+	$(PYTHON) -m fleck.network size $< --touchstone $(NETWORK_SPARAM) -o $@ --runs build/runs/network
+
+build/records/$(DETECTOR).toml: designs/$(DETECTOR).toml build/records/$(NETWORK).toml \
+        build/tables/nfet_01v8_gmid.csv build/tables/pfet_01v8_gmid.csv $(SOURCES)
+	$(PYTHON) -m fleck.detector size $< --nfet build/tables/nfet_01v8_gmid.csv \
+	    --pfet build/tables/pfet_01v8_gmid.csv --network build/records/$(NETWORK).toml \
+	    --touchstone $(NETWORK_SPARAM) --runs build/runs/detector -o $@
+
+build/cells/$(DETECTOR).spice $(DETECTOR_BENCHES:%=build/benches/%.sp) &: build/records/$(DETECTOR).toml \
+        build/records/$(NETWORK).toml templates/$(DETECTOR).spice.j2 templates/network.sp.j2 \
+        $(DETECTOR_BENCHES:%=templates/%.sp.j2) $(SOURCES)
+	$(PYTHON) -m fleck.detector render $< --network build/records/$(NETWORK).toml \
+	    --schematic build/cells/$(DETECTOR).spice --benches build/benches
 
 # The block reads the stage's GDS, so its script names it relative to build/layout
 build/cells/$(BLOCK).spice build/layout/$(BLOCK).tcl &: designs/$(BLOCK).toml \
@@ -125,13 +165,13 @@ views: build
 	@for table in $(TABLES); do \
 	    cp build/tables/$$table.csv designs/tables/$$table.csv; \
 	done
-	@for cell in $(CELLS); do \
+	@for cell in $(CELLS) $(NETWORK) $(DETECTOR); do \
 	    cp build/records/$$cell.toml designs/$$cell.record.toml; \
 	done
-	@for cell in $(CELLS) $(BLOCK); do \
+	@for cell in $(CELLS) $(BLOCK) $(DETECTOR); do \
 	    cp build/cells/$$cell.spice cells/$$cell.spice; \
 	done
-	@for bench in $(BENCHES); do \
+	@for bench in $(BENCHES) $(DETECTOR_BENCHES); do \
 	    cp build/benches/$$bench.sp benches/$$bench.sp; \
 	done
 	@mkdir -p views

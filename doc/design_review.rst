@@ -70,14 +70,22 @@ first release plan, and the section cited under the fix is a section of Fleck ar
        50 mV limit. The ro of the devices alone (about 500 Mohm) fails the 10 kHz bandwidth.
      - A drawn element sets the output resistance between 40 and 159 Mohm. The pairs are sized for about
        3% sigma, or REF is built by offset cancellation (Section 5).
-     - Not yet covered. The detector sizing is missing.
+     - Partly covered. fleck.detector sizes the output string from the conversion at ff 85 C (26
+       segments, 19.2 Mohm at tt 27 C) and the pairs from the offset allowance at 5 sigma. On the schematic
+       the offset_mismatch row gives 35.7 mV in the worst of 30 samples and the bandwidth row 19.6 kHz at
+       ss 85 C. The conversion row needs the detect bench, which is not written.
    * - 3 Detector gm/ID target cannot hold at 85 C
      - Medium
      - At 85 C no device with L of 0.5 um or more exceeds a gm/ID of about 22.5. At L = 0.15 um, DIBL
        makes each branch carry 18 nA, which breaks the 40 nA supply_current row.
      - The gm/ID target is stated at tt 27 C, the conversion is sized with the 85 C value, and mirrors keep
        L at 0.5 um or more (Section 5).
-     - Not yet covered. The gm/ID tables are missing.
+     - Covered on the schematic. The gm/ID tables of fleck.gmid hold both devices at five lengths and the
+       nine corners, and tests/test_gmid.py compares one point with an .op run. The sizing reads gm/ID of
+       the drawn devices from an .op run, since the tables hold 1 um wide devices and the kit bins its
+       models by width: M1 gives 26.5 at tt 27 C and 22.3 at ff 85 C, and the conversion is sized with the
+       latter. Every device has L of 1 um or more, and the supply_current row gives 34.8 nA at ff 85 C on
+       the schematic.
    * - 4 The 0 dB loss relation was off by a factor of two
      - Medium
      - The plan used 20 log(1 + R/Z0) for a series resistor between 50 ohm ports. A 7.05 ohm resistor then
@@ -356,3 +364,62 @@ the two 4 dB codes, the large-signal behaviour of the 0 dB and 8 dB states up to
 under 1 dB at +10 dBm in its runs), the settling of the body after a change of state, the noise of the body
 resistor and the static current. It did not run mismatch samples, DRC of the well, or compression on the
 extracted netlist.
+
+6 Second round: findings 12 to 19
+=================================
+
+The second round of Design review of the first release plan changed the detector, its input network and the
+order of work. The table below gives each finding in short, what the project has built for it, and the test
+or run that covers it. The figures are from the schematic of the detector, in the signoff run of
+signoff/envelope_detector.toml that make test makes, and from the design records that make build writes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - Finding
+     - What was built
+     - Covered by
+   * - 12 A diode-connected output load follows its current, which mismatch moves
+     - The output element is a string of sky130_fd_pr__res_xhigh_po_0p35 segments from OUT, and an equal
+       one from REF, to the top of the diode stack that IBIAS feeds. No diode sets the output resistance.
+     - tests/test_detector.py::test_output_string_conductance_holds_over_the_offset_range holds the drawn
+       string's conductance with OUT 50 mV below and above its node (within 10%; the run gives a change
+       under 0.01%). The project's own row bandwidth_mismatch runs the baseband bench on 30 samples; on the
+       schematic its worst sample is 20.9 kHz. The row waits for the layout on the pending list.
+   * - 13 The detector did not load RFOUT, so the attenuator saw no 50 ohm load
+     - RFDET is terminated in the drawn RT, and the L-match of the board brings 50 ohm up to RT. RT is sized
+       by fleck.network through the extracted attenuator in its four states
+       (designs/envelope_detector_network.record.toml).
+     - Partly covered. tests/test_network.py holds the relations to the ABCD and scikit-rf S11 of the same
+       network. The receiver bench and its rows receiver_return_loss, receiver_step_error and
+       receiver_conversion are not written yet.
+   * - 14 The first release could not be cut with the detector unlaid
+     - The order of work draws the detector before any release.
+     - Not yet covered. The detector layout is not drawn, and unbuilt:layout:envelope_detector holds it open.
+   * - 15 The detect bench measures its own integration error
+     - Nothing yet: the detect bench is the next part of the detector.
+     - Not yet covered. The detect bench, its step-halving check and its second opinion are not written, and
+       the conversion rows stay on the pending list.
+   * - 16 The conversion budget left out the resistor corner
+     - The output string is sized at ff 85 C with the low resistor corner (0.850 of its tt 27 C value),
+       the lossy network at RT's ff 85 C value and the attenuator's 0 dB state at ff 85 C from its sparam
+       bench, with a margin of 1.25 on 2 mV. The record estimates 2.58 mV there with 26 segments.
+     - Partly covered. The estimate is the sizing's own square-law figure; the conversion row needs the
+       detect bench, which is not written.
+   * - 17 RT = 1 kohm broke its own tolerance rule
+     - RT is the largest value that holds 10 dB at RFIN with L and C at both ends of their tolerance. At 5%
+       parts that is 600 ohm, below the about 600 ohm at which Fleck architecture, Section 5.1 asks for
+       tighter parts, so the parts are 2%: RT = 1400 ohm, L = 16.9 nH, off-chip C = 215 fF, with a worst
+       return loss of 10.08 dB at ff 85 C, state 00, 2.40 GHz, L and C both 2% low.
+     - tests/test_network.py (the search's boundary, the worst pick in both orders, the lossless gate
+       amplitude sqrt(2 P RT)) and the network record that make build writes and signoff's rebuilt check
+       holds. receiver_return_loss is not written yet.
+   * - 18 The attenuator does not see 50 ohm at the tolerance edge
+     - The RT rule runs at RFIN through the attenuator's Touchstone files of the nine corners in all four
+       states, and the record names the two tolerance cases that set the worst return loss.
+     - Partly covered by the network record. The receiver bench that runs at those two cases is not
+       written yet.
+   * - 19 The first release waits for later-release parts
+     - Not adopted: the pending list holds every part of the specification, later-release parts included.
+     - signoff/pending, whose rows unbuilt:cell:fine_stage and unbuilt:cell:rtps_load hold the two parts.

@@ -158,7 +158,7 @@ def dumps(rows):
 # Reader
 # ------------------------------------------------------------------------------
 
-def _number(text, where, column):
+def table_number(text, where, column):
     try:
         value = float(text)
     except ValueError:
@@ -168,10 +168,30 @@ def _number(text, where, column):
     return value
 
 
+def csv_rows(path, text, required, what):
+    """(line number, where, fields) of each row under the column line of a CSV
+    table, whose lines starting with # are comments."""
+    lines = [(number, line) for number, line in enumerate(text.splitlines(), 1)
+             if line.strip() and not line.startswith("#")]
+    if not lines:
+        raise DesignError(f"{path}: {what} has no column line")
+    columns = next(csv.reader([lines[0][1]]))
+    missing = [column for column in required if column not in columns]
+    if missing:
+        raise DesignError(f"{path}: {what} misses column {', '.join(missing)}")
+    for number, line in lines[1:]:
+        where = f"{path} line {number}"
+        fields = next(csv.reader([line]))
+        if len(fields) != len(columns):
+            raise DesignError(f"{where}: {len(fields)} fields where the column line has "
+                              f"{len(columns)}")
+        yield number, where, dict(zip(columns, (field.strip() for field in fields)))
+
+
 def _row(fields, where):
     numbers = {}
     for column in ("temp_c", "width_um", "ron_ohm", "ron_ohm_um", "coff_ff", "coff_ff_per_um"):
-        numbers[column] = _number(fields[column], where, column)
+        numbers[column] = table_number(fields[column], where, column)
         if column != "temp_c" and numbers[column] <= 0:
             raise DesignError(f"{where}: {column} = {fields[column]} must be positive")
     if not fields["fingers"].isdigit() or int(fields["fingers"]) < 1:
@@ -193,25 +213,9 @@ def load_switch_table(path=TABLE, corners=None):
     except FileNotFoundError:
         raise DesignError(f"{path}: switch table not found") from None
 
-    # Column line
-    lines = [(number, line) for number, line in enumerate(text.splitlines(), 1)
-             if line.strip() and not line.startswith("#")]
-    if not lines:
-        raise DesignError(f"{path}: switch table has no column line")
-    columns = next(csv.reader([lines[0][1]]))
-    missing = [column for column in COLUMNS if column not in columns]
-    if missing:
-        raise DesignError(f"{path}: switch table misses column {', '.join(missing)}")
-
-    # Rows
     rows, seen = [], set()
-    for number, line in lines[1:]:
-        where = f"{path} line {number}"
-        fields = next(csv.reader([line]))
-        if len(fields) != len(columns):
-            raise DesignError(f"{where}: {len(fields)} fields where the column line has "
-                              f"{len(columns)}")
-        row = _row(dict(zip(columns, (field.strip() for field in fields))), where)
+    for _, where, fields in csv_rows(path, text, COLUMNS, "switch table"):
+        row = _row(fields, where)
         if (row.corner, row.fingers) in seen:
             raise DesignError(f"{where}: corner {row.corner} with {row.fingers} fingers repeats")
         seen.add((row.corner, row.fingers))

@@ -1,0 +1,469 @@
+# ==============================================================================
+# detector.py    Sizing of the envelope detector by gm/ID
+# ==============================================================================
+# The detector of Fleck architecture, Section 5: an NMOS input device in weak
+# inversion with a replica, a PMOS mirror feeding both branches, and poly
+# resistor strings from OUT and REF to VM, the top of the diode stack that
+# IBIAS feeds. The sizing reads the gm/ID tables, the record of the input
+# network and the attenuator's Touchstone files, and measures the kit's
+# passives with short ngspice runs.
+
+import argparse
+import math
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import jinja2
+import numpy as np
+
+from fleck.corners import corner_by_name, header, locked_corners
+from fleck.design import (_any, _at_least, _check_kit, _kit_name, _name, _positive, _read_tables,
+                          read_toml)
+from fleck.errors import DesignError, FleckError, SizingError
+from fleck.gmid import density_for_gm_id, gm_id_at, load_gmid_table
+from fleck.ngspice import run_deck
+from fleck.post import read_touchstone
+from fleck.record import write_atomic, write_record
+from fleck.relations import cascade, series_abcd, shunt_abcd
+from fleck.render import environment
+
+TYPICAL   = "tt_27c"
+FAST_HOT  = "ff_85c"
+SLOW_COLD = "ss_m40c"
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+MIM  = "sky130_fd_pr__cap_mim_m3_1"
+
+BOLTZMANN_Q = 8.617333e-5          # k/q in V/K
+ROUNDS      = 10                   # rounds of gm/ID and offset before the sizing gives up
+WIDEN       = 1.5                  # widening of an input device short of its gm/ID
+
+BENCHES = ("bias", "baseband")
+
+MIN_DETECTOR_LENGTH_UM = 0.5
+
+
+# ------------------------------------------------------------------------------
+# Design input
+# ------------------------------------------------------------------------------
+
+def _below_one(value):
+    if not value < 1.0:
+        raise ValueError("must be below 1")
+    return value
+
+
+F = (float, _positive)
+
+SCHEMA = {
+    "design":   {"name": (str, _name), "kit": (str, _kit_name), "cell": (str, _name)},
+    "bias":     {"ibias_na": F, "vdd_v": F},
+    "input":    {"length_um": (float, _at_least(MIN_DETECTOR_LENGTH_UM)), "gm_id_min": F,
+                 "gm_id_margin": F},
+    "mirror":   {"length_um": (float, _at_least(MIN_DETECTOR_LENGTH_UM)), "width_um": F,
+                 "branch_units": (int, _at_least(1))},
+    "offset":   {"limit_mv": F, "sigmas": F, "avt_nfet_mv_um": F, "avt_pfet_mv_um": F},
+    "output":   {"device": (str, _name), "segment_length_um": F, "conversion_mv": F,
+                 "margin": F, "own_capacitance_ff": F, "bandwidth_khz": F},
+    "coupling": {"divider_min": (float, _below_one)},
+    "gate":     {"device": (str, _name), "length_um": F},
+    "bench":    {"available_dbm": (float, _any), "frequency_ghz": F, "load_ff": F,
+                 "flat_hz": F, "stop_hz": F},
+}
+
+
+def load_design(path):
+    """Mirrors and branches keep L of 0.5 um or more (Section 5.2)."""
+    path = Path(path)
+    design = _read_tables(path, read_toml(path, "design input"), SCHEMA)
+    _check_kit(path, design)
+    return design
+
+
+# ------------------------------------------------------------------------------
+# Passives of the kit
+# ------------------------------------------------------------------------------
+
+def passives_deck(kit, corner, design):
+    """One segment of the output string, one gate resistor and a 20 x 20 um
+    MIM capacitor, each across its own source."""
+    out, gate = design["output"], design["gate"]
+    return "\n".join([
+        f"* passives of the envelope detector at {corner.name}",
+        header(kit, corner),
+        f"VSEG A 0 1",
+        f"XSEG A 0 0 {out['device']} l={out['segment_length_um']:.3f}",
+        f"VGATE B 0 1",
+        f"XGATE B 0 0 {gate['device']} l={gate['length_um']:.3f}",
+        "VCAP C 0 dc 0 ac 1",
+        f"XCAP C 0 {MIM} W=20 L=20 MF=1",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let seg = -1 / i(VSEG)",
+        "let gate = -1 / i(VGATE)",
+        'echo "segment_ohm = $&seg"',
+        'echo "gate_ohm = $&gate"',
+        "ac lin 1 1e6 1e6",
+        "let cap = imag(-i(VCAP)) / (2 * pi * 1e6)",
+        'echo "mim_f = $&cap"',
+        ".endc",
+        ".end",
+        ""])
+
+
+def measure_passives(kit, design, run_root):
+    corners = locked_corners()
+    values = {}
+    for name in (TYPICAL, FAST_HOT, SLOW_COLD):
+        corner = corner_by_name(corners, name)
+        figures = run_deck(passives_deck(kit, corner, design), Path(run_root) / f"passives_{name}",
+                           expect=("segment_ohm", "gate_ohm", "mim_f"))
+        for key, value in figures.items():
+            if not value > 0:
+                raise SizingError(f"{key} = {value!r} at {name} must be positive")
+        values[name] = figures
+    return values
+
+
+def devices_deck(kit, corner, current_a, nfet, pfet):
+    """The input device and a mirror device at their drawn sizes (unit width,
+    length and unit count), each as a
+    diode that carries the branch current. The gm/ID tables hold devices
+    1 um wide, and the kit's models are binned by width, so the sizing reads
+    gm/ID and Cgg of the drawn devices from this run."""
+    vn, vp = "@m.xmn.msky130_fd_pr__nfet_01v8", "@m.xmp.msky130_fd_pr__pfet_01v8"
+    return "\n".join([
+        f"* drawn devices of the envelope detector at {corner.name}",
+        header(kit, corner),
+        "VDD VDD 0 {vdd}",
+        f"IN 0 DN {current_a:.6g}",
+        f"XMN DN DN 0 0 {NFET} W={nfet[0]:.3f} L={nfet[1]:.3f} nf=1 m={nfet[2]}",
+        f"IP DP 0 {current_a:.6g}",
+        f"XMP DP DP VDD VDD {PFET} W={pfet[0]:.3f} L={pfet[1]:.3f} nf=1 m={pfet[2]}",
+        ".control",
+        "set num_threads=1",
+        "op",
+        f"let gmid_n = {vn}[gm] / {vn}[id]",
+        f"let cgg_n = {vn}[cgg] + {vn}[cgso] + {vn}[cgdo] + {vn}[cgbo]",
+        f"let gmid_p = {vp}[gm] / abs({vp}[id])",
+        'echo "gm_id_n = $&gmid_n"',
+        'echo "cgg_n = $&cgg_n"',
+        'echo "gm_id_p = $&gmid_p"',
+        ".endc",
+        ".end",
+        ""])
+
+
+def measure_devices(kit, current_a, nfet, pfet, run_root):
+    corners = locked_corners()
+    values = {}
+    for name in (TYPICAL, FAST_HOT):
+        deck = devices_deck(kit, corner_by_name(corners, name), current_a, nfet, pfet)
+        figures = run_deck(deck, Path(run_root) / f"devices_{name}",
+                           expect=("gm_id_n", "cgg_n", "gm_id_p"))
+        for key, value in figures.items():
+            if not (math.isfinite(value) and value > 0):
+                raise SizingError(f"{key} = {value!r} of the drawn devices at {name} "
+                                  f"must be positive")
+        values[name] = figures
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Gate amplitude through the attenuator and the network
+# ------------------------------------------------------------------------------
+
+def s_to_abcd(s, z0=50.0):
+    s11, s12, s21, s22 = s[0, 0], s[0, 1], s[1, 0], s[1, 1]
+    if abs(s21) == 0:
+        raise SizingError("S21 of the attenuator is zero")
+    a = ((1 + s11) * (1 - s22) + s12 * s21) / (2 * s21)
+    b = z0 * ((1 + s11) * (1 + s22) - s12 * s21) / (2 * s21)
+    c = ((1 - s11) * (1 - s22) - s12 * s21) / (2 * s21 * z0)
+    d = ((1 - s11) * (1 + s22) + s12 * s21) / (2 * s21)
+    return np.array([[a, b], [c, d]])
+
+
+def network_abcd(network, frequency):
+    """Series L and shunt C of the board, each with the series loss of its Q."""
+    w = 2 * math.pi * frequency
+    inductor = series_abcd(complex(network["inductor_esr_ohm"], w * network["inductor_h"]))
+    capacitor = shunt_abcd(1.0 / complex(network["capacitor_esr_ohm"],
+                                         -1.0 / (w * network["capacitor_f"])))
+    return cascade(inductor, capacitor)
+
+
+def load_voltage(abcd, source_v, source_ohm, load_ohm):
+    """Amplitude at the load of a two-port driven from a source of the given
+    open-circuit amplitude and resistance."""
+    (a, b), (c, d) = abcd
+    return abs(source_v / (a + b / load_ohm + source_ohm * (c + d / load_ohm)))
+
+
+def pad_amplitude(attenuator_s, network, frequency, rt_ohm, cin_f, available_dbm, z0=50.0):
+    """Amplitude at RFDET for a tone of the given available power at RFIN."""
+    source = math.sqrt(8.0 * z0 * 1e-3 * 10.0 ** (available_dbm / 10.0))
+    w = 2 * math.pi * frequency
+    load = 1.0 / (1.0 / rt_ohm + 1j * w * cin_f)
+    chain = cascade(s_to_abcd(attenuator_s, z0), network_abcd(network, frequency))
+    return load_voltage(chain, source, z0, load)
+
+
+def attenuator_s(folder, corner, frequency, state="00"):
+    path = Path(folder) / corner / f"sparam_{state}.s2p"
+    freq, s, _ = read_touchstone(path)
+    index = int(np.argmin(abs(freq - frequency)))
+    if not abs(freq[index] - frequency) <= 1e-6 * frequency:
+        raise SizingError(f"{path} has no point at {frequency:.6g} Hz")
+    return s[index]
+
+
+def network_values(record, path):
+    """Parts of the input network and RT from the network's record."""
+    try:
+        net, rt = record["network"], record["rt"]
+        values = {
+            "z0_ohm":            float(net["z0_ohm"]),
+            "frequency_ghz":     float(net["frequency_ghz"]),
+            "inductor_q":        float(net["inductor_q"]),
+            "capacitor_q":       float(net["capacitor_q"]),
+            "inductor_h":        float(net["inductor_nh"]) * 1e-9,
+            "inductor_esr_ohm":  float(net["inductor_esr_ohm"]),
+            "capacitor_f":       float(net["offchip_c_ff"]) * 1e-15,
+            "capacitor_esr_ohm": float(net["capacitor_esr_ohm"]),
+            "rt_ohm":            float(rt["drawn_ohm"]),
+            "rt_factor":         {name: float(value) for name, value in rt["corner_factor"].items()},
+            "rt":                {"device": rt["device"], "length_um": float(rt["length_um"]),
+                                  "count": int(rt["count"]), "total_ohm": float(rt["drawn_ohm"])},
+        }
+    except (KeyError, TypeError, ValueError) as error:
+        raise DesignError(f"{path}: network record lacks or garbles {error}") from None
+    for name, value in values.items():
+        if isinstance(value, float) and not (math.isfinite(value) and value > 0):
+            raise DesignError(f"{path}: {name} = {value!r} must be positive")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+def _four(value):
+    return float(f"{value:.4g}")
+
+
+def rectified_a(current_a, gate_v, gm_id):
+    """Rectified current of a device in weak inversion, ID (Vg gm/ID)^2 / 4."""
+    return current_a * (gate_v * gm_id) ** 2 / 4.0
+
+
+def offset_sigma_v(current_a, ro_ohm, gm_id_n, sigma_n_v, gm_id_p, sigma_p_v):
+    """Sigma of OUT - REF from the Vth mismatch of M1, M2, MP1 and MP2."""
+    relative = math.sqrt(2 * (gm_id_n * sigma_n_v) ** 2 + 2 * (gm_id_p * sigma_p_v) ** 2)
+    return current_a * ro_ohm * relative
+
+
+def size(design, nfet_table, pfet_table, network, touchstone, run_root):
+    bias, inp, mir = design["bias"], design["input"], design["mirror"]
+    off, out, cpl, bench = design["offset"], design["output"], design["coupling"], design["bench"]
+    current = bias["ibias_na"] * 1e-9
+    frequency = bench["frequency_ghz"] * 1e9
+    passives = measure_passives(design["design"]["kit"], design, Path(run_root))
+
+    # Input device: the widest current density that holds the gm/ID target
+    target = inp["gm_id_min"] + inp["gm_id_margin"]
+    density = density_for_gm_id(nfet_table, TYPICAL, inp["length_um"], target)
+    units = int(mir["branch_units"])
+    step = units / 100.0
+    width = math.ceil(current / density / step) * step
+    mirror_width = math.ceil(mir["width_um"] / step) * step
+
+    # Output string and offset, repeated with larger pairs while the offset
+    # allowance is exceeded
+    for round_ in range(1, ROUNDS + 1):
+        density = current / width
+        table_gm_id = gm_id_at(nfet_table, TYPICAL, inp["length_um"], density)
+        drawn = measure_devices(design["design"]["kit"], current,
+                                (width / units, inp["length_um"], units),
+                                (mirror_width / units, mir["length_um"], units),
+                                Path(run_root) / f"round_{round_}")
+        gm_id_tt = drawn[TYPICAL]["gm_id_n"]
+        gm_id_ff = drawn[FAST_HOT]["gm_id_n"]
+        gm_id_p = drawn[TYPICAL]["gm_id_p"]
+        cgg = drawn[TYPICAL]["cgg_n"]
+        # The table holds devices 1 um wide and the kit bins its models by
+        # width, so a drawn device short of the target is widened.
+        if gm_id_tt < target:
+            width = math.ceil(width * WIDEN / step) * step
+            continue
+        cc = cgg * cpl["divider_min"] / (1.0 - cpl["divider_min"])
+        side = math.ceil(math.sqrt(cc / passives[TYPICAL]["mim_f"] * 400.0) * 100) / 100
+        cc = passives[TYPICAL]["mim_f"] * side * side / 400.0
+        divider = cc / (cc + cgg)
+        cin = cc * cgg / (cc + cgg)
+
+        # Conversion at ff 85 C with the low resistor corner
+        rt_ff = network["rt_ohm"] * network["rt_factor"][FAST_HOT]
+        s = attenuator_s(touchstone, FAST_HOT, frequency)
+        pad = pad_amplitude(s, network, frequency, rt_ff, cin, bench["available_dbm"])
+        gate = pad * divider
+        rectified = rectified_a(current, gate, gm_id_ff)
+        ro_ff = out["conversion_mv"] * out["margin"] * 1e-3 / rectified
+        factor_ff = passives[FAST_HOT]["segment_ohm"] / passives[TYPICAL]["segment_ohm"]
+        segment = passives[TYPICAL]["segment_ohm"]
+        count = math.ceil(ro_ff / factor_ff / segment)
+        ro = count * segment
+
+        # Offset: sigma of each device from the area of its pair
+        sigma_n = off["avt_nfet_mv_um"] * 1e-3 / math.sqrt(width * inp["length_um"])
+        sigma_p = off["avt_pfet_mv_um"] * 1e-3 / math.sqrt(mirror_width * mir["length_um"])
+        sigma = offset_sigma_v(current, ro, gm_id_tt, sigma_n, gm_id_p, sigma_p)
+        if sigma * off["sigmas"] <= off["limit_mv"] * 1e-3:
+            break
+        scale = (sigma * off["sigmas"] / (off["limit_mv"] * 1e-3)) ** 2
+        width = math.ceil(width * scale / step) * step
+        mirror_width = math.ceil(mirror_width * scale / step) * step
+    else:
+        raise SizingError(f"no input device of gm/ID {target:g} at {TYPICAL} with an offset within "
+                          f"{off['limit_mv']:g} mV at {off['sigmas']:g} sigma after {ROUNDS} rounds")
+
+    # Bandwidth at the slow cold corner, where the string is highest
+    factor_ss = passives[SLOW_COLD]["segment_ohm"] / segment
+    load = (bench["load_ff"] + out["own_capacitance_ff"]) * 1e-15
+    bandwidth = 1.0 / (2 * math.pi * ro * factor_ss * load)
+    if bandwidth < out["bandwidth_khz"] * 1e3:
+        raise SizingError(f"RO of {ro / 1e6:.1f} Mohm gives {bandwidth / 1e3:.1f} kHz at "
+                          f"{SLOW_COLD}, under {out['bandwidth_khz']:g} kHz")
+
+    return {
+        "design": dict(design["design"]),
+        "bias": {"ibias_na": bias["ibias_na"], "vdd_v": bias["vdd_v"]},
+        "input": {"device": NFET, "width_um": width, "length_um": inp["length_um"], "count": 1,
+                  "units": units, "unit_width_um": width / units,
+                  "gm_id_tt_27c": gm_id_tt, "gm_id_ff_85c": gm_id_ff,
+                  "gm_id_table_tt_27c": table_gm_id,
+                  "cgg_ff": cgg * 1e15, "sigma_vth_mv": sigma_n * 1e3},
+        "mirror": {"device": PFET, "width_um": mirror_width, "length_um": mir["length_um"],
+                   "count": 1, "gm_id_tt_27c": gm_id_p, "sigma_vth_mv": sigma_p * 1e3,
+                   "units": units, "unit_width_um": mirror_width / units},
+        "bench": dict(bench),
+        "coupling": {"device": MIM, "width_um": side, "length_um": side,
+                     "capacitance_ff": cc * 1e15, "divider": divider, "input_ff": cin * 1e15},
+        "gate": {"device": design["gate"]["device"], "length_um": design["gate"]["length_um"],
+                 "ohm": passives[TYPICAL]["gate_ohm"]},
+        "output": {"device": out["device"], "length_um": out["segment_length_um"],
+                   "count": count, "segment_ohm": segment, "total_ohm": ro,
+                   "ff_85c_factor": factor_ff, "ss_m40c_factor": factor_ss,
+                   "bandwidth_ss_m40c_khz": bandwidth / 1e3},
+        # From the attenuator's extracted Touchstone files, whose last digits
+        # move between extractions of the same layout: 4 significant digits
+        "conversion": {"corner": FAST_HOT, "rt_ohm": rt_ff, "pad_mv": _four(pad * 1e3),
+                       "gate_mv": _four(gate * 1e3), "rectified_pa": _four(rectified * 1e12),
+                       "estimate_mv": _four(rectified * ro * factor_ff * 1e3),
+                       "target_mv": out["conversion_mv"] * out["margin"]},
+        "offset": {"sigma_mv": sigma * 1e3, "bound_mv": sigma * off["sigmas"] * 1e3,
+                   "rounds": round_},
+    }
+
+
+# ------------------------------------------------------------------------------
+# Schematic and benches
+# ------------------------------------------------------------------------------
+
+def context(record, record_name, network, design_name):
+    bench = record["bench"]
+    return {
+        "cell":        record["design"]["cell"],
+        "record_name": record_name,
+        "design_name": design_name,
+        "nfet":        NFET,
+        "pfet":        PFET,
+        "ibias_na":    record["bias"]["ibias_na"],
+        "ibias_a":     record["bias"]["ibias_na"] * 1e-9,
+        "input":       SimpleNamespace(**record["input"]),
+        "pmirror":     SimpleNamespace(**record["mirror"]),
+        "nbias":       SimpleNamespace(**record["input"]),
+        "cc":          SimpleNamespace(**record["coupling"]),
+        "rb":          SimpleNamespace(**record["gate"]),
+        "ro":          SimpleNamespace(**record["output"]),
+        "rt":          SimpleNamespace(**network["rt"]),
+        "load_ff":     bench["load_ff"],
+        "load_f":      bench["load_ff"] * 1e-15,
+        "flat_hz":     bench["flat_hz"],
+        "stop_hz":     bench["stop_hz"],
+        "z0_ohm":      network["z0_ohm"],
+        "frequency_ghz": network["frequency_ghz"],
+        "q_inductor":  network["inductor_q"],
+        "q_capacitor": network["capacitor_q"],
+        "inductor_h":  network["inductor_h"],
+        "inductor_esr_ohm": network["inductor_esr_ohm"],
+        "capacitor_f": network["capacitor_f"],
+        "capacitor_esr_ohm": network["capacitor_esr_ohm"],
+    }
+
+
+def render(record_path, network_path, schematic, benches):
+    """Every file is rendered before any is written."""
+    record = read_toml(record_path, "design record")
+    network = network_values(read_toml(network_path, "network record"), network_path)
+    try:
+        values = context(record, f"the {record['design']['cell']} design record", network,
+                         "the envelope_detector design record")
+    except KeyError as error:
+        raise DesignError(f"{record_path} or {network_path}: missing key {error}") from None
+    env = environment()
+    try:
+        texts = {Path(schematic): env.get_template("envelope_detector.spice.j2").render(**values)}
+        for name in BENCHES:
+            texts[Path(benches) / f"{name}.sp"] = env.get_template(f"{name}.sp.j2").render(**values)
+    except jinja2.TemplateError as error:
+        raise DesignError(f"{record_path}: template failed ({error})") from None
+    return [write_atomic(path, text) for path, text in texts.items()]
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m fleck.detector",
+                                     description="Sizing of the envelope detector")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    sizer = commands.add_parser("size", help="design input to the design record")
+    sizer.add_argument("design")
+    sizer.add_argument("--nfet", required=True, help="gm/ID table of nfet_01v8")
+    sizer.add_argument("--pfet", required=True, help="gm/ID table of pfet_01v8")
+    sizer.add_argument("--network", required=True, help="record of the input network")
+    sizer.add_argument("--touchstone", required=True,
+                       help="folder of the attenuator's sparam runs, one folder per corner")
+    sizer.add_argument("--runs", default="build/runs/detector")
+    sizer.add_argument("-o", "--output", required=True)
+
+    writer = commands.add_parser("render", help="design record to the schematic and benches")
+    writer.add_argument("record")
+    writer.add_argument("--network", required=True)
+    writer.add_argument("--schematic", required=True)
+    writer.add_argument("--benches", required=True, help="folder of the rendered benches")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "size":
+            design = load_design(args.design)
+            network = read_toml(args.network, "network record")
+            record = size(design, load_gmid_table(args.nfet), load_gmid_table(args.pfet),
+                          network_values(network, args.network), args.touchstone, args.runs)
+            write_record(args.output, record, "detector size", Path(args.design).name)
+        else:
+            render(args.record, args.network, args.schematic, args.benches)
+    except FleckError as error:
+        print(f"fleck.detector: error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,180 @@
+# ==============================================================================
+# test_detector.py    Sizing of the envelope detector
+# ==============================================================================
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from fleck import detector
+from fleck.corners import corner_by_name, header, locked_corners
+from fleck.errors import DesignError, SizingError
+from fleck.ngspice import run_deck
+from fleck.relations import abcd_to_s, cascade, series_abcd, shunt_abcd
+
+ROOT    = Path(__file__).parents[1]
+DESIGN  = ROOT / "designs" / "envelope_detector.toml"
+RECORD  = ROOT / "designs" / "envelope_detector.record.toml"
+NETWORK = ROOT / "designs" / "envelope_detector_network.record.toml"
+
+
+def variant(tmp_path, old, new):
+    text = DESIGN.read_text()
+    assert text.count(old) == 1, f"{old!r} must occur once"
+    path = tmp_path / "detector.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Design input
+# ------------------------------------------------------------------------------
+
+def test_committed_design_input_loads():
+    design = detector.load_design(DESIGN)
+    assert design["input"]["gm_id_min"] == 25.0
+    assert design["bench"]["available_dbm"] == -40.0
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("length_um    = 1.0", "length_um    = 0.45", "input.length_um = 0.45 must be at least 0.5"),
+    ("length_um    = 1.0", "length_um    = 0.5\nwidth     = 1", "unknown key input.width"),
+    ("branch_units    = 2", "branch_units    = 1.5", "must be of type int"),
+    ("divider_min = 0.9", "divider_min = 1.0", "below 1"),
+    ("segment_length_um  = 100.0", "segment_length_um  = -100.0", "must be positive"),
+    ("ibias_na = 10.0", "ibias_na = \"ten\"", "must be of type float"),
+    ('kit  = "sky130A"', 'kit  = "nokit"', "nokit"),
+    ("[gate]", "[gates]", "unknown table or key [gates]"),
+])
+def test_garbled_design_input_fails(tmp_path, old, new, message):
+    with pytest.raises(DesignError, match=message.replace("[", r"\[").replace("]", r"\]")):
+        detector.load_design(variant(tmp_path, old, new))
+
+
+def test_input_length_just_at_the_limit_passes(tmp_path):
+    design = detector.load_design(variant(tmp_path, "length_um    = 1.0", "length_um    = 0.5"))
+    assert design["input"]["length_um"] == 0.5
+
+
+def test_missing_or_unreadable_design_input_fails(tmp_path):
+    with pytest.raises(DesignError, match="not found"):
+        detector.load_design(tmp_path / "absent.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[design\nname = ")
+    with pytest.raises(DesignError, match="not valid TOML"):
+        detector.load_design(garbled)
+
+
+# ------------------------------------------------------------------------------
+# Network arithmetic
+# ------------------------------------------------------------------------------
+
+def test_s_to_abcd_inverts_abcd_to_s():
+    abcd = cascade(series_abcd(12 + 30j), shunt_abcd(0.004 - 0.002j), series_abcd(3.0))
+    back = detector.s_to_abcd(abcd_to_s(abcd))
+    assert np.allclose(back, abcd, rtol=1e-12, atol=1e-12)
+
+
+def test_pad_amplitude_of_a_lossless_match_is_sqrt_2_p_rt():
+    """Hand check: a lossless L-match into RT through a through-line gives
+    the gate the amplitude sqrt(2 P RT): 14.1 mV at 1 kohm and -40 dBm."""
+    rt, f = 1000.0, 2.45e9
+    w = 2 * math.pi * f
+    q = math.sqrt(rt / 50.0 - 1.0)
+    network = {"inductor_h": q * 50.0 / w, "inductor_esr_ohm": 0.0,
+               "capacitor_f": q / (w * rt), "capacitor_esr_ohm": 0.0}
+    through = np.array([[0.0, 1.0], [1.0, 0.0]], dtype=complex)
+    amplitude = detector.pad_amplitude(through, network, f, rt, 0.0, -40.0)
+    assert amplitude == pytest.approx(math.sqrt(2 * 1e-7 * rt), rel=1e-9)
+    assert amplitude == pytest.approx(14.14e-3, rel=1e-3)
+
+
+def test_pad_amplitude_falls_with_attenuator_loss():
+    rt, f = 1000.0, 2.45e9
+    w = 2 * math.pi * f
+    q = math.sqrt(rt / 50.0 - 1.0)
+    network = {"inductor_h": q * 50.0 / w, "inductor_esr_ohm": 0.0,
+               "capacitor_f": q / (w * rt), "capacitor_esr_ohm": 0.0}
+    t = 10 ** (-1.0 / 20)
+    lossy = np.array([[0.0, t], [t, 0.0]], dtype=complex)
+    through = np.array([[0.0, 1.0], [1.0, 0.0]], dtype=complex)
+    ratio = (detector.pad_amplitude(lossy, network, f, rt, 0.0, -40.0)
+             / detector.pad_amplitude(through, network, f, rt, 0.0, -40.0))
+    assert ratio == pytest.approx(t, rel=1e-9)
+
+
+def test_rectified_current_is_square_law():
+    assert detector.rectified_a(10e-9, 0.01, 25.0) == pytest.approx(10e-9 * 0.0625 / 4)
+    assert detector.rectified_a(10e-9, 0.02, 25.0) == pytest.approx(
+        4 * detector.rectified_a(10e-9, 0.01, 25.0))
+
+
+def test_offset_sigma_adds_the_four_devices():
+    sigma = detector.offset_sigma_v(10e-9, 20e6, 25.0, 1e-3, 15.0, 2e-3)
+    assert sigma == pytest.approx(0.2 * math.sqrt(2 * 0.025 ** 2 + 2 * 0.03 ** 2))
+    # the nfet and pfet terms in both orders
+    assert detector.offset_sigma_v(10e-9, 20e6, 15.0, 2e-3, 25.0, 1e-3) == pytest.approx(sigma)
+
+
+def test_network_record_with_a_missing_key_fails(tmp_path):
+    text = NETWORK.read_text().replace("offchip_c_ff", "offchip_cap_ff")
+    path = tmp_path / "network.toml"
+    path.write_text(text)
+    from fleck.design import read_toml
+    with pytest.raises(DesignError, match="offchip_c_ff"):
+        detector.network_values(read_toml(path, "network record"), path)
+
+
+def test_attenuator_without_the_bench_frequency_fails(tmp_path):
+    folder = tmp_path / "ff_85c"
+    folder.mkdir()
+    (folder / "sparam_00.s2p").write_text(
+        "! title\n# Hz S RI R 50\n2.4e9 0 0 1 0 1 0 0 0\n2.5e9 0 0 1 0 1 0 0 0\n")
+    with pytest.raises(SizingError, match="no point at 2.45e"):
+        detector.attenuator_s(tmp_path, "ff_85c", 2.45e9)
+
+
+# ------------------------------------------------------------------------------
+# Output element
+# ------------------------------------------------------------------------------
+
+@pytest.mark.ngspice
+def test_output_string_conductance_holds_over_the_offset_range(tmp_path):
+    """The drawn output string holds its small-signal conductance within 10%
+    with OUT 50 mV below and above the node that it returns to (finding 12)."""
+    from fleck.design import read_toml
+    record = read_toml(RECORD, "design record")
+    out = record["output"]
+    corner = corner_by_name(locked_corners(), "tt_27c")
+    lines = ["* output string at three offsets", header("sky130A", corner),
+             "VM M 0 0.85", "VO O 0 dc {0.85 + offset} ac 1", ".param offset=0"]
+    for k in range(out["count"]):
+        top = "O" if k == 0 else f"N{k}"
+        bottom = "M" if k == out["count"] - 1 else f"N{k + 1}"
+        lines.append(f"XR{k} {top} {bottom} 0 {out['device']} l={out['length_um']:.3f}")
+    lines += [".control", "set num_threads=1"]
+    for name, offset in (("low", -0.05), ("mid", 0.0), ("high", 0.05)):
+        lines += [f"alterparam offset = {offset}", "reset", "ac lin 1 1 1",
+                  f"let g_{name} = real(-i(VO))", f'echo "g_{name} = $&g_{name}"']
+    lines += [".endc", ".end", ""]
+    figures = run_deck("\n".join(lines), tmp_path, expect=("g_low", "g_mid", "g_high"))
+
+    g = [figures["g_low"], figures["g_mid"], figures["g_high"]]
+    assert max(g) / min(g) <= 1.10
+    # and it is the drawn string: within 1% of the record's total at 0 V
+    assert 1.0 / figures["g_mid"] == pytest.approx(out["total_ohm"], rel=0.01)
+
+
+@pytest.mark.ngspice
+def test_measured_mim_capacitor_matches_the_model_card(tmp_path):
+    """Hand calculation from the kit's typical values, camimc = 2.00 fF/um2
+    and cpmimc = 0.19 fF/um: 20 x 20 um gives 800 + 80 x 0.19 = 815.2 fF,
+    with m3_dw and tol_m3 taken as zero. A factor of 2 or a wrong unit shows."""
+    design = detector.load_design(DESIGN)
+    passives = detector.measure_passives("sky130A", design, tmp_path)
+    assert passives["tt_27c"]["mim_f"] == pytest.approx(815.2e-15, rel=0.02)
+    # the output segment is the same element at every corner, highest when cold and slow
+    assert passives["ss_m40c"]["segment_ohm"] > passives["tt_27c"]["segment_ohm"] \
+        > passives["ff_85c"]["segment_ohm"]

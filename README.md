@@ -62,13 +62,23 @@ The views that a chip team takes over are in views/ and doc/. Each is built by `
 
 The testbench views/step_attenuator_tb.sch places the symbol between 50 ohm ports from xschem's own device library. views/xschemrc points xschem at that library and at views/.
 
-## 4 Sign-off
+## 4 Envelope detector
+
+The detector is sized in three steps, each rebuilt by `make build`.
+
+1. `python -m fleck.gmid` writes the gm/ID tables of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 (designs/tables/) over VGS at five lengths and the nine locked corners, one ngspice process per corner, for devices 1 um wide.
+2. `python -m fleck.network size` sizes the input network: RT, which terminates RFDET, and the board's L-match (series L from 50 ohm, shunt C at RFDET). RT is the largest value that holds 10 dB of return loss at RFIN through the extracted attenuator in its four states, from the attenuator's sparam bench at the nine corners, over 2.40 to 2.50 GHz, with L and C at nominal and at both ends of their 2% tolerance and with inductor Q 30 and capacitor Q 100. The record is designs/envelope_detector_network.record.toml.
+3. `python -m fleck.detector size` sizes the detector from designs/envelope_detector.toml. The input device meets its gm/ID target at tt 27 C, read from an .op run of the drawn device because the kit bins its models by width. The output strings of sky130_fd_pr__res_xhigh_po_0p35 give the conversion at ff 85 C with the low resistor corner, the lossy network and the attenuator's 0 dB loss. The pairs are sized for the offset allowance. `python -m fleck.detector render` writes cells/envelope_detector.spice and the bias and baseband benches.
+
+In the detector, the input device M1 takes RF from RFDET through the MIM capacitor CC. Its replica M2 gives REF. A PMOS mirror feeds both branches, and strings of poly segments return OUT and REF to the top of the diode stack that IBIAS feeds. The detector has no layout yet, so signoff/envelope_detector.toml holds its rows on the schematic. The rows that need a layout, and those whose detect bench is not written, stay on the pending list.
+
+## 5 Sign-off
 
 The project is signed off by `signoff`, a tool that the project needs and does not ship. `signoff run signoff/step_attenuator.toml` judges the layouts, their extraction, the committed views and the specification rows. The last line that it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason.
 
 The limits files in signoff/ are the locked specification, copied unchanged from the project's lock with `rsync -rl --exclude pending ../shared/lock/ .`, and are never edited.
 
-### 4.1 Planted faults
+### 5.1 Planted faults
 
 Each [[fault]] entry of signoff/step_attenuator.toml plants a patch from tests/faults/ in a copy of the project, and signoff requires the named check to fail in that copy and to pass without it. Each patch says in its first lines that it is a deliberate test bug. The layout and record faults build with `make redraw`, which draws the schematics and layouts of the stage and the block from the committed design record without sizing, so that a planted fault is drawn as it stands and not sized away.
 
@@ -86,11 +96,11 @@ A fault that is not caught stays in signoff/pending as a listed miss with its me
 
 `make guard-rings` runs `python -m fleck.guard_ring` on the built layouts of the stage and the block. It is a layout check of the project's own, which signoff does not make. Each transistor gate, poly resistor body and MIM capacitor must lie inside a closed p+ tap ring whose net carries the VSS label of the top cell. `make test` runs it after signoff.
 
-## 5 Requirements
+## 6 Requirements
 
 The flow needs Python 3.11 or later with the packages of pyproject.toml, ngspice, Magic, Netgen, KLayout, xschem, OpenVAF, `signoff`, and the sky130A PDK under `$PDK_ROOT`. Models are loaded from `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`. `.ci/run` sets up a fresh Python environment and calls `make test`.
 
-## 6 Layout of the repository
+## 7 Layout of the repository
 
 The folders are listed below.
 
