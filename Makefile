@@ -28,7 +28,8 @@ MODELS    = build/views/pi_stage_parasitics.toml build/views/$(BLOCK).va build/v
 # signoff runs the benches' post scripts as python3 from PATH
 PYTHON_BIN = $(shell $(PYTHON) -c 'import os, sys; print(os.path.dirname(sys.executable))')
 
-.PHONY: all build views redraw test pytest signoff guard-rings veriloga datasheet datasheet-check pending clean \
+.PHONY: all build views redraw test pytest signoff guard-rings veriloga quasistatic datasheet datasheet-check \
+        pending clean \
         loop-benchmark mc300
 .SECONDARY:
 
@@ -41,7 +42,7 @@ all: views
 DETECTOR  = envelope_detector
 NETWORK   = envelope_detector_network
 NETWORK_SPARAM = build/network/attenuator/spec/sparam
-DETECTOR_BENCHES = bias baseband
+DETECTOR_BENCHES = bias baseband detect noise
 DETECTOR_BUILT = build/records/$(NETWORK).toml build/records/$(DETECTOR).toml \
                  build/cells/$(DETECTOR).spice $(DETECTOR_BENCHES:%=build/benches/%.sp)
 
@@ -90,6 +91,7 @@ build/records/$(DETECTOR).toml: designs/$(DETECTOR).toml build/records/$(NETWORK
 
 build/cells/$(DETECTOR).spice $(DETECTOR_BENCHES:%=build/benches/%.sp) &: build/records/$(DETECTOR).toml \
         build/records/$(NETWORK).toml templates/$(DETECTOR).spice.j2 templates/network.sp.j2 \
+        templates/held.sp.j2 templates/held_circuit.sp.j2 \
         $(DETECTOR_BENCHES:%=templates/%.sp.j2) $(SOURCES)
 	$(PYTHON) -m fleck.detector render $< --network build/records/$(NETWORK).toml \
 	    --schematic build/cells/$(DETECTOR).spice --benches build/benches
@@ -207,7 +209,7 @@ mc300:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: pytest signoff guard-rings veriloga datasheet-check pending
+test: pytest signoff guard-rings veriloga quasistatic datasheet-check pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -234,6 +236,13 @@ VA_MISSES = --listed-miss "step 01" --listed-miss "step 11"
 veriloga:
 	$(PYTHON) -m fleck.veriloga compare --model build/views/$(BLOCK).osdi \
 	    --extracted $(RUN_DIR)/spec/sparam/tt_27c --runs build/runs/veriloga $(VA_MISSES)
+
+# The rectified current of the detect bench at tt 27 C against the
+# quasi-static average of a DC sweep of the input device at the same bias,
+# from the detect run of the last signoff run (Fleck architecture, Section 7.4)
+quasistatic:
+	$(PYTHON) -m fleck.quasistatic build/signoff/$(DETECTOR)/spec/detect/tt_27c/run.log \
+	    --record designs/$(DETECTOR).record.toml --runs build/runs/quasistatic
 
 # The datasheet from the spec folder of the last signoff run, with S21 and
 # S11 plots of the extracted block at tt 27 C. make test holds the committed

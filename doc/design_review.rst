@@ -398,15 +398,21 @@ signoff/envelope_detector.toml that make test makes, and from the design records
      - The order of work draws the detector before any release.
      - Not yet covered. The detector layout is not drawn, and unbuilt:layout:envelope_detector holds it open.
    * - 15 The detect bench measures its own integration error
-     - Nothing yet: the detect bench is the next part of the detector.
-     - Not yet covered. The detect bench, its step-halving check and its second opinion are not written, and
-       the conversion rows stay on the pending list.
+     - The detect bench holds OUT, runs the carrier at 0 and 180 degrees and averages whole periods at a
+       500th, 1000th and 2000th of a period. The average still moves in proportion to the step (930, 646
+       and 504 pA at tt 27 C), so each halving is extrapolated (362.0 and 361.6 pA), and the bench fails
+       when the second halving moves the figure by more than 2%. Section 7 gives the review of this change.
+     - The bench's own check in every run of the detect and noise benches, and make quasistatic, which
+       compares the rectified current at tt 27 C with the quasi-static average of a DC sweep of the input
+       device at the same bias (361.4 against 365.3 pA). tests/test_detect.py and tests/test_quasistatic.py
+       hold the arithmetic, with a hand calculation of the Bessel-function average of an exponential.
    * - 16 The conversion budget left out the resistor corner
      - The output string is sized at ff 85 C with the low resistor corner (0.850 of its tt 27 C value),
        the lossy network at RT's ff 85 C value and the attenuator's 0 dB state at ff 85 C from its sparam
        bench, with a margin of 1.25 on 2 mV. The record estimates 2.58 mV there with 26 segments.
-     - Partly covered. The estimate is the sizing's own square-law figure; the conversion row needs the
-       detect bench, which is not written.
+     - The conversion row at ff 85 C on the schematic: the detect bench gives 6.10 mV there against the
+       sizing's estimate of 2.58 mV, which leaves out the second-order terms and the resistance of the diode
+       stack in OUT. The receiver_conversion row is not written yet.
    * - 17 RT = 1 kohm broke its own tolerance rule
      - RT is the largest value that holds 10 dB at RFIN with L and C at both ends of their tolerance. At 5%
        parts that is 600 ohm, below the about 600 ohm at which Fleck architecture, Section 5.1 asks for
@@ -423,3 +429,34 @@ signoff/envelope_detector.toml that make test makes, and from the design records
    * - 19 The first release waits for later-release parts
      - Not adopted: the pending list holds every part of the specification, later-release parts included.
      - signoff/pending, whose rows unbuilt:cell:fine_stage and unbuilt:cell:rtps_load hold the two parts.
+
+7 Review of the detect bench
+============================
+
+The detect bench departs from Fleck architecture, Section 5.4 in two ways. It extrapolates each halving of
+the step, because the averaged holding current moves in proportion to the step at every step that a
+transient of a few periods can afford. It also holds OUT a second time. The change was given with the
+specification to one reviewer that had no part in it, who ran 25 transients and the operating-point, AC
+and noise decks of the schematic at tt 27 C and ff 85 C.
+
+The reviewer found the error of the average first order in the step at ff 85 C as well. There the two
+halvings differ by 198.66 and 99.20 pA, a ratio of 2.003, and the two extrapolations lie 0.10% apart. The
+average taken over periods 8 to 10, 10 to 12 and 14 to 16 agreed within 0.1%, so 8 settling periods
+suffice there.
+
+It reported one fault. Holding OUT also holds the bias of the input device, because the output string
+returns to the top of the diode stack that sets that bias. When OUT settles lower, the input device's
+current, and with it the rectified current, falls by about 3%. The first bench therefore read the settled
+change 2.5% high at tt 27 C (9.23 against 9.01 mV) and 1.7% high at ff 85 C. Neither the halving check nor
+the quasi-static average could see it, since both run at the frozen bias. The bench now holds OUT a second
+time, at the change that the extrapolated current and the AC resistance predict. It takes the step error
+of the first hold out of the holding current there, and reports the offset at which the net holding
+current falls to zero. At ff 85 C this gives 6.10 mV, against 6.20 mV before and the reviewer's 6.08 mV.
+This is covered by tests/test_detect.py and by the conversion rows.
+
+Two limits of the check were noted, not seen in the runs. An error that went as the square root of the
+step would pass the 2% check with about 4.8% left. And the gate of the input device sits a few microvolts
+below its bias during the transient, which it would leave only after about 290 periods, so the bench reads
+about 0.5% low at tt 27 C. The reviewer found the noise bench's setup right for the specification's
+definition. It gave the sensitivity as -46.0 dBm at tt 27 C and -43.7 dBm at ff 85 C, so the stretch row
+sensitivity (at most -45 dBm) fails at ff 85 C.

@@ -40,7 +40,7 @@ BOLTZMANN_Q = 8.617333e-5          # k/q in V/K
 ROUNDS      = 10                   # rounds of gm/ID and offset before the sizing gives up
 WIDEN       = 1.5                  # widening of an input device short of its gm/ID
 
-BENCHES = ("bias", "baseband")
+BENCHES = ("bias", "baseband", "detect", "noise")
 
 MIN_DETECTOR_LENGTH_UM = 0.5
 
@@ -70,7 +70,9 @@ SCHEMA = {
     "coupling": {"divider_min": (float, _below_one)},
     "gate":     {"device": (str, _name), "length_um": F},
     "bench":    {"available_dbm": (float, _any), "frequency_ghz": F, "load_ff": F,
-                 "flat_hz": F, "stop_hz": F},
+                 "flat_hz": F, "stop_hz": F, "settle_cycles": (int, _at_least(1)),
+                 "measured_cycles": (int, _at_least(1)), "steps_per_cycle": (int, _at_least(500)),
+                 "halving_limit_pct": F, "noise_start_hz": F, "noise_stop_hz": F},
 }
 
 
@@ -375,6 +377,7 @@ def size(design, nfet_table, pfet_table, network, touchstone, run_root):
 
 def context(record, record_name, network, design_name):
     bench = record["bench"]
+    period = 1.0 / (bench["frequency_ghz"] * 1e9)
     return {
         "cell":        record["design"]["cell"],
         "record_name": record_name,
@@ -394,6 +397,21 @@ def context(record, record_name, network, design_name):
         "load_f":      bench["load_ff"] * 1e-15,
         "flat_hz":     bench["flat_hz"],
         "stop_hz":     bench["stop_hz"],
+        "available_dbm": bench["available_dbm"],
+        "frequency_hz": bench["frequency_ghz"] * 1e9,
+        "source_amplitude_v": math.sqrt(8.0 * network["z0_ohm"] * 1e-3
+                                        * 10.0 ** (bench["available_dbm"] / 10.0)),
+        "settle_cycles": bench["settle_cycles"],
+        "measured_cycles": bench["measured_cycles"],
+        "steps_per_cycle": bench["steps_per_cycle"],
+        "halving_limit_pct": bench["halving_limit_pct"],
+        "noise_start_hz": bench["noise_start_hz"],
+        "noise_stop_hz": bench["noise_stop_hz"],
+        "steps":       [SimpleNamespace(name=f"s{k + 1}",
+                                        seconds=period / bench["steps_per_cycle"] / 2 ** k)
+                        for k in range(3)],
+        "start_s":     bench["settle_cycles"] * period,
+        "stop_s":      (bench["settle_cycles"] + bench["measured_cycles"]) * period,
         "z0_ohm":      network["z0_ohm"],
         "frequency_ghz": network["frequency_ghz"],
         "q_inductor":  network["inductor_q"],

@@ -321,15 +321,124 @@ def compression_bench(folder, frequency, cycles=10, log_name="run.log"):
 
 
 # ------------------------------------------------------------------------------
+# Detect
+# ------------------------------------------------------------------------------
+
+DETECT_STEPS  = ("s1", "s2", "s3")
+DETECT_PHASES = ("0", "180")
+HALVING_LIMIT = 0.02
+FAR_LIMIT     = 0.25      # net current at the second hold, against the first
+
+
+def _one(log_text, name):
+    """A value that a deck printed once as "name = value"."""
+    found = [line.split("=", 1)[1].strip() for line in log_text.splitlines()
+             if "=" in line and line.split("=", 1)[0].strip() == name]
+    if len(found) != 1:
+        raise BenchError(f"{name} is printed {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"{name} = {found[0]} is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{name} = {found[0]} is not finite")
+    return value
+
+
+def rectified_current(base, first, second):
+    """Mean holding current of the carrier at 0 and 180 degrees less the
+    holding current without the carrier."""
+    return (first + second) / 2.0 - base
+
+
+def extrapolated(coarse, fine):
+    """Richardson's extrapolation of a figure whose error goes as the step,
+    from a run and one at half its step."""
+    return 2.0 * fine - coarse
+
+
+def settled_offset(near, far, offset):
+    """Offset of OUT below its quiescent voltage at which the net holding
+    current with the carrier is zero, from its values at the quiescent
+    voltage (near) and at the given offset (far), linear between them."""
+    if not near > 0:
+        raise BenchError(f"the net holding current at the quiescent voltage is {near:.4g} A, "
+                         f"not positive")
+    if not abs(far) <= FAR_LIMIT * near:
+        raise BenchError(f"the net holding current at the second hold is {far:.4g} A, more than "
+                         f"{100 * FAR_LIMIT:g}% of {near:.4g} A at the first, so the second hold "
+                         f"lies too far from where OUT settles")
+    return offset * near / (near - far)
+
+
+def detect_figures(log_text, limit=HALVING_LIMIT):
+    """Conversion of the detect bench. The rectified current of each step is
+    extrapolated with the run at half that step, and halving the step once
+    more must move it by no more than the limit. The finer figure times the
+    resistance of OUT is where the second hold sits; with the holding
+    current there, corrected by the step error of the first hold, the change
+    of OUT is the offset where the net holding current falls to zero."""
+    base = _one(log_text, "ihold_base_a")
+    rout = _one(log_text, "rout_ohm")
+    if not rout > 0:
+        raise BenchError(f"rout_ohm = {rout} must be positive")
+    raw = {}
+    for step in DETECT_STEPS:
+        held = [_one(log_text, f"ihold_{step}_{phase}_a") for phase in DETECT_PHASES]
+        raw[step] = rectified_current(base, *held)
+    coarse = extrapolated(raw["s1"], raw["s2"])
+    fine = extrapolated(raw["s2"], raw["s3"])
+    if not fine > 0:
+        raise BenchError(f"the rectified current at the finest steps is {fine:.4g} A, not positive")
+    change = abs(coarse - fine) / fine
+    if not change <= limit:
+        raise BenchError(f"halving the step moves the rectified current by {100 * change:.2f}%, "
+                         f"more than {100 * limit:g}% ({coarse:.5g} A against {fine:.5g} A)")
+
+    # Second hold: the finest step's error, measured at the first hold, is taken out
+    offset = _one(log_text, "hold2_offset_v")
+    if not offset > 0:
+        raise BenchError(f"hold2_offset_v = {offset} must be positive")
+    error = raw["s3"] - fine
+    second = sum(_one(log_text, f"ihold2_s3_{phase}_a") for phase in DETECT_PHASES) / 2 - error
+    settled = settled_offset(fine + base, second, offset)
+
+    gate = sum(_one(log_text, f"gate_s3_{phase}_v") for phase in DETECT_PHASES) / 2
+    figures = {"dv_out_mv": settled * 1e3}
+    return figures, {"rectified_a": fine, "coarse_a": coarse, "change": change, "rout_ohm": rout,
+                     "raw_a": raw, "gate_v": gate, "vout_q_v": _one(log_text, "vout_q_v"),
+                     "small_signal_mv": fine * rout * 1e3, "second_a": second,
+                     "base2_a": _one(log_text, "ihold2_base_a")}
+
+
+def sensitivity_dbm(available_dbm, dv_out_v, noise_v):
+    """Input power at which the change of OUT is four times the rms noise,
+    from the conversion at the available power, linear in power."""
+    if not (dv_out_v > 0 and noise_v > 0):
+        raise BenchError(f"conversion {dv_out_v} V and noise {noise_v} V must be positive")
+    return available_dbm + 10.0 * math.log10(4.0 * noise_v / dv_out_v)
+
+
+def noise_figures(log_text, available_dbm, limit=HALVING_LIMIT):
+    figures, detail = detect_figures(log_text, limit)
+    noise = _one(log_text, "vn_rms_v")
+    detail["vn_rms_v"] = noise
+    return {"mds_dbm": sensitivity_dbm(available_dbm, figures["dv_out_mv"] * 1e-3, noise),
+            "vn_rms_uv": noise * 1e6}, detail
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="fleck.post", description="Figures of a bench run")
-    parser.add_argument("bench", choices=("sparam", "supply", "compression"))
+    parser.add_argument("bench", choices=("sparam", "supply", "compression", "detect", "noise"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--frequency", type=float, default=2.45e9, help="Hz")
+    parser.add_argument("--power", type=float, default=-40.0,
+                        help="available power of the noise bench's tone, dBm")
     args = parser.parse_args(argv)
     if not args.dir:
         print("fleck.post: error: no run folder (--dir or SIGNOFF_DIR)", file=sys.stderr)
@@ -349,6 +458,21 @@ def main(argv=None):
             if not detail["reached"]:
                 print("the gain does not fall by 1 dB within the sweep: input_p1db_dbm is the top "
                       "of the sweep, a lower bound")
+        elif args.bench in ("detect", "noise"):
+            log = _read_log(Path(args.dir) / "run.log")
+            if args.bench == "detect":
+                figures, detail = detect_figures(log)
+            else:
+                figures, detail = noise_figures(log, args.power)
+            for step, value in detail["raw_a"].items():
+                print(f"step {step}: mean holding current less the base {value * 1e12:.4f} pA")
+            print(f"rectified current {detail['rectified_a'] * 1e12:.4f} pA extrapolated from the "
+                  f"two finer steps, {detail['coarse_a'] * 1e12:.4f} pA from the two coarser "
+                  f"({100 * detail['change']:.3f}% apart); gate amplitude "
+                  f"{detail['gate_v'] * 1e3:.3f} mV; OUT {detail['rout_ohm'] / 1e6:.3f} Mohm "
+                  f"at {detail['vout_q_v']:.4f} V")
+            print(f"small-signal change {detail['small_signal_mv']:.4f} mV; net holding current "
+                  f"{detail['second_a'] * 1e12:.3f} pA at that offset")
         else:
             figures, _ = supply_figures(_read_log(Path(args.dir) / "run.log"))
     except FleckError as error:

@@ -9,7 +9,7 @@ The project is driven by two make targets.
 | Command     | Action |
 |-------------|--------|
 | `make`      | Writes the switch tables, sizes every block from its design input in designs/, renders its schematic and Magic script, draws the layout into build/gds/, and refreshes the committed tables, design records and schematics |
-| `make test` | Runs pytest, runs `signoff run` on each configuration in signoff/, runs the guard ring check, the Verilog-A comparison and the datasheet check on what it built, and prints the open items of signoff/pending |
+| `make test` | Runs pytest, runs `signoff run` on each configuration in signoff/, runs the guard ring check, the Verilog-A comparison, the detect bench's second opinion and the datasheet check on what it built, and prints the open items of signoff/pending |
 | `make datasheet` | Writes doc/step_attenuator.md and its plots from the last signoff run |
 | `make redraw` | Draws the schematics and layouts of the stage and the block into build/ from the committed design record, without sizing |
 | `make mc300` | Runs the sparam bench on 300 mismatch samples and on 30 with `signoff sim`, and writes doc/reports/mismatch_300.md |
@@ -69,6 +69,17 @@ The detector is sized in three steps, each rebuilt by `make build`.
 1. `python -m fleck.gmid` writes the gm/ID tables of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 (designs/tables/) over VGS at five lengths and the nine locked corners, one ngspice process per corner, for devices 1 um wide.
 2. `python -m fleck.network size` sizes the input network: RT, which terminates RFDET, and the board's L-match (series L from 50 ohm, shunt C at RFDET). RT is the largest value that holds 10 dB of return loss at RFIN through the extracted attenuator in its four states, from the attenuator's sparam bench at the nine corners, over 2.40 to 2.50 GHz, with L and C at nominal and at both ends of their 2% tolerance and with inductor Q 30 and capacitor Q 100. The record is designs/envelope_detector_network.record.toml.
 3. `python -m fleck.detector size` sizes the detector from designs/envelope_detector.toml. The input device meets its gm/ID target at tt 27 C, read from an .op run of the drawn device because the kit bins its models by width. The output strings of sky130_fd_pr__res_xhigh_po_0p35 give the conversion at ff 85 C with the low resistor corner, the lossy network and the attenuator's 0 dB loss. The pairs are sized for the offset allowance. `python -m fleck.detector render` writes cells/envelope_detector.spice and the bias and baseband benches.
+
+The detector's benches are rendered with its schematic, and each drives RFDET through the board's network from a 50 ohm source.
+
+| Bench | Analysis | Figures |
+|-------|----------|---------|
+| bias | .op with IBIAS from a supply of its own | idd_na, vout_dc_v, offset_mv |
+| baseband | AC current at OUT, which stands for the rectified current | bandwidth_khz |
+| detect | OUT held at its quiescent voltage; transients of the -40 dBm carrier at 0 and 180 degrees at a 500th, 1000th and 2000th of a period | dv_out_mv |
+| noise | the detect measurement, then .noise at OUT from 100 Hz to 10 kHz | mds_dbm |
+
+The averaged holding current of the detect bench moves in proportion to the step, so its post script extrapolates each halving (twice the finer run less the coarser). It fails when the second halving moves that figure by more than 2%, and multiplies the finer figure by the AC resistance of OUT. `make quasistatic` compares the rectified current at tt 27 C with the quasi-static average of a DC sweep of the input device at the same bias, within 20%.
 
 In the detector, the input device M1 takes RF from RFDET through the MIM capacitor CC. Its replica M2 gives REF. A PMOS mirror feeds both branches, and strings of poly segments return OUT and REF to the top of the diode stack that IBIAS feeds. The detector has no layout yet, so signoff/envelope_detector.toml holds its rows on the schematic. The rows that need a layout, and those whose detect bench is not written, stay on the pending list.
 
