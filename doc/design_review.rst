@@ -458,5 +458,7 @@ Two limits of the check were noted, not seen in the runs. An error that went as 
 step would pass the 2% check with about 4.8% left. And the gate of the input device sits a few microvolts
 below its bias during the transient, which it would leave only after about 290 periods, so the bench reads
 about 0.5% low at tt 27 C. The reviewer found the noise bench's setup right for the specification's
-definition. It gave the sensitivity as -46.0 dBm at tt 27 C and -43.7 dBm at ff 85 C, so the stretch row
-sensitivity (at most -45 dBm) fails at ff 85 C.
+definition. It gave the sensitivity as -46.0 dBm at tt 27 C and -43.7 dBm at ff 85 C. The run of CI at
+commit 38c2247 gives -45.88 dBm at tt 27 C, -44.45 dBm at tt 85 C and -43.60 dBm at ff 85 C on the
+schematic, so the stretch row sensitivity (at most -45 dBm) is missed at the two corners at 85 C. A stretch
+row gates nothing, so this miss is written here and not on the pending list.

@@ -64,7 +64,10 @@ def parse_figures(output, log_path=None):
 # Runs
 # ------------------------------------------------------------------------------
 
-def run_deck(deck_text, run_dir, timeout_s=120, expect=()):
+def run_deck(deck_text, run_dir, timeout_s=120, expect=(), figures=True):
+    """Runs a deck in its folder and returns its "name = value" figures, or
+    its output when figures is false (a bench whose .meas lines repeat a
+    name, which the figure reader refuses)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     deck = run_dir / DECK_NAME
@@ -99,6 +102,8 @@ def run_deck(deck_text, run_dir, timeout_s=120, expect=()):
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with status {result.returncode} (log {log})")
 
+    if not figures:
+        return output
     figures = parse_figures(output, log)
     missing = [name for name in expect if name not in figures]
     if missing:

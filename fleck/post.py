@@ -1,5 +1,5 @@
 # ==============================================================================
-# post.py    Figures of the step attenuator benches
+# post.py    Figures of the step attenuator and envelope detector benches
 # ==============================================================================
 
 import argparse
