@@ -79,7 +79,7 @@ The detector's benches are rendered with its schematic, and each drives RFDET th
 | detect | OUT held at its quiescent voltage; transients of the -40 dBm carrier at 0 and 180 degrees at a 500th, 1000th and 2000th of a period | dv_out_mv |
 | noise | the detect measurement, then .noise at OUT from 100 Hz to 10 kHz | mds_dbm |
 
-The averaged holding current of the detect bench moves in proportion to the step, so its post script extrapolates each halving (twice the finer run less the coarser). It fails when the second halving moves that figure by more than 2%, and multiplies the finer figure by the AC resistance of OUT. `make quasistatic` compares the rectified current at tt 27 C with the quasi-static average of a DC sweep of the input device at the same bias, within 20%. In the CI run of commit 38c2247, on the schematic, the stretch row sensitivity (at most -45 dBm) is missed at tt 85 C (-44.45 dBm) and ff 85 C (-43.60 dBm).
+The averaged holding current of the detect bench moves in proportion to the step, so its post script extrapolates each halving (twice the finer run less the coarser). It fails when the second halving moves that figure by more than 2%. Holding OUT also holds the input device's bias, which follows OUT through the node that the output string shares with the diode stack. So the bench holds OUT a second time at the change that the finer figure and the AC resistance of OUT predict, and reports the offset at which the net holding current with the carrier falls to zero. `make quasistatic` compares the rectified current at tt 27 C with the quasi-static average of a DC sweep of the input device at the same bias, within 20%. In the CI run of commit 38c2247, on the schematic, the stretch row sensitivity (at most -45 dBm) is missed at tt 85 C (-44.45 dBm) and ff 85 C (-43.60 dBm).
 
 `python -m fleck.detector_crossings` runs the bias and detect benches on the schematic at the crossing corners outside the locked table and writes doc/reports/detector_crossings.md.
 
