@@ -43,6 +43,7 @@ WIDEN       = 1.5                  # widening of an input device short of its gm
 BENCHES = ("bias", "baseband", "detect", "noise")
 
 MIN_DETECTOR_LENGTH_UM = 0.5
+LONG_REFERENCE         = 10       # the second length of the output device, in reference lengths
 
 
 # ------------------------------------------------------------------------------
@@ -65,14 +66,16 @@ SCHEMA = {
     "mirror":   {"length_um": (float, _at_least(MIN_DETECTOR_LENGTH_UM)), "width_um": F,
                  "branch_units": (int, _at_least(1))},
     "offset":   {"limit_mv": F, "sigmas": F, "avt_nfet_mv_um": F, "avt_pfet_mv_um": F},
-    "output":   {"device": (str, _name), "segment_length_um": F, "conversion_mv": F,
-                 "margin": F, "own_capacitance_ff": F, "bandwidth_khz": F},
+    "output":   {"device": (str, _name), "devices": (int, _at_least(1)), "length_step_um": F,
+                 "reference_um": F, "conversion_mv": F, "margin": F, "own_capacitance_ff": F,
+                 "bandwidth_khz": F},
     "coupling": {"divider_min": (float, _below_one)},
     "gate":     {"device": (str, _name), "length_um": F},
     "bench":    {"available_dbm": (float, _any), "frequency_ghz": F, "load_ff": F,
                  "flat_hz": F, "stop_hz": F, "settle_cycles": (int, _at_least(1)),
-                 "measured_cycles": (int, _at_least(1)), "steps_per_cycle": (int, _at_least(500)),
-                 "halving_limit_pct": F, "noise_start_hz": F, "noise_stop_hz": F},
+                 "steps_per_cycle": (int, _at_least(50)), "reltol": (float, _below_one),
+                 "vntol_v": F, "abstol_a": F, "chgtol_c": F, "check_limit_pct": F,
+                 "gate_limit_pct": F, "noise_start_hz": F, "noise_stop_hz": F},
 }
 
 
@@ -89,14 +92,17 @@ def load_design(path):
 # ------------------------------------------------------------------------------
 
 def passives_deck(kit, corner, design):
-    """One segment of the output string, one gate resistor and a 20 x 20 um
-    MIM capacitor, each across its own source."""
+    """The output device at its reference length and at ten times that, one
+    gate resistor and a 20 x 20 um MIM capacitor, each across its own
+    source. The two lengths give the head and the resistance per micron."""
     out, gate = design["output"], design["gate"]
     return "\n".join([
         f"* passives of the envelope detector at {corner.name}",
         header(kit, corner),
         f"VSEG A 0 1",
-        f"XSEG A 0 0 {out['device']} l={out['segment_length_um']:.3f}",
+        f"XSEG A 0 0 {out['device']} l={out['reference_um']:.3f}",
+        f"VLONG L 0 1",
+        f"XLONG L 0 0 {out['device']} l={LONG_REFERENCE * out['reference_um']:.3f}",
         f"VGATE B 0 1",
         f"XGATE B 0 0 {gate['device']} l={gate['length_um']:.3f}",
         "VCAP C 0 dc 0 ac 1",
@@ -105,8 +111,10 @@ def passives_deck(kit, corner, design):
         "set num_threads=1",
         "op",
         "let seg = -1 / i(VSEG)",
+        "let long = -1 / i(VLONG)",
         "let gate = -1 / i(VGATE)",
         'echo "segment_ohm = $&seg"',
+        'echo "long_ohm = $&long"',
         'echo "gate_ohm = $&gate"',
         "ac lin 1 1e6 1e6",
         "let cap = imag(-i(VCAP)) / (2 * pi * 1e6)",
@@ -122,7 +130,7 @@ def measure_passives(kit, design, run_root):
     for name in (TYPICAL, FAST_HOT, SLOW_COLD):
         corner = corner_by_name(corners, name)
         figures = run_deck(passives_deck(kit, corner, design), Path(run_root) / f"passives_{name}",
-                           expect=("segment_ohm", "gate_ohm", "mim_f"))
+                           expect=("segment_ohm", "long_ohm", "gate_ohm", "mim_f"))
         for key, value in figures.items():
             if not value > 0:
                 raise SizingError(f"{key} = {value!r} at {name} must be positive")
@@ -257,6 +265,23 @@ def _four(value):
     return float(f"{value:.4g}")
 
 
+def output_device(passive, total_ohm, out):
+    """Length of each of the string's devices, in whole steps, for at least
+    the given resistance of the string at the corner of the passives, and the
+    resistance of one device. The resistance per micron and the offset come
+    from the two reference lengths; the offset is negative, because the
+    model shortens the body by more than its heads add."""
+    reference = out["reference_um"]
+    per_um = (passive["long_ohm"] - passive["segment_ohm"]) / ((LONG_REFERENCE - 1) * reference)
+    offset = passive["segment_ohm"] - per_um * reference
+    if not per_um > 0:
+        raise SizingError(f"the output device gives {per_um:.4g} ohm/um from its two reference "
+                          f"lengths")
+    step = out["length_step_um"]
+    length = max(math.ceil((total_ohm / out["devices"] - offset) / per_um / step) * step, step)
+    return length, offset + per_um * length
+
+
 def rectified_a(current_a, gate_v, gm_id):
     """Rectified current of a device in weak inversion, ID (Vg gm/ID)^2 / 4."""
     return current_a * (gate_v * gm_id) ** 2 / 4.0
@@ -315,9 +340,8 @@ def size(design, nfet_table, pfet_table, network, touchstone, run_root):
         rectified = rectified_a(current, gate, gm_id_ff)
         ro_ff = out["conversion_mv"] * out["margin"] * 1e-3 / rectified
         factor_ff = passives[FAST_HOT]["segment_ohm"] / passives[TYPICAL]["segment_ohm"]
-        segment = passives[TYPICAL]["segment_ohm"]
-        count = math.ceil(ro_ff / factor_ff / segment)
-        ro = count * segment
+        length, device_ohm = output_device(passives[TYPICAL], ro_ff / factor_ff, out)
+        ro = out["devices"] * device_ohm
 
         # Offset: sigma of each device from the area of its pair
         sigma_n = off["avt_nfet_mv_um"] * 1e-3 / math.sqrt(width * inp["length_um"])
@@ -333,7 +357,7 @@ def size(design, nfet_table, pfet_table, network, touchstone, run_root):
                           f"{off['limit_mv']:g} mV at {off['sigmas']:g} sigma after {ROUNDS} rounds")
 
     # Bandwidth at the slow cold corner, where the string is highest
-    factor_ss = passives[SLOW_COLD]["segment_ohm"] / segment
+    factor_ss = passives[SLOW_COLD]["segment_ohm"] / passives[TYPICAL]["segment_ohm"]
     load = (bench["load_ff"] + out["own_capacitance_ff"]) * 1e-15
     bandwidth = 1.0 / (2 * math.pi * ro * factor_ss * load)
     if bandwidth < out["bandwidth_khz"] * 1e3:
@@ -356,8 +380,8 @@ def size(design, nfet_table, pfet_table, network, touchstone, run_root):
                      "capacitance_ff": cc * 1e15, "divider": divider, "input_ff": cin * 1e15},
         "gate": {"device": design["gate"]["device"], "length_um": design["gate"]["length_um"],
                  "ohm": passives[TYPICAL]["gate_ohm"]},
-        "output": {"device": out["device"], "length_um": out["segment_length_um"],
-                   "count": count, "segment_ohm": segment, "total_ohm": ro,
+        "output": {"device": out["device"], "length_um": length,
+                   "count": out["devices"], "device_ohm": device_ohm, "total_ohm": ro,
                    "ff_85c_factor": factor_ff, "ss_m40c_factor": factor_ss,
                    "bandwidth_ss_m40c_khz": bandwidth / 1e3},
         # From the attenuator's extracted Touchstone files, whose last digits
@@ -374,6 +398,17 @@ def size(design, nfet_table, pfet_table, network, touchstone, run_root):
 # ------------------------------------------------------------------------------
 # Schematic and benches
 # ------------------------------------------------------------------------------
+
+def held_runs(step_s, reltol):
+    """The held runs of the detect bench: its step and tolerance, half the
+    step, and reltol ten times tighter. The noise bench runs the first."""
+    return [SimpleNamespace(name="base", seconds=step_s, reltol=reltol,
+                            about="the bench's step and tolerance"),
+            SimpleNamespace(name="half", seconds=step_s / 2, reltol=reltol,
+                            about="half the step"),
+            SimpleNamespace(name="tight", seconds=step_s, reltol=reltol / 10,
+                            about="reltol ten times tighter")]
+
 
 def context(record, record_name, network, design_name):
     bench = record["bench"]
@@ -402,16 +437,19 @@ def context(record, record_name, network, design_name):
         "source_amplitude_v": math.sqrt(8.0 * network["z0_ohm"] * 1e-3
                                         * 10.0 ** (bench["available_dbm"] / 10.0)),
         "settle_cycles": bench["settle_cycles"],
-        "measured_cycles": bench["measured_cycles"],
         "steps_per_cycle": bench["steps_per_cycle"],
-        "halving_limit_pct": bench["halving_limit_pct"],
+        "check_limit_pct": bench["check_limit_pct"],
+        "reltol":      bench["reltol"],
+        "vntol_v":     bench["vntol_v"],
+        "abstol_a":    bench["abstol_a"],
+        "chgtol_c":    bench["chgtol_c"],
         "noise_start_hz": bench["noise_start_hz"],
         "noise_stop_hz": bench["noise_stop_hz"],
-        "steps":       [SimpleNamespace(name=f"s{k + 1}",
-                                        seconds=period / bench["steps_per_cycle"] / 2 ** k)
-                        for k in range(3)],
+        "runs":        held_runs(period / bench["steps_per_cycle"], bench["reltol"]),
+        "gm_vector":   f"@m.xdut.xm1.m{NFET}[gm]",
         "start_s":     bench["settle_cycles"] * period,
-        "stop_s":      (bench["settle_cycles"] + bench["measured_cycles"]) * period,
+        "end_s":       (bench["settle_cycles"] + 1) * period,
+        "stop_s":      (bench["settle_cycles"] + 1.25) * period,
         "z0_ohm":      network["z0_ohm"],
         "frequency_ghz": network["frequency_ghz"],
         "q_inductor":  network["inductor_q"],

@@ -20,7 +20,7 @@ from fleck.design import read_toml
 from fleck.detector import load_design
 from fleck.errors import DesignError, FleckError, SimulationError
 from fleck.ngspice import LOG_NAME, run_deck
-from fleck.post import FAR_LIMIT, HALVING_LIMIT, BenchError, _one, detect_figures
+from fleck.post import CHECK_LIMIT, FAR_LIMIT, BenchError, _one, detect_figures
 
 ROOT        = Path(__file__).resolve().parent.parent
 CELL        = "envelope_detector"
@@ -29,7 +29,7 @@ LIMITS      = ROOT / "signoff" / "envelope_detector.limits.toml"
 BENCHES     = ("bias", "detect")
 FIGURES     = {
     "bias":   ("idd_na", "vout_dc_v", "offset_mv"),
-    "detect": ("dv_out_mv", "rectified_pa", "halving_pct", "gate_mv"),
+    "detect": ("dv_out_mv", "rectified_pa", "check_pct", "gate_mv"),
 }
 COMPARED    = {
     "bias":   ("idd_na", "vout_dc_v", "offset_mv"),
@@ -104,11 +104,11 @@ def bias_figures(log_text):
 
 def conversion_figures(log_text):
     """Conversion of the detect bench by its post arithmetic, with the
-    rectified current, the step-halving change and the gate amplitude."""
+    rectified current, the largest move of the checks and the gate amplitude."""
     figures, detail = detect_figures(log_text)
     return {"dv_out_mv":    figures["dv_out_mv"],
             "rectified_pa": detail["rectified_a"] * 1e12,
-            "halving_pct":  detail["change"] * 100.0,
+            "check_pct":  detail["change"] * 100.0,
             "gate_mv":      detail["gate_v"] * 1e3}
 
 
@@ -279,7 +279,7 @@ COLUMNS = (("bias",   "idd_na",       "Supply current (nA)",      "{:.3f}"),
            ("bias",   "offset_mv",    "Nominal offset (mV)",      "{:.1e}"),
            ("detect", "dv_out_mv",    "Conversion (mV)",          "{:.3f}"),
            ("detect", "rectified_pa", "Rectified current (pA)",   "{:.2f}"),
-           ("detect", "halving_pct",  "Step-halving change (%)",  "{:.3f}"),
+           ("detect", "check_pct",  "Largest move of the checks (%)",  "{:.3f}"),
            ("detect", "gate_mv",      "Gate amplitude (mV)",      "{:.3f}"))
 
 
@@ -367,10 +367,10 @@ def report(context, corners, locked, results, failures, rows, comparison):
         "arithmetic of the detect bench. The rectified current is that of OUT held at its "
         "quiescent level, and the conversion is the change of OUT at which the net holding "
         "current with the carrier falls to zero between the two holds of the bench. The post "
-        "arithmetic fails a run whose rectified current moves by more than "
-        f"{100 * HALVING_LIMIT:g}% when the step is halved, or whose net current at the second "
-        f"hold exceeds {100 * FAR_LIMIT:g}% of that at the first. The gate amplitude "
-        f"is the mean of the two carrier phases at the finest step. The {runs} runs took "
+        "arithmetic fails a run whose conversion moves by more than "
+        f"{100 * CHECK_LIMIT:g}% when the step is halved or reltol tightened tenfold, or whose "
+        f"net current at the second hold exceeds {100 * FAR_LIMIT:g}% of that at the first. "
+        "The gate amplitude is the mean of the two carrier phases at the bench's step. The {runs} runs took "
         f"{context['seconds']:.0f} s with {WORKERS} ngspice processes at a time.",
         "",
         corner_table(corners, results, rows).rstrip(),
@@ -418,8 +418,8 @@ def report(context, corners, locked, results, failures, rows, comparison):
             *[f"    {command}" for command in commands if command],
             "",
             f"The figures are compared below, and must agree within {100 * AGREEMENT:g}% of the "
-            "figure of `signoff sim`. The step-halving change is a difference of two "
-            "extrapolations and is not compared. "
+            "figure of `signoff sim`. The largest move of the checks is a difference of two "
+            "runs and is not compared. "
             + ("They agree." if agree else "Some do not agree."),
             "",
             comparison_table(comparison).rstrip(),

@@ -24,8 +24,7 @@ from fleck.detector import context, network_values
 from fleck.errors import DesignError, FleckError, SimulationError
 from fleck.ngspice import _ERROR as ERROR_LINE
 from fleck.ngspice import DECK_NAME, LOG_NAME, SPICEINIT, run_deck
-from fleck.post import (DETECT_PHASES, DETECT_STEPS, HALVING_LIMIT, BenchError, _lines, _one,
-                        extrapolated, rectified_current)
+from fleck.post import DETECT_PHASES, BenchError, _lines, _one
 from fleck.record import write_atomic
 from fleck.render import environment
 
@@ -53,6 +52,11 @@ AC_FIGURES      = ("vout_q_v", "rout_flat_ohm", "cout_flat_f", "cout_high_f", "i
                    "vnb_q_v", "vnb_preset_v", "id_input_a", "gm_input_s")
 INPUT_DEVICE    = "m.xdut.xm1.msky130_fd_pr__nfet_01v8"
 GATE_RETURN_V   = 1e-6                # gate within this of NB
+
+# The held bench of commit 7584d26 that this study compares: three steps,
+# each halving extrapolated
+DETECT_STEPS    = ("s1", "s2", "s3")
+HALVING_LIMIT   = 0.02
 
 # Newton tolerances. At the ngspice defaults the gate and OUT drift with
 # an error that does not scale with the step, so the runs tighten them.
@@ -161,6 +165,18 @@ def held_deck(path, offset_v=None):
             continue
         out.append(line)
     return "\n".join(out) + "\n"
+
+
+def rectified_current(base, first, second):
+    """Mean holding current of the carrier at 0 and 180 degrees less the
+    holding current without the carrier."""
+    return (first + second) / 2.0 - base
+
+
+def extrapolated(coarse, fine):
+    """Richardson's extrapolation of a figure whose error goes as the step,
+    from a run and one at half its step."""
+    return 2.0 * fine - coarse
 
 
 def held_current(log_text):

@@ -324,9 +324,10 @@ def compression_bench(folder, frequency, cycles=10, log_name="run.log"):
 # Detect
 # ------------------------------------------------------------------------------
 
-DETECT_STEPS  = ("s1", "s2", "s3")
+DETECT_RUNS   = ("base", "half", "tight")
 DETECT_PHASES = ("0", "180")
-HALVING_LIMIT = 0.02
+CHECK_LIMIT   = 0.02      # change of the figure with the step halved or reltol tightened
+GATE_LIMIT    = 0.10      # gate correction, against the rectified current
 FAR_LIMIT     = 0.25      # net current at the second hold, against the first
 
 
@@ -345,16 +346,13 @@ def _one(log_text, name):
     return value
 
 
-def rectified_current(base, first, second):
-    """Mean holding current of the carrier at 0 and 180 degrees less the
-    holding current without the carrier."""
-    return (first + second) / 2.0 - base
-
-
-def extrapolated(coarse, fine):
-    """Richardson's extrapolation of a figure whose error goes as the step,
-    from a run and one at half its step."""
-    return 2.0 * fine - coarse
+def held_current(log_text, hold, run, gm):
+    """Net holding current of one hold and run: the mean of the carrier at 0
+    and 180 degrees, with the gate's offset below its bias times gm added,
+    and that correction."""
+    current = sum(_one(log_text, f"ihold_{hold}_{run}_{phase}_a") for phase in DETECT_PHASES) / 2
+    offset = sum(_one(log_text, f"dgate_{hold}_{run}_{phase}_v") for phase in DETECT_PHASES) / 2
+    return current + gm * offset, gm * offset
 
 
 def settled_offset(near, far, offset):
@@ -371,44 +369,62 @@ def settled_offset(near, far, offset):
     return offset * near / (near - far)
 
 
-def detect_figures(log_text, limit=HALVING_LIMIT):
-    """Conversion of the detect bench. The rectified current of each step is
-    extrapolated with the run at half that step, and halving the step once
-    more must move it by no more than the limit. The finer figure times the
-    resistance of OUT is where the second hold sits; with the holding
-    current there, corrected by the step error of the first hold, the change
-    of OUT is the offset where the net holding current falls to zero."""
-    base = _one(log_text, "ihold_base_a")
+def worst_change(settled, runs):
+    """Largest relative move of the figure from the first run to any other,
+    and the run that makes it."""
+    first = settled[runs[0]]
+    changes = {run: abs(settled[run] - first) / first for run in runs[1:]}
+    run = max(changes, key=changes.get)
+    return changes[run], run
+
+
+def detect_figures(log_text, runs=DETECT_RUNS, limit=CHECK_LIMIT, gate_limit=GATE_LIMIT):
+    """Change of OUT from the two holds of the detect bench, for each run:
+    where the net holding current falls to zero between the quiescent
+    voltage and the second hold. The first run gives the figure, and each
+    other run (the step halved, reltol tightened) must stay within the limit
+    of it."""
     rout = _one(log_text, "rout_ohm")
     if not rout > 0:
         raise BenchError(f"rout_ohm = {rout} must be positive")
-    raw = {}
-    for step in DETECT_STEPS:
-        held = [_one(log_text, f"ihold_{step}_{phase}_a") for phase in DETECT_PHASES]
-        raw[step] = rectified_current(base, *held)
-    coarse = extrapolated(raw["s1"], raw["s2"])
-    fine = extrapolated(raw["s2"], raw["s3"])
-    if not fine > 0:
-        raise BenchError(f"the rectified current at the finest steps is {fine:.4g} A, not positive")
-    change = abs(coarse - fine) / fine
-    if not change <= limit:
-        raise BenchError(f"halving the step moves the rectified current by {100 * change:.2f}%, "
-                         f"more than {100 * limit:g}% ({coarse:.5g} A against {fine:.5g} A)")
-
-    # Second hold: the finest step's error, measured at the first hold, is taken out
     offset = _one(log_text, "hold2_offset_v")
     if not offset > 0:
         raise BenchError(f"hold2_offset_v = {offset} must be positive")
-    error = raw["s3"] - fine
-    second = sum(_one(log_text, f"ihold2_s3_{phase}_a") for phase in DETECT_PHASES) / 2 - error
-    settled = settled_offset(fine + base, second, offset)
+    base = {hold: _one(log_text, f"hold{hold}_base_a") for hold in (1, 2)}
+    gm = {hold: _one(log_text, f"hold{hold}_gm_s") for hold in (1, 2)}
+    for hold, value in gm.items():
+        if not value > 0:
+            raise BenchError(f"hold{hold}_gm_s = {value} must be positive")
 
-    gate = sum(_one(log_text, f"gate_s3_{phase}_v") for phase in DETECT_PHASES) / 2
-    figures = {"dv_out_mv": settled * 1e3}
-    return figures, {"rectified_a": fine, "coarse_a": coarse, "change": change, "rout_ohm": rout,
-                     "raw_a": raw, "gate_v": gate, "vout_q_v": _one(log_text, "vout_q_v"),
-                     "small_signal_mv": fine * rout * 1e3, "second_a": second,
-                     "base2_a": _one(log_text, "ihold2_base_a")}
+    settled, rectified, corrections, far = {}, {}, {}, {}
+    for run in runs:
+        near, correction = held_current(log_text, 1, run, gm[1])
+        far[run], _ = held_current(log_text, 2, run, gm[2])
+        rectified[run] = near - base[1]
+        if not rectified[run] > 0:
+            raise BenchError(f"the rectified current of run {run} is {rectified[run]:.4g} A, "
+                             f"not positive")
+        if not abs(correction) <= gate_limit * rectified[run]:
+            raise BenchError(f"the gate's offset moves the held current of run {run} by "
+                             f"{correction:.4g} A, more than {100 * gate_limit:g}% of "
+                             f"{rectified[run]:.4g} A, so the gate has not settled")
+        corrections[run] = correction
+        settled[run] = settled_offset(near, far[run], offset)
+
+    change, worst = (0.0, None) if len(runs) == 1 else worst_change(settled, runs)
+    if not change <= limit:
+        raise BenchError(f"run {worst} moves the change of OUT by {100 * change:.2f}%, more than "
+                         f"{100 * limit:g}% ({1e3 * settled[worst]:.5g} mV against "
+                         f"{1e3 * settled[runs[0]]:.5g} mV)")
+
+    gate = sum(_one(log_text, f"gate_{phase}_v") for phase in DETECT_PHASES) / 2
+    first = runs[0]
+    figures = {"dv_out_mv": settled[first] * 1e3}
+    return figures, {"rectified_a": rectified[first], "settled_v": settled, "change": change,
+                     "worst_run": worst, "rout_ohm": rout, "gate_v": gate,
+                     "gate_correction_a": corrections[first], "second_a": far[first],
+                     "vout_q_v": _one(log_text, "vout_q_v"),
+                     "small_signal_mv": rectified[first] * rout * 1e3}
 
 
 def sensitivity_dbm(available_dbm, dv_out_v, noise_v):
@@ -419,8 +435,10 @@ def sensitivity_dbm(available_dbm, dv_out_v, noise_v):
     return available_dbm + 10.0 * math.log10(4.0 * noise_v / dv_out_v)
 
 
-def noise_figures(log_text, available_dbm, limit=HALVING_LIMIT):
-    figures, detail = detect_figures(log_text, limit)
+def noise_figures(log_text, available_dbm):
+    """Sensitivity from the conversion of the noise bench's first run, which
+    the detect bench checks at the same corner, and the integrated noise."""
+    figures, detail = detect_figures(log_text, runs=DETECT_RUNS[:1])
     noise = _one(log_text, "vn_rms_v")
     detail["vn_rms_v"] = noise
     return {"mds_dbm": sensitivity_dbm(available_dbm, figures["dv_out_mv"] * 1e-3, noise),
@@ -464,15 +482,17 @@ def main(argv=None):
                 figures, detail = detect_figures(log)
             else:
                 figures, detail = noise_figures(log, args.power)
-            for step, value in detail["raw_a"].items():
-                print(f"step {step}: mean holding current less the base {value * 1e12:.4f} pA")
-            print(f"rectified current {detail['rectified_a'] * 1e12:.4f} pA extrapolated from the "
-                  f"two finer steps, {detail['coarse_a'] * 1e12:.4f} pA from the two coarser "
-                  f"({100 * detail['change']:.3f}% apart); gate amplitude "
-                  f"{detail['gate_v'] * 1e3:.3f} mV; OUT {detail['rout_ohm'] / 1e6:.3f} Mohm "
-                  f"at {detail['vout_q_v']:.4f} V")
+            for run, value in detail["settled_v"].items():
+                print(f"run {run}: change of OUT {value * 1e3:.4f} mV")
+            print(f"rectified current {detail['rectified_a'] * 1e12:.4f} pA with "
+                  f"{detail['gate_correction_a'] * 1e12:.4f} pA for the gate's offset; gate "
+                  f"amplitude {detail['gate_v'] * 1e3:.3f} mV; OUT {detail['rout_ohm'] / 1e6:.3f} "
+                  f"Mohm at {detail['vout_q_v']:.4f} V")
             print(f"small-signal change {detail['small_signal_mv']:.4f} mV; net holding current "
-                  f"{detail['second_a'] * 1e12:.3f} pA at that offset")
+                  f"{detail['second_a'] * 1e12:.3f} pA at the second hold")
+            if detail["worst_run"]:
+                print(f"largest move of the figure: {100 * detail['change']:.3f}% in run "
+                      f"{detail['worst_run']}")
         else:
             figures, _ = supply_figures(_read_log(Path(args.dir) / "run.log"))
     except FleckError as error:

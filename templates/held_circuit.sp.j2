@@ -16,3 +16,7 @@ VHOLD HOLD 0 dc {vhold}
 * AC current at OUT for its resistance
 IENV OUT 0 dc 0 ac 1
 
+* Newton tolerances far below the defaults: at the defaults the held current
+* carries an error of the solution that is larger than the figure
+.options reltol={{ "%.3g" | format(reltol) }} vntol={{ "%.3g" | format(vntol_v) }} abstol={{ "%.3g" | format(abstol_a) }} chgtol={{ "%.3g" | format(chgtol_c) }} method=trap
+

@@ -43,7 +43,10 @@ def test_committed_design_input_loads():
     ("length_um    = 1.0", "length_um    = 0.5\nwidth     = 1", "unknown key input.width"),
     ("branch_units    = 2", "branch_units    = 1.5", "must be of type int"),
     ("divider_min = 0.9", "divider_min = 1.0", "below 1"),
-    ("segment_length_um  = 100.0", "segment_length_um  = -100.0", "must be positive"),
+    ("reference_um       = 100.0", "reference_um       = -100.0", "must be positive"),
+    ("devices            = 2", "devices            = 0", "output.devices = 0 must be at least 1"),
+    ("reltol          = 1e-4", "reltol          = 1.0", "below 1"),
+    ("steps_per_cycle = 100", "steps_per_cycle = 49", "steps_per_cycle = 49 must be at least 50"),
     ("ibias_na = 10.0", "ibias_na = \"ten\"", "must be of type float"),
     ('kit  = "sky130A"', 'kit  = "nokit"', "nokit"),
     ("[gate]", "[gates]", "unknown table or key [gates]"),
@@ -118,6 +121,37 @@ def test_offset_sigma_adds_the_four_devices():
     assert detector.offset_sigma_v(10e-9, 20e6, 15.0, 2e-3, 25.0, 1e-3) == pytest.approx(sigma)
 
 
+OUTPUT = {"reference_um": 100.0, "devices": 2, "length_step_um": 10.0}
+
+
+def test_output_device_length_by_hand():
+    # 7000 ohm/um with a -200 ohm offset: 100 um is 699.8 k and 1000 um 6999.8 k
+    passive = {"segment_ohm": 699800.0, "long_ohm": 6999800.0}
+    # 9 Mohm a device is 1285.74 um, so 1290 um in 10 um steps
+    length, ohm = detector.output_device(passive, 18e6, OUTPUT)
+    assert length == pytest.approx(1290.0)
+    assert ohm == pytest.approx(7000.0 * 1290.0 - 200.0)
+    # just at a whole step it is not rounded up
+    length, _ = detector.output_device(passive, 2 * (7000.0 * 1280.0 - 200.0), OUTPUT)
+    assert length == pytest.approx(1280.0)
+    length, _ = detector.output_device(passive, 2 * (7000.0 * 1280.0 - 200.0) + 2.0, OUTPUT)
+    assert length == pytest.approx(1290.0)
+
+
+def test_output_device_of_more_devices_is_shorter():
+    passive = {"segment_ohm": 699800.0, "long_ohm": 6999800.0}
+    two, _ = detector.output_device(passive, 18e6, OUTPUT)
+    three, _ = detector.output_device(passive, 18e6, dict(OUTPUT, devices=3))
+    assert three < two
+
+
+def test_output_device_from_garbled_passives_fails():
+    with pytest.raises(SizingError, match="ohm/um"):
+        detector.output_device({"segment_ohm": 7e5, "long_ohm": 7e5}, 18e6, OUTPUT)
+    with pytest.raises(SizingError, match="ohm/um"):
+        detector.output_device({"segment_ohm": 7e6, "long_ohm": 7e5}, 18e6, OUTPUT)
+
+
 def test_network_record_with_a_missing_key_fails(tmp_path):
     text = NETWORK.read_text().replace("offchip_c_ff", "offchip_cap_ff")
     path = tmp_path / "network.toml"
@@ -175,6 +209,9 @@ def test_measured_mim_capacitor_matches_the_model_card(tmp_path):
     design = detector.load_design(DESIGN)
     passives = detector.measure_passives("sky130A", design, tmp_path)
     assert passives["tt_27c"]["mim_f"] == pytest.approx(815.2e-15, rel=0.02)
-    # the output segment is the same element at every corner, highest when cold and slow
+    # the output device is the same element at every corner, highest when cold and slow
     assert passives["ss_m40c"]["segment_ohm"] > passives["tt_27c"]["segment_ohm"] \
         > passives["ff_85c"]["segment_ohm"]
+    # ten times the length is close to ten times the resistance
+    assert passives["tt_27c"]["long_ohm"] == pytest.approx(10 * passives["tt_27c"]["segment_ohm"],
+                                                           rel=0.01)

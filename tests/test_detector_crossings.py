@@ -12,6 +12,7 @@ from fleck.detector_crossings import (bench_figures, compare, corner_table, dete
                                       failing, load_rows, measure, read_schematic, row_table,
                                       signoff_command, worst)
 from fleck.errors import DesignError, SimulationError
+from detect_log import held_log
 from fleck.post import detect_figures
 
 KIT       = "sky130A"
@@ -22,7 +23,7 @@ BENCH     = ("* bench title\nXdut RFDET OUT REF IBIAS VDD 0 envelope_detector\n"
 BIAS_LOG  = "Note: Simulation\nidd_na = 24.1226\nvout_dc_v = 1.01502\noffset_mv = 7.61302E-07\n"
 GOOD      = {
     "bias":   {"idd_na": 25.0, "vout_dc_v": 0.9, "offset_mv": 1e-6},
-    "detect": {"dv_out_mv": 3.0, "rectified_pa": 150.0, "halving_pct": 0.5, "gate_mv": 14.0},
+    "detect": {"dv_out_mv": 3.0, "rectified_pa": 150.0, "check_pct": 0.5, "gate_mv": 14.0},
 }
 LIMITS    = {
     "supply_current": ("bias",   "idd_na",    None, 40.0),
@@ -32,25 +33,9 @@ LIMITS    = {
 FIRST, SECOND = "ss_low_27c", "ff_high_27c"
 
 
-def detect_log(raw=None, base=1e-13, rout=20e6, second=-9e-12):
-    """A detect log whose rectified current is raw[step] at each step and
-    whose net holding current at the second hold is second."""
-    raw = raw or {"s1": 400e-12, "s2": 300e-12, "s3": 251e-12}
-    lines = ["vout_q_v = 0.85", "vgate_q_v = 0.46", f"ihold_base_a = {base:.6e}",
-             "ihold               =  -1.484483e-09 from=  3.265310e-09 to=  4.081630e-09"]
-    for step, value in raw.items():
-        for phase, sign in (("0", 1), ("180", -1)):
-            lines.append(f"ihold_{step}_{phase}_a = {base + value + sign * 35e-12:.9e}")
-            lines.append(f"gate_{step}_{phase}_v = 0.0141838")
-    lines.append(f"rout_ohm = {rout:.6e}")
-
-    # second hold at the small-signal change, with the finest step's error added
-    fine = 2 * raw["s3"] - raw["s2"]
-    lines.append(f"hold2_offset_v = {fine * rout:.9e}")
-    lines.append("ihold2_base_a = -3.5e-10")
-    for phase, sign in (("0", 1), ("180", -1)):
-        lines.append(f"ihold2_s3_{phase}_a = {second + raw['s3'] - fine + sign * 35e-12:.9e}")
-    return "\n".join(lines) + "\n"
+def detect_log(**values):
+    """A detect log of the held bench with the given settings (tests/detect_log.py)."""
+    return held_log(**values)
 
 
 def results(**values):
@@ -143,23 +128,24 @@ def test_detect_figures_come_from_the_post_arithmetic(tmp_path):
     expected, _ = detect_figures(detect_log())
     assert figures["dv_out_mv"] == expected["dv_out_mv"]
 
-    # by hand: 202 pA extrapolated from the finer steps and 200 pA from the
-    # coarser; the net current falls from 202.1 pA at OUT's quiescent level
-    # to -9 pA at 4.04 mV below it
-    assert figures["rectified_pa"] == pytest.approx(202.0, rel=1e-6)
-    assert figures["halving_pct"] == pytest.approx(100 * 2 / 202, rel=1e-6)
-    assert figures["gate_mv"] == pytest.approx(14.1838)
-    assert figures["dv_out_mv"] == pytest.approx(4.04 * 202.1 / 211.1, rel=1e-6)
+    # by hand: the net current falls from 360.1 pA at OUT's quiescent level
+    # to -9 pA at 9 mV below it; the half-step run moves the figure by 1.5%
+    assert figures["rectified_pa"] == pytest.approx(360.0, rel=1e-6)
+    assert figures["check_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["gate_mv"] == pytest.approx(13.48)
+    assert figures["dv_out_mv"] == pytest.approx(9.0 * 360.1 / 369.1, rel=1e-6)
+    (tmp_path / "deck.log").write_text(detect_log(changes={"half": 0.015}))
+    assert bench_figures("detect", tmp_path)["check_pct"] == pytest.approx(1.5, rel=1e-6)
 
 
 @pytest.mark.parametrize("text, message", [
     (None, "bench log not found"),
     ("\n".join(line for line in detect_log().splitlines() if not line.startswith("rout_ohm")),
      "rout_ohm is printed 0 times"),
-    (detect_log().replace("gate_s3_180_v = 0.0141838", "gate_s3_180_v = 14 mV"),
-     "gate_s3_180_v = 14 mV is not a number"),
-    (detect_log({"s1": 400e-12, "s2": 300e-12, "s3": 230e-12}), "halving the step moves"),
-    (detect_log(second=-60e-12), "second hold lies too far"),
+    (detect_log().replace("gate_180_v = 0.01348", "gate_180_v = 14 mV"),
+     "gate_180_v = 14 mV is not a number"),
+    (detect_log(changes={"tight": 0.03}), "run tight moves the change of OUT"),
+    (detect_log(far=-100e-12), "second hold lies too far"),
 ])
 def test_missing_or_garbled_detect_output_fails(tmp_path, text, message):
     if text is not None:

@@ -7,10 +7,11 @@ import pytest
 
 from fleck.long_transient import (EDGE_SLACK, HOLD_LINE, MIN_OFFSET_V, MIN_POINTS, PRESET_V,
                                   SECONDS_NAME, TIGHT, carrier_control, deck,
-                                  exponential_response, finished, fit_drift, halving_change,
+                                  exponential_response, extrapolated, finished, fit_drift,
+                                  halving_change,
                                   held_current, held_deck, period_means, read_waveform,
                                   step_response, whole_periods, zero_crossing)
-from fleck.post import BenchError, extrapolated
+from fleck.post import BenchError
 
 PERIOD = 1 / 2.45e9
 TAU    = 6e-6

@@ -68,7 +68,7 @@ The detector is sized in three steps, each rebuilt by `make build`.
 
 1. `python -m fleck.gmid` writes the gm/ID tables of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 (designs/tables/) over VGS at five lengths and the nine locked corners, one ngspice process per corner, for devices 1 um wide.
 2. `python -m fleck.network size` sizes the input network: RT, which terminates RFDET, and the board's L-match (series L from 50 ohm, shunt C at RFDET). RT is the largest value that holds 10 dB of return loss at RFIN through the extracted attenuator in its four states, from the attenuator's sparam bench at the nine corners, over 2.40 to 2.50 GHz, with L and C at nominal and at both ends of their 2% tolerance and with inductor Q 30 and capacitor Q 100. The record is designs/envelope_detector_network.record.toml.
-3. `python -m fleck.detector size` sizes the detector from designs/envelope_detector.toml. The input device meets its gm/ID target at tt 27 C, read from an .op run of the drawn device because the kit bins its models by width. The output strings of sky130_fd_pr__res_xhigh_po_0p35 give the conversion at ff 85 C with the low resistor corner, the lossy network and the attenuator's 0 dB loss. The pairs are sized for the offset allowance. `python -m fleck.detector render` writes cells/envelope_detector.spice and the bias and baseband benches.
+3. `python -m fleck.detector size` sizes the detector from designs/envelope_detector.toml. The input device meets its gm/ID target at tt 27 C, read from an .op run of the drawn device because the kit bins its models by width. The output strings give the conversion at ff 85 C with the low resistor corner, the lossy network and the attenuator's 0 dB loss. Each string is two long devices of sky130_fd_pr__res_xhigh_po_0p35, each to be drawn as a serpentine of one poly strip, and their length is found from an .op run of the device at two lengths. The pairs are sized for the offset allowance. `python -m fleck.detector render` writes cells/envelope_detector.spice and the detector's benches.
 
 The detector's benches are rendered with its schematic, and each drives RFDET through the board's network from a 50 ohm source.
 
@@ -76,14 +76,14 @@ The detector's benches are rendered with its schematic, and each drives RFDET th
 |-------|----------|---------|
 | bias | .op with IBIAS from a supply of its own | idd_na, vout_dc_v, offset_mv |
 | baseband | AC current at OUT, which stands for the rectified current | bandwidth_khz |
-| detect | OUT held at its quiescent voltage; transients of the -40 dBm carrier at 0 and 180 degrees at a 500th, 1000th and 2000th of a period | dv_out_mv |
-| noise | the detect measurement, then .noise at OUT from 100 Hz to 10 kHz | mds_dbm |
+| detect | OUT held at its quiescent voltage and at its predicted change; transients of the -40 dBm carrier at 0 and 180 degrees, each also at half the step and with reltol ten times tighter | dv_out_mv |
+| noise | the detect measurement at its first step and tolerance, then .noise at OUT from 100 Hz to 10 kHz | mds_dbm |
 
-The averaged holding current of the detect bench moves in proportion to the step, so its post script extrapolates each halving (twice the finer run less the coarser). It fails when the second halving moves that figure by more than 2%. Holding OUT also holds the input device's bias, which follows OUT through the node that the output string shares with the diode stack. So the bench holds OUT a second time at the change that the finer figure and the AC resistance of OUT predict, and reports the offset at which the net holding current with the carrier falls to zero. `make quasistatic` compares the rectified current at tt 27 C with the quasi-static average of a DC sweep of the input device at the same bias, within 20%. In the CI run of commit 38c2247, on the schematic, the stretch row sensitivity (at most -45 dBm) is missed at tt 85 C (-44.45 dBm) and ff 85 C (-43.60 dBm).
+The detect bench holds OUT with a 1 ohm source at its quiescent voltage and averages the holding current over the ninth period of the carrier, with the carrier at 0 and at 180 degrees, whose mean cancels the linear feedthrough of the input device. It runs at a fixed step of a 100th of a period with reltol 1e-4, vntol 1e-9, abstol 1e-13 and chgtol 1e-18, all set in the deck. The average is taken by the trapezoidal rule (`meas tran ... integ`); ngspice's `meas avg` reads several percent off at these steps. After eight periods the gate's mean still lies a few microvolts below its bias, because RB1 returns the charge that the gate capacitance takes at the carrier's start over about 300 periods, so that offset times gm of the input device is added to the held current. Holding OUT also holds the input device's bias, which follows OUT through the node that the output string shares with the diode stack, so OUT is held a second time at the change that the first hold and the AC resistance of OUT predict, and the figure is where the net holding current with the carrier falls to zero between the two holds. The whole measurement runs again with the step halved and again with reltol ten times tighter, and the post script fails when either moves the figure by more than 2%. The noise bench repeats only the first run. `make quasistatic` compares the rectified current at tt 27 C with the quasi-static average of a DC sweep of the input device at the same bias, within 20%. The detect bench and its comparison with the long transient are described in Detect bench at a fraction of its time points.
 
 `python -m fleck.detector_crossings` runs the bias and detect benches on the schematic at the crossing corners outside the locked table and writes doc/reports/detector_crossings.md.
 
-In the detector, the input device M1 takes RF from RFDET through the MIM capacitor CC. Its replica M2 gives REF. A PMOS mirror feeds both branches, and strings of poly segments return OUT and REF to the top of the diode stack that IBIAS feeds. The detector has no layout yet, so signoff/envelope_detector.toml holds its rows on the schematic. The rows that need a layout, and those whose detect bench is not written, stay on the pending list.
+In the detector, the input device M1 takes RF from RFDET through the MIM capacitor CC. Its replica M2 gives REF. A PMOS mirror feeds both branches, and strings of two long poly devices return OUT and REF to the top of the diode stack that IBIAS feeds. The detector has no layout yet, so signoff/envelope_detector.toml holds its rows on the schematic. The rows that need a layout stay on the pending list. The stretch row sensitivity (at most -45 dBm) is missed on the schematic at tt 85 C, ff 27 C and ff 85 C. Detect bench at a fraction of its time points gives the figures and the run that made them.
 
 ## 5 Sign-off
 
