@@ -352,8 +352,23 @@ def test_rs_segment_off_the_rf_nets_fails():
 # Loop in ngspice
 # ------------------------------------------------------------------------------
 
+# The 4 dB stage is sized by the same flow in every make build, and signoff's
+# rebuilt check holds the record that it writes to the committed one, so its
+# loop is read from that record here rather than run again.
+def test_committed_four_db_stage_converged_on_both_passes():
+    record = load_record("designs/pi_stage.record.toml")
+    assert record["switch"]["width_search_error_db"] < 0.3
+    for name, loads in (("schematic", 9), ("extracted", None)):
+        report = record["loop"][name]
+        assert report["iterations"] <= 8
+        assert abs(report["centred_error_db"]) < 0.1
+        assert set(report["corners"]) == set(CORNERS)
+        if loads:
+            assert report["library_loads"] == loads
+
+
 @pytest.mark.ngspice
-@pytest.mark.parametrize("case", ["pi_stage_4db", "pi_stage_2db", "pi_stage_6db"])
+@pytest.mark.parametrize("case", ["pi_stage_2db", "pi_stage_6db"])
 def test_schematic_loop_converges(case, tmp_path):
     design = load_design(f"tests/cases/{case}.toml")
     record = size_pi_stage(design, tmp_path, load_switch_table())
