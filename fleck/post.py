@@ -120,11 +120,27 @@ def db(x):
     return 20.0 * np.log10(np.abs(x))
 
 
+def wrapped_deg(angle):
+    """Angle in degrees brought into -180 to 180."""
+    return (angle + 180.0) % 360.0 - 180.0
+
+
+def phase_spread_deg(phases):
+    """Largest magnitude of the wrapped difference between any two phases."""
+    values = list(phases.values())
+    if len(values) < 2:
+        raise BenchError("a phase difference needs at least two states")
+    if not all(math.isfinite(value) for value in values):
+        raise BenchError("a phase of S21 is not finite")
+    return max(abs(wrapped_deg(b - a)) for a in values for b in values)
+
+
 def sparam_figures(networks, frequency):
     """Figures at one frequency from the S matrices of the four states.
 
-    networks maps each state code to (freq, s). The phase of S21 is unwrapped
-    along each sweep, which must start well below the band."""
+    networks maps each state code to (freq, s). The phase of S21 of each
+    state is read at the frequency alone, so a sweep need not start below
+    the band."""
     missing = [code for code in STATES if code not in networks]
     if missing:
         raise BenchError(f"states {', '.join(missing)} are missing")
@@ -136,7 +152,7 @@ def sparam_figures(networks, frequency):
         loss[code] = -float(db(s[k, 1, 0]))
         s11[code] = -float(db(s[k, 0, 0]))
         s22[code] = -float(db(s[k, 1, 1]))
-        phase[code] = float(np.degrees(np.unwrap(np.angle(s[:k + 1, 1, 0])))[k])
+        phase[code] = float(np.degrees(np.angle(s[k, 1, 0])))
 
     errors = {code: abs(loss[code] - loss["00"] - step) for code, step in STEPS_DB.items()}
     return {
@@ -144,7 +160,7 @@ def sparam_figures(networks, frequency):
         "insertion_loss_db":     loss["00"],
         "return_loss_db":        min(s11.values()),
         "output_return_loss_db": min(s22.values()),
-        "phase_spread_deg":      max(phase.values()) - min(phase.values()),
+        "phase_spread_deg":      phase_spread_deg(phase),
     }, {"loss_db": loss, "step_error_db": errors, "s11_db": s11, "s22_db": s22, "phase_deg": phase}
 
 

@@ -15,8 +15,8 @@ import skrf
 
 from fleck.ngspice import run_deck
 from fleck.post import (BenchError, compression_bench, compression_point, fundamental,
-                        port_impedance, read_touchstone, read_waves, skrf_delta_db, sparam_bench,
-                        sparam_figures, supply_figures)
+                        phase_spread_deg, port_impedance, read_touchstone, read_waves,
+                        skrf_delta_db, sparam_bench, sparam_figures, supply_figures)
 
 ROOT    = Path(__file__).resolve().parents[1]
 FIXTURE = Path(__file__).parent / "fixtures" / "sparam_tt_27c"
@@ -123,12 +123,41 @@ def test_worst_state_in_either_order(name, changes, value):
 
 
 def test_phase_spread_across_the_wrap():
-    # The 10 and 11 states pass -180 deg below the band and read +179/+177 deg wrapped
+    # The 10 and 11 states lie past -180 deg and read +179 and +177 deg
     phases = {"00": -177.0, "01": -179.5, "10": -181.0, "11": -183.0}
     figures, detail = sparam_figures(networks(phase_deg=phases), BAND)
 
     assert figures["phase_spread_deg"] == pytest.approx(6.0, abs=1e-9)
-    assert detail["phase_deg"]["11"] == pytest.approx(-183.0, abs=1e-9)
+    assert detail["phase_deg"]["11"] == pytest.approx(177.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("phases, value", [
+    ({"00": 175.0, "01": -178.0},                         7.0),
+    ({"00": -178.0, "01": 175.0},                         7.0),
+    ({"00": 10.0, "01": 12.5, "10": 7.0, "11": 9.0},      5.5),
+    ({"00": 12.5, "01": 10.0, "10": 9.0, "11": 7.0},      5.5),
+    ({"00": 179.0, "01": -179.0, "10": 178.0, "11": 0.0}, 179.0),
+    ({"00": 0.0, "01": 180.0},                            180.0),
+])
+def test_phase_spread_is_the_largest_wrapped_difference(phases, value):
+    assert phase_spread_deg(phases) == pytest.approx(value, abs=1e-9)
+
+
+def test_phase_spread_needs_no_sweep_below_the_band():
+    freq = np.array([2.40e9, 2.45e9, 2.50e9])
+    states = {code: two_port(1.0 + 4.0 * code.count("1"), -20.0, -20.0, phase, freq)
+              for code, phase in zip(STATES, (-170.0, -176.0, 178.0, 172.0))}
+    assert sparam_figures(states, BAND)[0]["phase_spread_deg"] == pytest.approx(18.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("phases, message", [
+    ({"00": -10.0},                   "at least two states"),
+    ({"00": -10.0, "01": float("nan")}, "not finite"),
+    ({"00": -10.0, "01": float("inf")}, "not finite"),
+])
+def test_missing_or_garbled_phase_fails(phases, message):
+    with pytest.raises(BenchError, match=message):
+        phase_spread_deg(phases)
 
 
 @pytest.mark.parametrize("currents, value", [
