@@ -7,7 +7,7 @@ PDK      ?= sky130A
 MAGICRC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS     = pi_stage
 BLOCK     = step_attenuator
-BENCHES   = sparam supply
+BENCHES   = sparam supply compression
 CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES   = $(wildcard fleck/*.py)
 
