@@ -15,6 +15,7 @@ TABLES    = nfet_01v8_switch nfet_01v8_gmid pfet_01v8_gmid
 CONFIG    = signoff/step_attenuator.toml
 RUN_DIR   = build/signoff/$(BLOCK)
 DATASHEET = doc/$(BLOCK).md
+PLOT_DIR  = build/datasheet
 
 BUILT_TABLES = $(TABLES:%=build/tables/%.csv)
 RECORDS   = $(CELLS:%=build/records/%.toml)
@@ -245,12 +246,22 @@ quasistatic:
 	    --record designs/$(DETECTOR).record.toml --runs build/runs/quasistatic
 
 # The datasheet from the spec folder of the last signoff run, with S21 and
-# S11 plots of the extracted block at tt 27 C. make test holds the committed
-# datasheet to the run that it has just made, within 2% on each figure.
-datasheet:
+# S11 plots of the extracted block at tt 27 C. The sign-off's sparam deck
+# holds only the band, so the plots come from a deck of the wide sweep of the
+# design input, run here with signoff sim. SIGNOFF_RUN names the run of the
+# figures. make test holds the committed datasheet to the run that it has
+# just made, within 2% on each figure.
+SIGNOFF_RUN ?= signoff run $(CONFIG)
+
+$(PLOT_DIR)/sparam.sp: designs/$(BLOCK).toml templates/sparam.sp.j2 $(SOURCES)
+	$(PYTHON) -m fleck render-benches $< --plot --out $(PLOT_DIR)
+
+datasheet: $(PLOT_DIR)/sparam.sp
+	PATH="$(PYTHON_BIN):$$PATH" signoff sim $(CONFIG) sparam --corner tt_27c --samples 0 -j 1 \
+	    -D sparam=$(PLOT_DIR)/sparam.sp --out $(PLOT_DIR)/run
 	$(PYTHON) -m fleck.datasheet --spec $(RUN_DIR)/spec --config $(CONFIG) \
-	    --touchstone $(RUN_DIR)/spec/sparam/tt_27c --design designs/$(BLOCK).toml \
-	    --run "The command was \`signoff run $(CONFIG)\` of make signoff, run at commit $$(git describe --always --dirty) on the layouts that make build drew into build/gds." \
+	    --touchstone $(PLOT_DIR)/run/spec/sparam/tt_27c --design designs/$(BLOCK).toml \
+	    --run "The figures come from \`$(SIGNOFF_RUN)\`. The plots come from \`signoff sim $(CONFIG) sparam --corner tt_27c -D sparam=$(PLOT_DIR)/sparam.sp\` of make datasheet, on the deck of the wide sweep. Both ran on the layouts that make build drew into build/gds, and make datasheet ran at commit $$(git describe --always --dirty)." \
 	    -o $(DATASHEET)
 
 datasheet-check:

@@ -9,7 +9,7 @@ from fleck.design import load_block, load_design
 from fleck.errors import FleckError
 from fleck.extract import stage_extractor
 from fleck.record import load_record, write_record
-from fleck.render import render_benches, render_block, render_stage
+from fleck.render import render_benches, render_block, render_plot_deck, render_stage
 from fleck.sizing import size_pi_stage
 from fleck.tables import load_switch_table
 
@@ -43,6 +43,8 @@ def main(argv=None):
     benches = commands.add_parser("render-benches", help="block design input to its benches")
     benches.add_argument("design")
     benches.add_argument("--out", required=True, help="folder of the rendered benches")
+    benches.add_argument("--plot", action="store_true",
+                         help="only the sparam deck, with the sweep of the datasheet plots")
 
     args = parser.parse_args(argv)
     try:
@@ -62,7 +64,11 @@ def main(argv=None):
                          args.schematic, args.layout, args.stage_gds, args.gds)
         elif args.command == "render-benches":
             design = load_block(args.design)
-            render_benches(design, f"the {design['design']['cell']} design input", args.out)
+            name = f"the {design['design']['cell']} design input"
+            if args.plot:
+                render_plot_deck(design, name, args.out)
+            else:
+                render_benches(design, name, args.out)
         else:
             record = load_record(args.record)
             render_stage(record, f"the {record['design']['cell']} design record",

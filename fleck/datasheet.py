@@ -401,10 +401,11 @@ def sweep_top(design):
         data = read_toml(design, "design input")
     except FleckError as error:
         raise DatasheetError(str(error)) from None
-    value = data.get("bench", {}).get("power_stop_dbm")
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise DatasheetError(f"{design}: [bench] power_stop_dbm is not a number")
-    return float(value)
+    powers = data.get("bench", {}).get("powers_dbm")
+    if (not isinstance(powers, list) or not powers
+            or any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in powers)):
+        raise DatasheetError(f"{design}: [bench] powers_dbm is not a list of numbers")
+    return float(max(powers))
 
 
 # ------------------------------------------------------------------------------
@@ -590,7 +591,7 @@ The two control bits select the attenuation as listed below. The step is given a
 
 ## 4 S-parameters
 
-The plots below show S21 and S11 of the four states on the extracted layout at tt 27 C, from {PLOT_START_HZ / 1e9:g} to {PLOT_STOP_HZ / 1e9:g} GHz, with the centre frequency of {BAND_HZ / 1e9:g} GHz marked.
+The plots below show S21 and S11 of the four states on the extracted layout at tt 27 C, from {PLOT_START_HZ / 1e9:g} to {PLOT_STOP_HZ / 1e9:g} GHz, with the centre frequency of {BAND_HZ / 1e9:g} GHz marked. The sign-off sweeps only the band around the centre frequency, so the plots come from a wide sweep of their own, named in Section 5.
 
 ![S21 of the four states]({s21_name})
 
@@ -598,7 +599,7 @@ The plots below show S21 and S11 of the four states on the extracted layout at t
 
 ## 5 Run
 
-The figures and plots were produced by the following run.
+The figures and plots were produced by the following runs.
 
 {run}
 """

@@ -83,6 +83,16 @@ def _at_least(limit):
     return rule
 
 
+def _rising_powers(value):
+    if len(value) < 2:
+        raise ValueError("must hold at least two powers")
+    if not all(isinstance(power, int) and not isinstance(power, bool) for power in value):
+        raise ValueError("must hold whole dBm values")
+    if any(b <= a for a, b in zip(value, value[1:])):
+        raise ValueError("must rise")
+    return value
+
+
 def _shunt_ron_fraction(value):
     if not 0 < value <= MAX_SHUNT_RON_FRACTION:
         raise ValueError(f"must satisfy 0 < x <= {MAX_SHUNT_RON_FRACTION}")
@@ -178,11 +188,15 @@ BLOCK_SCHEMA = {
         "sweep_start_ghz":    (float, _positive),
         "sweep_stop_ghz":     (float, _positive),
         "sweep_points":       (int,   _at_least(2)),
-        "power_start_dbm":    (int,   _any),
-        "power_stop_dbm":     (int,   _any),
+        "powers_dbm":         (list,  _rising_powers),
         "settle_cycles":      (int,   _at_least(1)),
         "measured_cycles":    (int,   _at_least(1)),
         "steps_per_cycle":    (int,   _at_least(20)),
+    },
+    "plot": {
+        "sweep_start_ghz":    (float, _positive),
+        "sweep_stop_ghz":     (float, _positive),
+        "sweep_points":       (int,   _at_least(2)),
     },
 }
 
@@ -294,19 +308,20 @@ def load_block(path):
     path = Path(path)
     design = _read_tables(path, read_toml(path, "block design file"), BLOCK_SCHEMA)
 
-    # Sweep through the centre frequency
-    bench = design["bench"]
-    start, stop, points = bench["sweep_start_ghz"], bench["sweep_stop_ghz"], bench["sweep_points"]
-    if not start < bench["frequency_ghz"] < stop:
-        raise DesignError(f"{path}: bench.frequency_ghz = {bench['frequency_ghz']!r} "
-                          f"must lie inside the sweep ({start!r} to {stop!r})")
-    steps = (bench["frequency_ghz"] - start) / (stop - start) * (points - 1)
-    if abs(steps - round(steps)) > 1e-6:
-        raise DesignError(f"{path}: the sweep of {points} points from {start!r} to {stop!r} GHz "
-                          f"has no point at bench.frequency_ghz = {bench['frequency_ghz']!r}")
-    if not bench["power_start_dbm"] < bench["power_stop_dbm"]:
-        raise DesignError(f"{path}: bench.power_start_dbm = {bench['power_start_dbm']!r} must lie "
-                          f"below power_stop_dbm = {bench['power_stop_dbm']!r}")
-
+    centre = design["bench"]["frequency_ghz"]
+    for table in ("bench", "plot"):
+        _check_sweep(path, table, design[table], centre)
     _check_kit(path, design)
     return design
+
+
+def _check_sweep(path, table, sweep, centre):
+    """A sweep of the sparam deck must hold a point at the centre frequency."""
+    start, stop, points = sweep["sweep_start_ghz"], sweep["sweep_stop_ghz"], sweep["sweep_points"]
+    if not start < centre < stop:
+        raise DesignError(f"{path}: bench.frequency_ghz = {centre!r} must lie inside the "
+                          f"{table} sweep ({start!r} to {stop!r})")
+    steps = (centre - start) / (stop - start) * (points - 1)
+    if abs(steps - round(steps)) > 1e-6:
+        raise DesignError(f"{path}: the {table} sweep of {points} points from {start!r} to "
+                          f"{stop!r} GHz has no point at bench.frequency_ghz = {centre!r}")

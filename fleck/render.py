@@ -102,21 +102,22 @@ def render_block(design, design_name, schematic_path, layout_path, stage_gds, gd
 BENCHES = ("sparam", "supply", "compression")
 
 
-def bench_context(design, design_name):
+def bench_context(design, design_name, sweep="bench"):
+    """sweep names the table whose frequency sweep the sparam deck takes."""
     bench = design["bench"]
     frequency = bench["frequency_ghz"] * 1e9
     return {
         "cell":        design["design"]["cell"],
         "design_name": design_name,
         "z0_ohm":      bench["z0_ohm"],
-        "start_hz":    f"{bench['sweep_start_ghz'] * 1e9:.6g}",
-        "stop_hz":     f"{bench['sweep_stop_ghz'] * 1e9:.6g}",
-        "points":      bench["sweep_points"],
+        "start_hz":    f"{design[sweep]['sweep_start_ghz'] * 1e9:.6g}",
+        "stop_hz":     f"{design[sweep]['sweep_stop_ghz'] * 1e9:.6g}",
+        "points":      design[sweep]["sweep_points"],
         "states":      [SimpleNamespace(code=f"{b1}{b0}", b1=b1, b0=b0)
                         for b1 in (0, 1) for b0 in (0, 1)],
         "frequency_hz": f"{frequency:.6g}",
         "powers":      [SimpleNamespace(dbm=dbm, amplitude_v=source_amplitude(dbm, bench["z0_ohm"]))
-                        for dbm in range(bench["power_start_dbm"], bench["power_stop_dbm"] + 1)],
+                        for dbm in bench["powers_dbm"]],
         "steps_per_cycle": bench["steps_per_cycle"],
         "measured_cycles": bench["measured_cycles"],
         "step_s":      f"{1.0 / frequency / bench['steps_per_cycle']:.6g}",
@@ -138,3 +139,14 @@ def render_benches(design, design_name, folder):
     except jinja2.TemplateError as error:
         raise DesignError(f"{design_name}: bench template failed ({error})") from None
     return [write_atomic(Path(folder) / f"{name}.sp", deck) for name, deck in decks.items()]
+
+
+def render_plot_deck(design, design_name, folder):
+    """The sparam deck with the wide sweep of the datasheet plots."""
+    env = environment()
+    context = bench_context(design, design_name, sweep="plot")
+    try:
+        deck = env.get_template("sparam.sp.j2").render(**context)
+    except jinja2.TemplateError as error:
+        raise DesignError(f"{design_name}: bench template failed ({error})") from None
+    return write_atomic(Path(folder) / "sparam.sp", deck)

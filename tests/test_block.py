@@ -8,7 +8,7 @@ import pytest
 
 from fleck.design import load_block
 from fleck.errors import DesignError, KitError
-from fleck.render import render_benches, render_block
+from fleck.render import render_benches, render_block, render_plot_deck
 
 BLOCK = Path(__file__).resolve().parent.parent / "designs" / "step_attenuator.toml"
 
@@ -39,12 +39,19 @@ def test_block_input_loads():
     ("nfet_width_um = 1.0", "nfet_width_um = 0.55", r"nfet_width_um .* from 0.6"),
     ("pfet_width_um = 1.0", "pfet_width_um = 5.05", r"pfet_width_um .* to 5.0"),
     ("length_um     = 0.5", "length_um     = 0.14", r"length_um .* at least 0.15"),
-    ("sweep_points    = 60", "sweep_points    = 59", r"no point at bench.frequency_ghz"),
-    ("sweep_stop_ghz  = 3.0", "sweep_stop_ghz  = 2.4", r"inside the sweep"),
+    ("sweep_points    = 3", "sweep_points    = 4", r"bench sweep .* no point at bench.frequency_ghz"),
+    ("sweep_stop_ghz  = 2.50", "sweep_stop_ghz  = 2.45", r"inside the bench sweep"),
+    ("sweep_points    = 60", "sweep_points    = 59", r"plot sweep .* no point at bench.frequency_ghz"),
+    ("sweep_stop_ghz  = 3.0", "sweep_stop_ghz  = 2.4", r"inside the plot sweep"),
+    ("[plot]", "[plots]", r"unknown table"),
     ("stage = \"pi_stage\"", "stage = \"pi stage\"", r"block.stage"),
     ("[inverter]", "[inverters]", r"unknown table"),
     ("[bench]", "[bench", r"not valid TOML"),
-    ("power_stop_dbm  = 10", "power_stop_dbm  = -10", r"must lie below power_stop_dbm"),
+    ("[-10, 0, 4, 7, 8, 9, 10]", "[-10, 0, 4, 8, 7, 9, 10]", r"powers_dbm .* must rise"),
+    ("[-10, 0, 4, 7, 8, 9, 10]", "[-10, 0, 4, 7, 7, 9, 10]", r"powers_dbm .* must rise"),
+    ("[-10, 0, 4, 7, 8, 9, 10]", "[10]", r"powers_dbm .* at least two"),
+    ("[-10, 0, 4, 7, 8, 9, 10]", "[-10, 0, 4.5, 10]", r"powers_dbm .* whole dBm"),
+    ("[-10, 0, 4, 7, 8, 9, 10]", '"-10, 10"', r"powers_dbm .* type list"),
     ("steps_per_cycle = 25", "steps_per_cycle = 19", r"steps_per_cycle .* at least 20"),
     ("settle_cycles   = 5", "settle_cycles   = 0", r"settle_cycles .* at least 1"),
 ])
@@ -104,8 +111,21 @@ def test_benches_set_each_state_from_its_code(tmp_path):
             assert block.index(f"alterparam b1 = {code[0]}") < block.index("reset")
             assert block.index(f"alterparam b0 = {code[1]}") < block.index("reset")
     text = Path(sparam).read_text()
-    assert text.count("sp lin 60 5e+07 3e+09") == 4
+    for analysis in ("sp", "ac"):
+        assert text.count(f"{analysis} lin 3 2.4e+09 2.5e+09") == 4 * (1 if analysis == "sp" else 2)
     assert "wrs2p sparam_11.s2p" in text
+
+
+def test_plot_deck_takes_the_wide_sweep(tmp_path):
+    design = load_block(BLOCK)
+    sparam = render_benches(design, "the test input", tmp_path / "sign-off")[0]
+    plot = render_plot_deck(design, "the test input", tmp_path / "plot")
+    assert Path(plot).name == "sparam.sp"
+    assert sorted(path.name for path in (tmp_path / "plot").iterdir()) == ["sparam.sp"]
+    text = Path(plot).read_text()
+    assert text.count("sp lin 60 5e+07 3e+09") == 4
+    assert text.count("ac lin 60 5e+07 3e+09") == 8
+    assert text.replace("60 5e+07 3e+09", "3 2.4e+09 2.5e+09") == Path(sparam).read_text()
 
 
 def test_compression_sweep_steps_the_available_power(tmp_path):
@@ -113,12 +133,14 @@ def test_compression_sweep_steps_the_available_power(tmp_path):
     text = Path(render_benches(design, "the test input", tmp_path)[2]).read_text()
     amplitudes = [float(line.split()[5]) for line in text.splitlines()
                   if line.startswith("alter @VS[sin]")]
-    assert len(amplitudes) == 21
-    # -10 dBm available from 50 ohm is 0.2 V open-circuit peak, and each
-    # step is 1 dB
+    powers = [int(line.split()[3].strip('"')) for line in text.splitlines()
+              if line.startswith('echo "available_dbm_')]
+    assert powers == [-10, 0, 4, 7, 8, 9, 10]
+    # -10 dBm available from 50 ohm is 0.2 V open-circuit peak, and the
+    # amplitude follows each step of power, whatever its size
     assert amplitudes[0] == pytest.approx(0.2, rel=1e-5)
-    ratios = [b / a for a, b in zip(amplitudes, amplitudes[1:])]
-    assert all(r == pytest.approx(10 ** (1 / 20), rel=1e-5) for r in ratios)
+    for (low, high), (first, second) in zip(zip(powers, powers[1:]), zip(amplitudes, amplitudes[1:])):
+        assert second / first == pytest.approx(10 ** ((high - low) / 20), rel=1e-5)
     # the 0 dB state: both bits low
     assert "VB0 B0 0 0" in text and "VB1 B1 0 0" in text
-    assert text.count("wrdata compression_") == 21
+    assert text.count("wrdata compression_") == 7

@@ -190,7 +190,7 @@ def test_compression_at_the_top_of_the_sweep_is_a_lower_bound(tmp_path, sheet):
     assert "input_p1db is therefore a lower bound" in sheet.read_text()
 
     copy_inputs(tmp_path)
-    edit(tmp_path / "design.toml", "power_stop_dbm  = 10", "power_stop_dbm  = 12")
+    edit(tmp_path / "design.toml", "9, 10]", "9, 10, 12]")
     output = tmp_path / "higher" / "step_attenuator.md"
     assert write(output, **inputs_in(tmp_path)) == 0
     assert "lower bound" not in output.read_text()
@@ -251,7 +251,10 @@ def test_missing_input_fails_and_writes_nothing(tmp_path, missing):
     ("limits.toml",                  "samples = 3",              "samples = 30"),
     ("limits.toml",                  "samples = 3",              'samples = 3\nstatistic = "3sigma"'),
     ("limits.toml",                  'name   = "area"',          'name   = "area'),
-    ("design.toml",                  "power_stop_dbm  = 10",     'power_stop_dbm  = "10"'),
+    ("design.toml",                  "powers_dbm      = [",      'powers_dbm      = ["10", '),
+    ("design.toml",                  "powers_dbm      = [-10, 0, 4, 7, 8, 9, 10]", "powers_dbm      = []"),
+    ("design.toml",                  "powers_dbm      = [-10, 0, 4, 7, 8, 9, 10]", "powers_dbm      = 10"),
+    ("design.toml",                  "powers_dbm",               "power_stop_dbm"),
 ])
 def test_garbled_input_fails_and_writes_nothing(tmp_path, name, old, new):
     copy_inputs(tmp_path)

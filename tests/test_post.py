@@ -408,7 +408,28 @@ def test_compression_just_past_and_inside_1_db(drop, reached):
         assert p1db == 10.0
 
 
-@pytest.mark.parametrize("points", [[(-10.0, -1.0)], [(0.0, -1.0), (-1.0, -1.0)]])
+@pytest.mark.parametrize("points, p1db", [
+    # 1 dB reached between +4 and +7 dBm, two thirds of the way
+    ([(-10.0, -1.2), (0.0, -1.2), (4.0, -1.5), (7.0, -2.55), (10.0, -3.0)], 6.0),
+    # the same fall over a wide step and then a narrow one
+    ([(-10.0, -1.2), (0.0, -1.7), (1.0, -2.7)],                             0.5),
+    ([(-10.0, -1.2), (9.0, -1.7), (10.0, -2.7)],                            9.5),
+])
+def test_compression_between_unequal_steps(points, p1db):
+    found, reached = compression_point(points)
+    assert reached
+    assert found == pytest.approx(p1db, abs=1e-9)
+
+
+def test_compression_past_1_db_at_a_coarse_step():
+    points = [(-10.0, -1.2), (0.0, -1.2), (4.0, -1.2), (7.0, -2.21), (10.0, -2.5)]
+    found, reached = compression_point(points)
+    assert reached
+    assert found == pytest.approx(4.0 + 3.0 * 1.0 / 1.01, abs=1e-9)
+
+
+@pytest.mark.parametrize("points", [[(-10.0, -1.0)], [(0.0, -1.0), (-1.0, -1.0)],
+                                    [(-10.0, -1.0), (4.0, -1.0), (4.0, -1.1)]])
 def test_short_or_falling_sweep_fails(points):
     with pytest.raises(BenchError):
         compression_point(points)
@@ -428,9 +449,9 @@ def test_missing_or_gapped_power_points_fail(tmp_path):
     (tmp_path / "run.log").write_text("available_dbm_00 = -10\n")
     with pytest.raises(BenchError, match="not for the 2 files"):
         compression_bench(tmp_path, F0)
-    (tmp_path / "run.log").write_text("available_dbm_00 = -10\navailable_dbm_01 = -9\n")
+    (tmp_path / "run.log").write_text("available_dbm_00 = -10\navailable_dbm_01 = 4\n")
     # an output equal to the open-circuit source is 6 dB of gain
-    assert compression_bench(tmp_path, F0)[1]["points"][1] == (-9.0, pytest.approx(20 * np.log10(2)))
+    assert compression_bench(tmp_path, F0)[1]["points"][1] == (4.0, pytest.approx(20 * np.log10(2)))
     (tmp_path / "compression_01.txt").write_text("1.0 2.0 abc 4.0\n")
     with pytest.raises(BenchError, match="not a number"):
         compression_bench(tmp_path, F0)
@@ -457,8 +478,9 @@ def test_ideal_resistive_network_does_not_compress(tmp_path):
            "R1 RFIN RFOUT 10\n.ends step_attenuator\n")
     run_deck(f"{title}\n{dut}{body}", tmp_path)
     figures, detail = compression_bench(tmp_path, F0, log_name="deck.log")
+    powers = [power for power, _ in detail["points"]]
     gains = [gain for _, gain in detail["points"]]
-    assert len(gains) == 21
+    assert powers == [-10.0, 0.0, 4.0, 7.0, 8.0, 9.0, 10.0]
     assert max(gains) - min(gains) < 1e-3
     assert gains[0] == pytest.approx(-20 * np.log10(1.1), abs=0.01)
     assert not detail["reached"]
