@@ -10,7 +10,7 @@ The project is driven by two make targets.
 |-------------|--------|
 | `make`      | Writes the switch tables, sizes every block from its design input in designs/, renders its schematic and Magic script, draws the layout into build/gds/, and refreshes the committed tables, design records and schematics |
 | `make test` | Runs pytest, runs `signoff run` on each configuration in signoff/, runs the guard ring check, the Verilog-A comparison, the detect bench's second opinion and the datasheet check on what it built, and prints the open items of signoff/pending |
-| `make datasheet` | Writes doc/step_attenuator.md and its plots from the last signoff run |
+| `make datasheet` | Runs the wide sparam sweep of the plots at tt 27 C and writes doc/step_attenuator.md and its plots, with the figures of the last signoff run |
 | `make redraw` | Draws the schematics and layouts of the stage and the block into build/ from the committed design record, without sizing |
 | `make mc300` | Runs the sparam bench on 300 mismatch samples and on 30 with `signoff sim`, and writes doc/reports/mismatch_300.md |
 
@@ -33,7 +33,7 @@ The design record holds the chosen values, the closed-form starting values, and 
 
 In each pi stage the series switch M1 lies across Rs, and each shunt leg is the shunt switch M2 at the RF node in series with Rp to VSS. M1 sits in a p-well over deep n-well whose body is held at VSS through a 10 um xhigh_po resistor, so that its junctions follow the RF node in the 0 dB state. Through-state capacitance of the pi stage (a report in doc/reports/) gives the capacitance of each RF node before and after these choices, and `python -m fleck.capacitance` and `python -m fleck.stage_report` give the breakdown and the figures of one extracted stage.
 
-The step attenuator (cells/step_attenuator.spice) contains two copies of the sized pi stage in cascade and one control inverter per stage. The design input designs/step_attenuator.toml holds the inverter sizes (L = 0.5 um) and the bench sweep. Stage 1 attenuates when B0 is high and stage 2 when B1 is high. Each bit drives the shunt switches of its stage directly and the series switch through its inverter, and all gates are fed through the stage's poly resistors.
+The step attenuator (cells/step_attenuator.spice) contains two copies of the sized pi stage in cascade and one control inverter per stage. The design input designs/step_attenuator.toml holds the inverter sizes (L = 0.5 um), the sweeps and the input powers of the benches, and the wide sweep of the datasheet plots. Stage 1 attenuates when B0 is high and stage 2 when B1 is high. Each bit drives the shunt switches of its stage directly and the series switch through its inverter, and all gates are fed through the stage's poly resistors.
 
 `fleck render-block` writes the block's schematic and its Magic script, which reads the stage's GDS, places the two stages one above the other and joins the output bar of stage 1 to the input bar of stage 2 with a met3 strap. The shunt legs of both stages return to the VSS port through a met3 ground plate over the stages' left rings, because a return through the 0.8 um met1 rings cut the 8 dB step by about 0.4 dB (Step attenuator block after extraction, Section 3). A p+ ring surrounds the block.
 
@@ -41,11 +41,11 @@ The step attenuator (cells/step_attenuator.spice) contains two copies of the siz
 
 | Bench  | Analysis | Figures |
 |--------|----------|---------|
-| sparam | .sp with 50 ohm ports from 0.05 to 3 GHz in all four states, and two AC runs per state with one port driven at a time | step_error_db, insertion_loss_db, return_loss_db, output_return_loss_db, phase_spread_deg, skrf_delta_db |
+| sparam | .sp with 50 ohm ports at 2.40, 2.45 and 2.50 GHz in all four states, and two AC runs per state with one port driven at a time | step_error_db, insertion_loss_db, return_loss_db, output_return_loss_db, phase_spread_deg, skrf_delta_db |
 | supply | .op in all four states | idd_max_na |
-| compression | transients of the 0 dB state from -10 to +10 dBm available in 1 dB steps | input_p1db_dbm |
+| compression | transients of the 0 dB state at -10, 0, +4, +7, +8, +9 and +10 dBm available | input_p1db_dbm |
 
-The compression bench prints +10 dBm, the top of its sweep, when the gain does not fall by 1 dB within it, which makes the figure a lower bound. `python -m fleck.crossings` runs the sparam and supply benches on the extracted block at the crossing corners outside the locked table (slow and fast transistors with the opposite passives, and fast at 85 C with VDD = 1.62 V) and writes doc/reports/crossings.md.
+The sparam bench sweeps only the band of the detector's input network, and phase_spread_deg is the largest difference of the S21 phase at 2.45 GHz between any two states, taken within -180 to 180 deg. The compression bench takes its small-signal gain at -10 dBm and places the other powers where the gain starts to fall, with steps of 1 dB from +7 dBm. It interpolates the 1 dB point linearly between the powers on either side, and prints +10 dBm, the top of its sweep, when the gain does not fall by 1 dB within it, which makes the figure a lower bound. `python -m fleck.crossings` runs the sparam and supply benches on the extracted block at the crossing corners outside the locked table (slow and fast transistors with the opposite passives, and fast at 85 C with VDD = 1.62 V) and writes doc/reports/crossings.md.
 
 Each sparam run writes a Touchstone file of each state (sparam_00.s2p to sparam_11.s2p) in its run folder. The post script `python3 -m fleck.post` reads these files and prints the figures at 2.45 GHz. It also rebuilds each state from the Z-parameters of the AC runs with scikit-rf and prints the largest difference of |S21| and |S11| as skrf_delta_db. The post scripts need Fleck's Python environment first on PATH, which `make test` arranges. A missing or garbled output file fails the bench.
 
@@ -58,7 +58,7 @@ The views that a chip team takes over are in views/ and doc/. Each is built by `
 | xschem symbol | views/step_attenuator.sym | `python -m fleck.symbol` from the .subckt line of the schematic | signoff's rebuilt check; tests/test_symbol.py netlists views/step_attenuator_tb.sch with xschem |
 | LEF abstract | views/step_attenuator.lef | Magic's `lef write -hide` from the block's GDS | signoff's rebuilt and lef checks |
 | Verilog-A model | views/step_attenuator.va | `python -m fleck.veriloga render` from the design record, the switch table and the parasitics measured on the extracted stage | signoff's rebuilt check; `make veriloga` compiles it with OpenVAF and compares it with the extracted block at tt 27 C |
-| Datasheet | doc/step_attenuator.md with its S21 and S11 plots | `make datasheet` from the spec folder of a signoff run | `make datasheet-check` holds its figures to the run of `make test` within 2% |
+| Datasheet | doc/step_attenuator.md with its S21 and S11 plots | `make datasheet` from the spec folder of a signoff run, and for the plots from its own sparam run from 0.05 to 3 GHz at tt 27 C | `make datasheet-check` holds its figures to the run of `make test` within 2% |
 
 The testbench views/step_attenuator_tb.sch places the symbol between 50 ohm ports from xschem's own device library. views/xschemrc points xschem at that library and at views/.
 
