@@ -151,7 +151,7 @@ def test_phase_spread_needs_no_sweep_below_the_band():
 
 
 @pytest.mark.parametrize("phases, message", [
-    ({"00": -10.0},                   "at least two states"),
+    ({"00": -10.0},                     "at least two states"),
     ({"00": -10.0, "01": float("nan")}, "not finite"),
     ({"00": -10.0, "01": float("inf")}, "not finite"),
 ])
@@ -411,7 +411,7 @@ def test_compression_just_past_and_inside_1_db(drop, reached):
 @pytest.mark.parametrize("points, p1db", [
     # 1 dB reached between +4 and +7 dBm, two thirds of the way
     ([(-10.0, -1.2), (0.0, -1.2), (4.0, -1.5), (7.0, -2.55), (10.0, -3.0)], 6.0),
-    # the same fall over a wide step and then a narrow one
+    # a wide step and then a 1 dB step, low and high in the sweep
     ([(-10.0, -1.2), (0.0, -1.7), (1.0, -2.7)],                             0.5),
     ([(-10.0, -1.2), (9.0, -1.7), (10.0, -2.7)],                            9.5),
 ])
