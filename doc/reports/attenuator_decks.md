@@ -82,6 +82,10 @@ The specification part was run with the new decks by `signoff run signoff/step_a
 
 `make build` on the sources of that commit rebuilt the network record, the detector record, the switch and gm/ID tables, the schematics, the views and the benches byte for byte as committed. The input network is sized from the Touchstone points at 2.40, 2.45 and 2.50 GHz, which both decks hold with the same values. `make veriloga` and `make datasheet-check` passed on this run, the former with its two listed misses.
 
-## 6 Not run
+## 6 Whole sign-off run
+
+The whole configuration was then run by `signoff run signoff/step_attenuator.toml -j 3` at commit 0e3253d, in the same way. Its verdict was SIGNOFF OPEN, with every check passed but the faults, of which five of seven were caught. The two that were not, half_series_w and short_rs_layout_step, are listed misses of the pending list. The specification rows gave the worst figures of the table of Section 5 once more. The run took 5 min 8 s on three cores and 694 CPU s, planted faults included.
+
+## 7 Not run
 
 The new decks were compared with the old ones only at the corners named above. The other corners, the mismatch samples and the planted faults ran with the new decks alone. `make mc300` was not run. Its reader was checked instead on runs of four and two mismatch samples.
