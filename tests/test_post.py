@@ -15,8 +15,8 @@ import skrf
 
 from fleck.ngspice import run_deck
 from fleck.post import (BenchError, compression_bench, compression_point, fundamental,
-                        port_impedance, read_touchstone, read_waves, skrf_delta_db, sparam_bench,
-                        sparam_figures, supply_figures)
+                        phase_spread_deg, port_impedance, read_touchstone, read_waves,
+                        skrf_delta_db, sparam_bench, sparam_figures, supply_figures)
 
 ROOT    = Path(__file__).resolve().parents[1]
 FIXTURE = Path(__file__).parent / "fixtures" / "sparam_tt_27c"
@@ -123,12 +123,41 @@ def test_worst_state_in_either_order(name, changes, value):
 
 
 def test_phase_spread_across_the_wrap():
-    # The 10 and 11 states pass -180 deg below the band and read +179/+177 deg wrapped
+    # The 10 and 11 states lie past -180 deg and read +179 and +177 deg
     phases = {"00": -177.0, "01": -179.5, "10": -181.0, "11": -183.0}
     figures, detail = sparam_figures(networks(phase_deg=phases), BAND)
 
     assert figures["phase_spread_deg"] == pytest.approx(6.0, abs=1e-9)
-    assert detail["phase_deg"]["11"] == pytest.approx(-183.0, abs=1e-9)
+    assert detail["phase_deg"]["11"] == pytest.approx(177.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("phases, value", [
+    ({"00": 175.0, "01": -178.0},                         7.0),
+    ({"00": -178.0, "01": 175.0},                         7.0),
+    ({"00": 10.0, "01": 12.5, "10": 7.0, "11": 9.0},      5.5),
+    ({"00": 12.5, "01": 10.0, "10": 9.0, "11": 7.0},      5.5),
+    ({"00": 179.0, "01": -179.0, "10": 178.0, "11": 0.0}, 179.0),
+    ({"00": 0.0, "01": 180.0},                            180.0),
+])
+def test_phase_spread_is_the_largest_wrapped_difference(phases, value):
+    assert phase_spread_deg(phases) == pytest.approx(value, abs=1e-9)
+
+
+def test_phase_spread_needs_no_sweep_below_the_band():
+    freq = np.array([2.40e9, 2.45e9, 2.50e9])
+    states = {code: two_port(1.0 + 4.0 * code.count("1"), -20.0, -20.0, phase, freq)
+              for code, phase in zip(STATES, (-170.0, -176.0, 178.0, 172.0))}
+    assert sparam_figures(states, BAND)[0]["phase_spread_deg"] == pytest.approx(18.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("phases, message", [
+    ({"00": -10.0},                     "at least two states"),
+    ({"00": -10.0, "01": float("nan")}, "not finite"),
+    ({"00": -10.0, "01": float("inf")}, "not finite"),
+])
+def test_missing_or_garbled_phase_fails(phases, message):
+    with pytest.raises(BenchError, match=message):
+        phase_spread_deg(phases)
 
 
 @pytest.mark.parametrize("currents, value", [
@@ -379,7 +408,28 @@ def test_compression_just_past_and_inside_1_db(drop, reached):
         assert p1db == 10.0
 
 
-@pytest.mark.parametrize("points", [[(-10.0, -1.0)], [(0.0, -1.0), (-1.0, -1.0)]])
+@pytest.mark.parametrize("points, p1db", [
+    # 1 dB reached between +4 and +7 dBm, two thirds of the way
+    ([(-10.0, -1.2), (0.0, -1.2), (4.0, -1.5), (7.0, -2.55), (10.0, -3.0)], 6.0),
+    # a wide step and then a 1 dB step, low and high in the sweep
+    ([(-10.0, -1.2), (0.0, -1.7), (1.0, -2.7)],                             0.5),
+    ([(-10.0, -1.2), (9.0, -1.7), (10.0, -2.7)],                            9.5),
+])
+def test_compression_between_unequal_steps(points, p1db):
+    found, reached = compression_point(points)
+    assert reached
+    assert found == pytest.approx(p1db, abs=1e-9)
+
+
+def test_compression_past_1_db_at_a_coarse_step():
+    points = [(-10.0, -1.2), (0.0, -1.2), (4.0, -1.2), (7.0, -2.21), (10.0, -2.5)]
+    found, reached = compression_point(points)
+    assert reached
+    assert found == pytest.approx(4.0 + 3.0 * 1.0 / 1.01, abs=1e-9)
+
+
+@pytest.mark.parametrize("points", [[(-10.0, -1.0)], [(0.0, -1.0), (-1.0, -1.0)],
+                                    [(-10.0, -1.0), (4.0, -1.0), (4.0, -1.1)]])
 def test_short_or_falling_sweep_fails(points):
     with pytest.raises(BenchError):
         compression_point(points)
@@ -399,9 +449,9 @@ def test_missing_or_gapped_power_points_fail(tmp_path):
     (tmp_path / "run.log").write_text("available_dbm_00 = -10\n")
     with pytest.raises(BenchError, match="not for the 2 files"):
         compression_bench(tmp_path, F0)
-    (tmp_path / "run.log").write_text("available_dbm_00 = -10\navailable_dbm_01 = -9\n")
+    (tmp_path / "run.log").write_text("available_dbm_00 = -10\navailable_dbm_01 = 4\n")
     # an output equal to the open-circuit source is 6 dB of gain
-    assert compression_bench(tmp_path, F0)[1]["points"][1] == (-9.0, pytest.approx(20 * np.log10(2)))
+    assert compression_bench(tmp_path, F0)[1]["points"][1] == (4.0, pytest.approx(20 * np.log10(2)))
     (tmp_path / "compression_01.txt").write_text("1.0 2.0 abc 4.0\n")
     with pytest.raises(BenchError, match="not a number"):
         compression_bench(tmp_path, F0)
@@ -428,8 +478,9 @@ def test_ideal_resistive_network_does_not_compress(tmp_path):
            "R1 RFIN RFOUT 10\n.ends step_attenuator\n")
     run_deck(f"{title}\n{dut}{body}", tmp_path)
     figures, detail = compression_bench(tmp_path, F0, log_name="deck.log")
+    powers = [power for power, _ in detail["points"]]
     gains = [gain for _, gain in detail["points"]]
-    assert len(gains) == 21
+    assert powers == [-10.0, 0.0, 4.0, 7.0, 8.0, 9.0, 10.0]
     assert max(gains) - min(gains) < 1e-3
     assert gains[0] == pytest.approx(-20 * np.log10(1.1), abs=0.01)
     assert not detail["reached"]
