@@ -2,6 +2,7 @@
 # Makefile    Sizing, views and sign-off of the Fleck blocks
 # ==============================================================================
 
+SHELL     = /bin/bash
 PYTHON   ?= python3
 PDK      ?= sky130A
 MAGICRC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
@@ -210,22 +211,27 @@ mc300:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
+# Each part prints its wall and CPU time (bash's time, children included),
+# which the CI budget report reads.
+TIMED = TIMEFORMAT="time $@: %R s wall, %U s user, %S s system"; time
+
 test: pytest signoff guard-rings veriloga quasistatic datasheet-check pending
 
 pytest:
-	$(PYTHON) -m pytest -q tests
+	@$(TIMED) $(PYTHON) -m pytest -q tests
 
 signoff: build
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
-	    PATH="$(PYTHON_BIN):$$PATH" signoff run $$config || exit 1; \
+	    TIMEFORMAT="time signoff run $$config: %R s wall, %U s user, %S s system"; \
+	    time PATH="$(PYTHON_BIN):$$PATH" signoff run $$config || exit 1; \
 	done
 
 # A closed p+ tap ring on VSS around every device of each cell, a layout
 # check of the project's own that signoff does not make. It reads the layouts
 # that signoff has just judged, and builds nothing.
 guard-rings:
-	$(PYTHON) -m fleck.guard_ring $(LAYOUTS)
+	@$(TIMED) $(PYTHON) -m fleck.guard_ring $(LAYOUTS)
 
 # The Verilog-A model against the extracted block at tt 27 C, from the sparam
 # run of the last signoff run. Steps 01 and 11 miss their 0.10 dB tolerance
@@ -235,14 +241,14 @@ guard-rings:
 VA_MISSES = --listed-miss "step 01" --listed-miss "step 11"
 
 veriloga:
-	$(PYTHON) -m fleck.veriloga compare --model build/views/$(BLOCK).osdi \
+	@$(TIMED) $(PYTHON) -m fleck.veriloga compare --model build/views/$(BLOCK).osdi \
 	    --extracted $(RUN_DIR)/spec/sparam/tt_27c --runs build/runs/veriloga $(VA_MISSES)
 
 # The rectified current of the detect bench at tt 27 C against the
 # quasi-static average of a DC sweep of the input device at the same bias,
 # from the detect run of the last signoff run (Fleck architecture, Section 7.4)
 quasistatic:
-	$(PYTHON) -m fleck.quasistatic build/signoff/$(DETECTOR)/spec/detect/tt_27c/run.log \
+	@$(TIMED) $(PYTHON) -m fleck.quasistatic build/signoff/$(DETECTOR)/spec/detect/tt_27c/run.log \
 	    --record designs/$(DETECTOR).record.toml --runs build/runs/quasistatic
 
 # The datasheet from the spec folder of the last signoff run, with S21 and
@@ -265,7 +271,7 @@ datasheet: $(PLOT_DIR)/sparam.sp
 	    -o $(DATASHEET)
 
 datasheet-check:
-	$(PYTHON) -m fleck.datasheet --check $(DATASHEET) --spec $(RUN_DIR)/spec --config $(CONFIG)
+	@$(TIMED) $(PYTHON) -m fleck.datasheet --check $(DATASHEET) --spec $(RUN_DIR)/spec --config $(CONFIG)
 
 pending:
 	@echo "Open items (signoff/pending):"
