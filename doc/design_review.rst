@@ -462,3 +462,43 @@ definition. It gave the sensitivity as -46.0 dBm at tt 27 C and -43.7 dBm at ff 
 commit 38c2247 gives -45.88 dBm at tt 27 C, -44.45 dBm at tt 85 C and -43.60 dBm at ff 85 C on the
 schematic, so the stretch row sensitivity (at most -45 dBm) is missed at the two corners at 85 C. A stretch
 row gates nothing, so this miss is written here and not on the pending list.
+
+8 Fourth round: findings 24 and 25
+==================================
+
+The fourth round of Design review of the first release plan planned the fine stage, the reflective load and
+the attenuator of 0 to 11 dB, and budgeted CI for all five blocks. Two of its findings bear on the plan as a
+whole and are listed below. Findings 26 and 27 belong to the fine stage and to the package, and are taken up
+with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 26 24 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix adopted in the plan
+     - Covered by
+   * - 24 The CI budget has no room for five blocks
+     - High
+     - Tallied from the plan's own per-run figures, the benches of the five blocks come to about 7260 CPU s,
+       about 60 min on 2 cores, before sizing, extraction, DRC, LVS, faults and pytest are counted. The
+       compression bench already took 91 CPU s a run against a target of 30, and the detect bench about
+       400 CPU s a run.
+     - Each block has a share of a budget of 5100 CPU s (Section 9). The CI decks compute only what the rows
+       need: three frequencies in the sparam deck, the phase difference wrapped at 2.45 GHz, compression
+       points where the gain starts to fall, and a noise bench that does not repeat the detect transients
+       at full cost. The budget is measured on 2 cores after each step of the order of work.
+     - Covered by CI budget on two cores, which gives the wall and CPU time of each part of a clean-clone
+       run of CI pinned to two cores and compares each with its share. It is written again with each block.
+   * - 25 The release waits on a block the request does not ask for
+     - Medium, adopted in part
+     - The attenuator of 0 to 11 dB stood ahead of the release. The reflective load's phase range had less
+       than a degree of margin at ff 85 C once 80 to 120 fF of fixed capacitance sits at its inner node,
+       where a 0.20 um varactor unit falls to about 44 to 45 deg.
+     - The joined attenuator follows the load as the project's own step. The load's rows are 2.0 dB of
+       loss, 1.5 dB of loss variation and 45 deg of phase range, so that a unit of 0.25 to 0.30 um keeps
+       several degrees of margin, and stacked MIM layers halve CB's bottom plate (Section 13).
+     - Not yet covered. The rtps_load rows after extraction at ff 85 C cover it once the reflective load is
+       laid out, and signoff/pending holds the load until then.
