@@ -16,10 +16,13 @@ frequency_ghz = 2.45
 # Switches
 # ------------------------------------------------------------------------------
 
+# The width search runs up to 120 um, above the 60 um that it picks in a
+# search up to 320 um, and gives the same record at less cost.
+
 [switch]
 length_um           = 0.15
 series_width_min_um = 20.0
-series_width_max_um = 320.0
+series_width_max_um = 120.0
 series_finger_um    = 5.0
 shunt_ron_fraction  = 0.1
 shunt_finger_um     = 5.0
