@@ -47,11 +47,11 @@ def test_block_input_loads():
     ("stage = \"pi_stage\"", "stage = \"pi stage\"", r"block.stage"),
     ("[inverter]", "[inverters]", r"unknown table"),
     ("[bench]", "[bench", r"not valid TOML"),
-    ("[-10, 0, 4, 7, 8, 9, 10]", "[-10, 0, 4, 8, 7, 9, 10]", r"powers_dbm .* must rise"),
-    ("[-10, 0, 4, 7, 8, 9, 10]", "[-10, 0, 4, 7, 7, 9, 10]", r"powers_dbm .* must rise"),
-    ("[-10, 0, 4, 7, 8, 9, 10]", "[10]", r"powers_dbm .* at least two"),
-    ("[-10, 0, 4, 7, 8, 9, 10]", "[-10, 0, 4.5, 10]", r"powers_dbm .* whole dBm"),
-    ("[-10, 0, 4, 7, 8, 9, 10]", '"-10, 10"', r"powers_dbm .* type list"),
+    ("[-10, 0, 4, 7, 9, 10]", "[-10, 0, 4, 9, 7, 10]", r"powers_dbm .* must rise"),
+    ("[-10, 0, 4, 7, 9, 10]", "[-10, 0, 4, 7, 7, 10]", r"powers_dbm .* must rise"),
+    ("[-10, 0, 4, 7, 9, 10]", "[10]", r"powers_dbm .* at least two"),
+    ("[-10, 0, 4, 7, 9, 10]", "[-10, 0, 4.5, 10]", r"powers_dbm .* whole dBm"),
+    ("[-10, 0, 4, 7, 9, 10]", '"-10, 10"', r"powers_dbm .* type list"),
     ("steps_per_cycle = 25", "steps_per_cycle = 19", r"steps_per_cycle .* at least 20"),
     ("settle_cycles   = 5", "settle_cycles   = 0", r"settle_cycles .* at least 1"),
 ])
@@ -135,7 +135,7 @@ def test_compression_sweep_steps_the_available_power(tmp_path):
                   if line.startswith("alter @VS[sin]")]
     powers = [int(line.split()[3].strip('"')) for line in text.splitlines()
               if line.startswith('echo "available_dbm_')]
-    assert powers == [-10, 0, 4, 7, 8, 9, 10]
+    assert powers == [-10, 0, 4, 7, 9, 10]
     # -10 dBm available from 50 ohm is 0.2 V open-circuit peak, and the
     # amplitude follows each step of power, whatever its size
     assert amplitudes[0] == pytest.approx(0.2, rel=1e-5)
@@ -143,4 +143,4 @@ def test_compression_sweep_steps_the_available_power(tmp_path):
         assert second / first == pytest.approx(10 ** ((high - low) / 20), rel=1e-5)
     # the 0 dB state: both bits low
     assert "VB0 B0 0 0" in text and "VB1 B1 0 0" in text
-    assert text.count("wrdata compression_") == 7
+    assert text.count("wrdata compression_") == 6

@@ -480,7 +480,7 @@ def test_ideal_resistive_network_does_not_compress(tmp_path):
     figures, detail = compression_bench(tmp_path, F0, log_name="deck.log")
     powers = [power for power, _ in detail["points"]]
     gains = [gain for _, gain in detail["points"]]
-    assert powers == [-10.0, 0.0, 4.0, 7.0, 8.0, 9.0, 10.0]
+    assert powers == [-10.0, 0.0, 4.0, 7.0, 9.0, 10.0]
     assert max(gains) - min(gains) < 1e-3
     assert gains[0] == pytest.approx(-20 * np.log10(1.1), abs=0.01)
     assert not detail["reached"]

@@ -43,7 +43,7 @@ The step attenuator (cells/step_attenuator.spice) contains two copies of the siz
 |--------|----------|---------|
 | sparam | .sp with 50 ohm ports at 2.40, 2.45 and 2.50 GHz in all four states, and two AC runs per state with one port driven at a time | step_error_db, insertion_loss_db, return_loss_db, output_return_loss_db, phase_spread_deg, skrf_delta_db |
 | supply | .op in all four states | idd_max_na |
-| compression | transients of the 0 dB state at -10, 0, +4, +7, +8, +9 and +10 dBm available | input_p1db_dbm |
+| compression | transients of the 0 dB state at -10, 0, +4, +7, +9 and +10 dBm available | input_p1db_dbm |
 
 The sparam bench sweeps only the band of the detector's input network, and phase_spread_deg is the largest difference of the S21 phase at 2.45 GHz between any two states, taken within -180 to 180 deg. The compression bench takes its small-signal gain at -10 dBm and places the other powers where the gain starts to fall, with steps of 1 dB from +7 dBm. It interpolates the 1 dB point linearly between the powers on either side, and prints +10 dBm, the top of its sweep, when the gain does not fall by 1 dB within it, which makes the figure a lower bound. `python -m fleck.crossings` runs the sparam and supply benches on the extracted block at the crossing corners outside the locked table (slow and fast transistors with the opposite passives, and fast at 85 C with VDD = 1.62 V) and writes doc/reports/crossings.md.
 

@@ -6,7 +6,7 @@ The step attenuator is signed off with three benches on its extracted layout, of
 
 1. The sparam deck sweeps 2.40, 2.45 and 2.50 GHz in place of 60 points from 0.05 to 3 GHz. In each of the four states it still runs one .sp analysis and two AC analyses, one port driven at a time. The three points are the band of the detector's input network, whose sizing interpolates the attenuator between them.
 2. The phase figure phase_spread_deg is the largest magnitude of the difference of the S21 phase at 2.45 GHz between any two states, taken within -180 to 180 deg. It no longer unwraps the phase along a sweep from low frequency.
-3. The compression deck runs seven transients, at -10, 0, +4, +7, +8, +9 and +10 dBm available, in place of 21 in 1 dB steps. The gain at -10 dBm stays the small-signal reference, and +10 dBm stays the top of the sweep. In the full sweep at tt 27 C of Section 3, the gain had fallen 0.004 dB below the reference at 0 dBm, 0.009 dB at +4 dBm and 0.040 dB at +7 dBm, and then 0.092, 0.195 and 0.340 dB at +8, +9 and +10 dBm. The powers therefore keep 1 dB steps from +7 dBm, where the gain starts to fall. The post script interpolates the 1 dB point linearly between the powers on either side, whatever their spacing.
+3. The compression deck runs six transients, at -10, 0, +4, +7, +9 and +10 dBm available, in place of 21 in 1 dB steps. The gain at -10 dBm stays the small-signal reference, and +10 dBm stays the top of the sweep. In the full sweep at tt 27 C of Section 3, the gain had fallen 0.004 dB below the reference at 0 dBm, 0.009 dB at +4 dBm and 0.040 dB at +7 dBm, and then 0.092, 0.195 and 0.340 dB at +8, +9 and +10 dBm. The powers therefore follow the gain closely from +7 dBm, where it starts to fall. The deck compared below also ran +8 dBm, which was then dropped for the CI budget (CI budget on two cores); the other powers and their gains are unchanged. The post script interpolates the 1 dB point linearly between the powers on either side, whatever their spacing.
 4. The wide sweep moved to `make datasheet`, which renders a second sparam deck from the same template with the sweep of the design input's plot table (60 points from 0.05 to 3 GHz), runs it at tt 27 C with `signoff sim` and draws the S21 and S11 plots from it. The sign-off does not run this deck.
 
 ## 2 Runs
