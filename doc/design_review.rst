@@ -70,10 +70,11 @@ first release plan, and the section cited under the fix is a section of Fleck ar
        50 mV limit. The ro of the devices alone (about 500 Mohm) fails the 10 kHz bandwidth.
      - A drawn element sets the output resistance between 40 and 159 Mohm. The pairs are sized for about
        3% sigma, or REF is built by offset cancellation (Section 5).
-     - Partly covered. fleck.detector sizes the output string from the conversion at ff 85 C (26
-       segments, 19.2 Mohm at tt 27 C) and the pairs from the offset allowance at 5 sigma. On the schematic
-       the offset_mismatch row gives 35.7 mV in the worst of 30 samples and the bandwidth row 19.6 kHz at
-       ss 85 C. The conversion row needs the detect bench, which is not written.
+     - Partly covered. fleck.detector sizes the output string from the conversion at ff 85 C (two
+       devices of 1260 um, 18.6 Mohm at tt 27 C) and the pairs from the offset allowance at 5 sigma. On the
+       schematic the offset_mismatch row gives 35.9 mV in the worst of 30 samples, the bandwidth row
+       20.3 kHz at ss 85 C and the conversion_mismatch row 6.85 mV (signoff run at commit 9a14f24). The
+       rows after extraction wait for the detector layout.
    * - 3 Detector gm/ID target cannot hold at 85 C
      - Medium
      - At 85 C no device with L of 0.5 um or more exceeds a gm/ID of about 22.5. At L = 0.15 um, DIBL
@@ -398,21 +399,24 @@ signoff/envelope_detector.toml that make test makes, and from the design records
      - The order of work draws the detector before any release.
      - Not yet covered. The detector layout is not drawn, and unbuilt:layout:envelope_detector holds it open.
    * - 15 The detect bench measures its own integration error
-     - The detect bench holds OUT, runs the carrier at 0 and 180 degrees and averages whole periods at a
-       500th, 1000th and 2000th of a period. The average still moves in proportion to the step (930, 646
-       and 504 pA at tt 27 C), so each halving is extrapolated (362.0 and 361.6 pA), and the bench fails
-       when the second halving moves the figure by more than 2%. Section 7 gives the review of this change.
-     - The bench's own check in every run of the detect and noise benches, and make quasistatic, which
-       compares the rectified current at tt 27 C with the quasi-static average of a DC sweep of the input
-       device at the same bias (361.4 against 365.3 pA). tests/test_detect.py and tests/test_quasistatic.py
-       hold the arithmetic, with a hand calculation of the Bessel-function average of an exponential.
+     - The detect bench holds OUT, runs the carrier at 0 and 180 degrees and takes the trapezoidal
+       average of the holding current over one whole period, at a fixed step of a 100th of a period with
+       reltol 1e-4 and its other tolerances set in the deck. Every run is repeated at half the step and
+       with reltol 1e-5, and the bench fails when either moves the figure by more than 2%. Section 7 gives
+       the review of the first bench and Section 9 that of this one.
+     - The bench's own checks in every run of the detect bench (largest move 0.28% to 0.41% at the nine
+       corners in the signoff run at commit 9a14f24), and make quasistatic, which compares the rectified
+       current at tt 27 C with the quasi-static average of a DC sweep of the input device at the same bias
+       (363.9 against 365.3 pA). tests/test_detect.py and tests/test_quasistatic.py hold the arithmetic,
+       with a hand calculation of the Bessel-function average of an exponential.
    * - 16 The conversion budget left out the resistor corner
      - The output string is sized at ff 85 C with the low resistor corner (0.850 of its tt 27 C value),
        the lossy network at RT's ff 85 C value and the attenuator's 0 dB state at ff 85 C from its sparam
-       bench, with a margin of 1.25 on 2 mV. The record estimates 2.58 mV there with 26 segments.
-     - The conversion row at ff 85 C on the schematic: the detect bench gives 6.10 mV there against the
-       sizing's estimate of 2.58 mV, which leaves out the second-order terms and the resistance of the diode
-       stack in OUT. The receiver_conversion row is not written yet.
+       bench, with a margin of 1.25 on 2 mV. The record estimates 2.51 mV there with two devices of
+       1260 um a string.
+     - The conversion row at ff 85 C on the schematic: the detect bench gives 6.01 mV there (signoff run at
+       commit 9a14f24) against the sizing's estimate of 2.51 mV, which leaves out the second-order terms and
+       the resistance of the diode stack in OUT. The receiver_conversion row is not written yet.
    * - 17 RT = 1 kohm broke its own tolerance rule
      - RT is the largest value that holds 10 dB at RFIN with L and C at both ends of their tolerance. At 5%
        parts that is 600 ohm, below the about 600 ohm at which Fleck architecture, Section 5.1 asks for
@@ -502,3 +506,64 @@ with those parts.
        several degrees of margin, and stacked MIM layers halve CB's bottom plate (Section 13).
      - Not yet covered. The rtps_load rows after extraction at ff 85 C cover it once the reflective load is
        laid out, and signoff/pending holds the load until then.
+
+9 Review of the rebuilt detect bench
+====================================
+
+The detect bench was rebuilt for its cost (Detect bench at a fraction of its time points). It departs from
+Fleck architecture, Section 5.4 in its step, which is a 100th of a period rather than at most a 500th. The
+average is now the trapezoidal integral of the holding current, whose step error is small at that step, and
+each run shows it by repeating the measurement at half the step and with reltol ten times tighter. The
+change was given with the specification to one reviewer that had no part in it. The reviewer ran held and
+free-running transients of the committed schematic at ff 85 C, the corner of the lowest conversion, and at
+tt 27 C, with one ngspice thread a run in the hsa mode that signoff uses.
+
+The bench's figure was found sound. The following table compares it with the reviewer's converged runs.
+The converged held figure takes the bench's window at steps from a 500th to a 2000th of a period with
+reltol 1e-6. The free-running figure releases OUT from a preset near the bench's figure with the carrier on
+and fits its drift against its own response, as the long transient of commit 7584d26 did, at reltol 1e-6
+for 1 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 22 22 20
+
+   * - Corner
+     - Bench (mV)
+     - Converged held (mV)
+     - Free-running (mV)
+     - Bench against free-running
+   * - ff 85 C
+     - 6.014
+     - 6.025
+     - 6.055 to 6.059
+     - -0.7%
+   * - tt 27 C
+     - 8.873
+     - 8.887
+     - 8.916
+     - -0.5%
+
+The reviewer recomputed the ff 85 C figure by hand from the run's log and found the post arithmetic, the
+sense of the gate's correction, the two holds (the net current at the second hold is 1.6% of that at the
+first, and linear to 0.3% over 3 mV) and the limits right. Four faults were reported:
+
+1. The free-running reference of commit 7584d26 was not converged in reltol. Going from reltol 1e-5 to
+   1e-6 moves the free-running figure by -1.3% at ff 85 C and -0.5% at tt 27 C, so the 9.155 mV of that
+   study is probably 0.5% to 1% high. The comparison of Detect bench at a fraction of its time points,
+   Section 4, is therefore pessimistic, and the free-running runs above at reltol 1e-6 stand in for it.
+2. The window sees a bias that has not settled. With NB held, the correction for the gate's offset covers
+   75% of the rise of the held current, and with NB free the carrier's start also pulls NB down by up to
+   4.6 uV, which settles over more than 1500 periods. The three runs share the window, so the checks cannot
+   see it. The bench reads about 0.3% low for it, on the safe side of a minimum row. It stays, with that
+   figure.
+3. reltol 1e-5 diverges at fine steps. At ff 85 C the held figure is 6.028 mV at a 1000th of a period,
+   6.103 mV at a 2000th and 7.562 mV at a 3000th, while reltol 1e-6 gives 6.025 mV at all three. The
+   tightened run of the bench is therefore a check of the tolerance at the bench's step, not a proof of
+   convergence at any step. The design input now warns that the step must not be shortened without
+   tightening reltol.
+4. The documents disagreed with the bench. Fleck architecture, Section 5.4 still asks for at most a 500th of
+   a period, which this section records as the departure. The design input said the mean current was within
+   0.1% of its settled value after 8 periods, which holds for the network alone. It now says so.
+
+This is covered by the checks of every detect run, by tests/test_detect.py and by the conversion rows.

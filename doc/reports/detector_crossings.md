@@ -17,18 +17,18 @@ The locked corners pair slow transistors with high resistance and capacitance an
 
 ## 2 Figures
 
-The figures below come from `python -m fleck.detector_crossings -o doc/reports/detector_crossings.md --second-opinion ss_m40c bias build/runs/detector_crossings/signoff_ss_m40c/spec/bias/ss_m40c --second-opinion ss_m40c detect build/runs/detector_crossings/signoff_ss_m40c/spec/detect/ss_m40c --second-opinion ff_85c_1v62 bias build/runs/detector_crossings/signoff_ff_85c_1v62/spec/bias/ff_85c_vdd_1.62 --second-opinion ff_85c_1v62 detect build/runs/detector_crossings/signoff_ff_85c_1v62/spec/detect/ff_85c_vdd_1.62`, run on 2026-12-21. Each deck holds the bench's title line, the model lines of the crossing from the combined SKY130 library, the schematic of the detector and the rest of the bench. Each bench runs in its own folder with one ngspice thread. The bias figures are the values that the bias bench prints, and the detect figures come from the post arithmetic of the detect bench. The rectified current is that of OUT held at its quiescent level, and the conversion is the change of OUT at which the net holding current with the carrier falls to zero between the two holds of the bench. The post arithmetic fails a run whose rectified current moves by more than 2% when the step is halved, or whose net current at the second hold exceeds 25% of that at the first. The gate amplitude is the mean of the two carrier phases at the finest step. The 16 runs took 1069 s with 2 ngspice processes at a time.
+The figures below come from `python -m fleck.detector_crossings -o doc/reports/detector_crossings.md --second-opinion ss_m40c bias build/runs/detector_crossings/signoff_ss_m40c/spec/bias/ss_m40c --second-opinion ss_m40c detect build/runs/detector_crossings/signoff_ss_m40c/spec/detect/ss_m40c --second-opinion ff_85c_1v62 bias build/runs/detector_crossings/signoff_ff_85c_1v62/spec/bias/ff_85c_vdd_1.62 --second-opinion ff_85c_1v62 detect build/runs/detector_crossings/signoff_ff_85c_1v62/spec/detect/ff_85c_vdd_1.62`, run on 2026-12-21. Each deck holds the bench's title line, the model lines of the crossing from the combined SKY130 library, the schematic of the detector and the rest of the bench. Each bench runs in its own folder with one ngspice thread. The bias figures are the values that the bias bench prints, and the detect figures come from the post arithmetic of the detect bench. The rectified current is that of OUT held at its quiescent level, and the conversion is the change of OUT at which the net holding current with the carrier falls to zero between the two holds of the bench. The post arithmetic fails a run whose conversion moves by more than 2% when the step is halved or reltol tightened tenfold, or whose net current at the second hold exceeds 25% of that at the first. The gate amplitude is the mean of the two carrier phases at the bench's step. The {runs} runs took 40 s with 2 ngspice processes at a time.
 
-| Crossing | Supply current (nA) | OUT level (V) | Nominal offset (mV) | Conversion (mV) | Rectified current (pA) | Step-halving change (%) | Gate amplitude (mV) | Rows failing |
+| Crossing | Supply current (nA) | OUT level (V) | Nominal offset (mV) | Conversion (mV) | Rectified current (pA) | Largest move of the checks (%) | Gate amplitude (mV) | Rows failing |
 |---|---:|---:|---:|---:|---:|---:|---:|---|
-| ss_m40c | 24.123 | 1.0150 | 7.6e-07 | 13.729 | 567.90 | 0.072 | 14.184 | none |
-| ff_85c_1v62 | 31.417 | 0.6248 | 4.8e-07 | 5.595 | 229.79 | 0.166 | 12.569 | none |
-| ss_low_m40c | 24.090 | 1.0179 | 3.4e-07 | 8.152 | 412.85 | 0.133 | 12.130 | none |
-| ss_low_27c | 28.924 | 0.8501 | 5.3e-08 | 6.636 | 296.53 | 0.131 | 12.332 | none |
-| ss_low_85c | 32.806 | 0.7037 | 3.6e-08 | 5.781 | 235.42 | 0.172 | 12.534 | none |
-| ff_high_m40c | 25.508 | 0.9491 | 7.6e-07 | 14.378 | 590.68 | 0.026 | 14.211 | none |
-| ff_high_27c | 30.575 | 0.7863 | 3.2e-07 | 11.568 | 422.74 | 0.032 | 14.414 | none |
-| ff_high_85c | 34.681 | 0.6439 | 2.9e-07 | 9.972 | 334.73 | 0.038 | 14.617 | none |
+| ss_m40c | 24.061 | 1.0185 | 2.2e-07 | 13.537 | 571.85 | 0.277 | 14.205 | none |
+| ff_85c_1v62 | 31.255 | 0.6308 | 6.6e-08 | 5.528 | 231.51 | 0.383 | 12.578 | none |
+| ss_low_m40c | 24.030 | 1.0213 | 2.2e-07 | 8.060 | 415.64 | 0.321 | 12.138 | none |
+| ss_low_27c | 28.783 | 0.8549 | 8.9e-08 | 6.551 | 298.54 | 0.360 | 12.340 | none |
+| ss_low_85c | 32.604 | 0.7100 | 1.1e-07 | 5.704 | 236.95 | 0.382 | 12.542 | none |
+| ff_high_m40c | 25.437 | 0.9519 | 2.7e-07 | 14.180 | 594.73 | 0.290 | 14.234 | none |
+| ff_high_27c | 30.425 | 0.7903 | 1.1e-07 | 11.413 | 425.98 | 0.353 | 14.435 | none |
+| ff_high_85c | 34.474 | 0.6493 | 4.7e-08 | 9.833 | 337.06 | 0.379 | 14.636 | none |
 
 The offset is that of the nominal devices. Its row holds the offset of 30 mismatch samples, which are not run here, so the offset is printed and not held to a limit.
 
@@ -38,9 +38,9 @@ The worst figure of each row over the crossings is listed below. For the output 
 
 | Row | Limit | Worst | Crossing | Status |
 |---|---|---:|---|---|
-| supply_current | at most 40 nA | 34.68 nA | ff_high_85c | holds |
-| output_level | 0.3 to 1.5 V | 0.6248 V | ff_85c_1v62 | holds |
-| conversion | at least 2 mV | 5.595 mV | ff_85c_1v62 | holds |
+| supply_current | at most 40 nA | 34.47 nA | ff_high_85c | holds |
+| output_level | 0.3 to 1.5 V | 0.6308 V | ff_85c_1v62 | holds |
+| conversion | at least 2 mV | 5.528 mV | ff_85c_1v62 | holds |
 
 Every binding row holds at every crossing.
 
@@ -51,22 +51,22 @@ The crossings ss_m40c and ff_85c_1v62 are locked corners, the second at another 
     signoff sim signoff/envelope_detector.toml bias detect --schematic --corner ss_m40c --samples 0
     signoff sim signoff/envelope_detector.toml bias detect --schematic --corner ff_85c --at vdd=1.62 --samples 0
 
-The figures are compared below, and must agree within 1% of the figure of `signoff sim`. The step-halving change is a difference of two extrapolations and is not compared. They agree.
+The figures are compared below, and must agree within 1% of the figure of `signoff sim`. The largest move of the checks is a difference of two runs and is not compared. They agree.
 
 | Crossing | Figure | Fleck | signoff sim | Difference (%) | Agrees |
 |---|---|---:|---:|---:|---|
-| ss_m40c | idd_na | 24.1226 | 24.1226 | 0 | yes |
-| ss_m40c | vout_dc_v | 1.01502 | 1.01502 | 0 | yes |
-| ss_m40c | offset_mv | 7.61302e-07 | 7.61302e-07 | 0 | yes |
-| ss_m40c | dv_out_mv | 13.7295 | 13.7295 | 0 | yes |
-| ss_m40c | rectified_pa | 567.901 | 567.901 | 0 | yes |
-| ss_m40c | gate_mv | 14.1839 | 14.1839 | 0 | yes |
-| ff_85c_1v62 | idd_na | 31.4172 | 31.4172 | 0 | yes |
-| ff_85c_1v62 | vout_dc_v | 0.624771 | 0.624771 | 0 | yes |
-| ff_85c_1v62 | offset_mv | 4.76664e-07 | 4.76664e-07 | 0 | yes |
-| ff_85c_1v62 | dv_out_mv | 5.59475 | 5.59475 | 0 | yes |
-| ff_85c_1v62 | rectified_pa | 229.793 | 229.793 | 0 | yes |
-| ff_85c_1v62 | gate_mv | 12.5694 | 12.5694 | 0 | yes |
+| ss_m40c | idd_na | 24.0615 | 24.0615 | 0 | yes |
+| ss_m40c | vout_dc_v | 1.01848 | 1.01848 | 0 | yes |
+| ss_m40c | offset_mv | 2.15225e-07 | 2.15225e-07 | 0 | yes |
+| ss_m40c | dv_out_mv | 13.5368 | 13.5368 | 0 | yes |
+| ss_m40c | rectified_pa | 571.847 | 571.847 | 0 | yes |
+| ss_m40c | gate_mv | 14.2047 | 14.2047 | 0 | yes |
+| ff_85c_1v62 | idd_na | 31.2554 | 31.2554 | 0 | yes |
+| ff_85c_1v62 | vout_dc_v | 0.630788 | 0.630788 | 0 | yes |
+| ff_85c_1v62 | offset_mv | 6.57185e-08 | 6.57185e-08 | 0 | yes |
+| ff_85c_1v62 | dv_out_mv | 5.52762 | 5.52762 | 0 | yes |
+| ff_85c_1v62 | rectified_pa | 231.515 | 231.515 | 0 | yes |
+| ff_85c_1v62 | gate_mv | 12.5781 | 12.5781 | 0 | yes |
 
 ## 5 Not run
 
