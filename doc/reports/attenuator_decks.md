@@ -11,12 +11,12 @@ The step attenuator is signed off with three benches on its extracted layout, of
 
 ## 2 Runs
 
-Each deck was run once as committed before the change (commit eb6556b) and once as rendered after it, on the same extracted layout in build/gds. The new decks are the ones that commit fd87d97 holds. The commands were the following, with build/venv/bin first on PATH and the old decks in benches/ for the first set.
+Each deck was run once as committed before the change (commit eb6556b) and once as rendered after it, on the same extracted layout in build/gds. The new decks are the ones that commit fd87d97 holds. The commands were the following, with build/venv/bin first on PATH, the old decks in benches/ for the first set, and OUT a scratch folder outside the project.
 
 ```
-taskset -c 6 /usr/bin/time -v signoff sim signoff/step_attenuator.toml sparam --corner tt_27c -j 1 --samples 0 --out /tmp/att/old_sparam_tt
-taskset -c 6 /usr/bin/time -v signoff sim signoff/step_attenuator.toml sparam --corner ff_85c -j 1 --samples 0 --out /tmp/att/old_sparam_ff
-taskset -c 5 /usr/bin/time -v signoff sim signoff/step_attenuator.toml compression --corner tt_27c -j 1 --out /tmp/att/old_compression
+taskset -c 6 /usr/bin/time -v signoff sim signoff/step_attenuator.toml sparam --corner tt_27c -j 1 --samples 0 --out OUT/old_sparam_tt
+taskset -c 6 /usr/bin/time -v signoff sim signoff/step_attenuator.toml sparam --corner ff_85c -j 1 --samples 0 --out OUT/old_sparam_ff
+taskset -c 5 /usr/bin/time -v signoff sim signoff/step_attenuator.toml compression --corner tt_27c -j 1 --out OUT/old_compression
 ```
 
 The new set used the same commands with new_ in place of old_ in the output folders. The ngspice time of each bench was then taken by running `/usr/bin/time ngspice -b run.sp` alone, on one core, in a copy of each run folder. The sparam bench ran at ff 85 C as well as at tt 27 C, because ff 85 C gives the largest phase difference of the nine corners.
