@@ -28,8 +28,9 @@ At this stage the step attenuator exists with its hand-over views. Its 4 dB pi s
 resistor picker, the closed-form relations, the switch tables of the nine corners and the absorption loop.
 The block holds two copies of the stage and their control inverters, and its sparam, supply and compression
 benches run every attenuator row of the specification at the nine corners on the netlist that Magic
-extracts. Its planted faults run in every signoff run. The envelope detector is not built yet. A finding is
-covered by a named pytest case or by a signoff run. Where the covering part is not built yet, the table says
+extracts. Its planted faults run in every signoff run. The envelope detector is sized, and its bias,
+baseband, detect and noise benches run every detector row on its schematic, but it has no layout yet. A
+finding is covered by a named pytest case or by a signoff run. Where the covering part is not built yet, the table says
 "not yet covered" and names the missing part. The pending list keeps these parts open until they are
 built (Fleck architecture, Section 7.1).
 
