@@ -23,7 +23,7 @@ from fleck.design import (_any, _at_least, _check_kit, _kit_name, _name, _positi
 from fleck.errors import DesignError, FleckError, SizingError
 from fleck.gmid import density_for_gm_id, gm_id_at, load_gmid_table
 from fleck.ngspice import run_deck
-from fleck.post import read_touchstone
+from fleck.post import CHECK_LIMIT, read_touchstone
 from fleck.record import write_atomic, write_record
 from fleck.relations import cascade, series_abcd, shunt_abcd
 from fleck.render import environment
@@ -74,8 +74,8 @@ SCHEMA = {
     "bench":    {"available_dbm": (float, _any), "frequency_ghz": F, "load_ff": F,
                  "flat_hz": F, "stop_hz": F, "settle_cycles": (int, _at_least(1)),
                  "steps_per_cycle": (int, _at_least(50)), "reltol": (float, _below_one),
-                 "vntol_v": F, "abstol_a": F, "chgtol_c": F, "check_limit_pct": F,
-                 "gate_limit_pct": F, "noise_start_hz": F, "noise_stop_hz": F},
+                 "vntol_v": F, "abstol_a": F, "chgtol_c": F, "noise_start_hz": F,
+                 "noise_stop_hz": F},
 }
 
 
@@ -94,7 +94,7 @@ def load_design(path):
 def passives_deck(kit, corner, design):
     """The output device at its reference length and at ten times that, one
     gate resistor and a 20 x 20 um MIM capacitor, each across its own
-    source. The two lengths give the head and the resistance per micron."""
+    source. The two lengths give the resistance per micron and the offset."""
     out, gate = design["output"], design["gate"]
     return "\n".join([
         f"* passives of the envelope detector at {corner.name}",
@@ -438,7 +438,7 @@ def context(record, record_name, network, design_name):
                                         * 10.0 ** (bench["available_dbm"] / 10.0)),
         "settle_cycles": bench["settle_cycles"],
         "steps_per_cycle": bench["steps_per_cycle"],
-        "check_limit_pct": bench["check_limit_pct"],
+        "check_limit_pct": 100 * CHECK_LIMIT,
         "reltol":      bench["reltol"],
         "vntol_v":     bench["vntol_v"],
         "abstol_a":    bench["abstol_a"],
