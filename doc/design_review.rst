@@ -496,8 +496,8 @@ with those parts.
        points where the gain starts to fall, and a noise bench that does not repeat the detect transients
        at full cost. The budget is measured on 2 cores after each step of the order of work.
      - Covered by CI budget on two cores, which gives the wall and CPU time of each part of a clean-clone
-       run of CI pinned to two cores and compares each with its share. In its run at commit 0b0c44d the
-       whole of CI took 1070 s and 1786 CPU s, and each built part stayed within its share. It is written
+       run of CI pinned to two cores and compares each with its share. In its runs at commits 0b0c44d and
+       026864c the whole of CI took 1070 s and 1198 s, and each built part stayed within its share. It is written
        again with each block.
    * - 25 The release waits on a block the request does not ask for
      - Medium, adopted in part

@@ -4,45 +4,45 @@
 
 CI must end within 60 minutes on a machine of two cores, with every block in it (Fleck architecture, Section 9). Section 9 gives each part of a CI run a share of 5100 CPU s, of which the parts built so far hold 3500: pytest 600, the build 600, the step attenuator's sign-off with its faults 900 and the envelope detector's 1400. The fine stage (700), the reflective load (400) and the attenuator of 0 to 11 dB (500) are not built yet. A part's CPU time is the user and system time of its processes and all their children, and on two cores its wall time is about half of it.
 
-`.ci/run` prints the wall and CPU time of its installation, of `make build` and of the whole of `make test`, and `make test` prints them for pytest, each `signoff run` and each check of the project's own. This page gives those figures for one run and compares each part with its share.
+`.ci/run` prints the wall and CPU time of its installation, of `make build` and of the whole of `make test`, and `make test` prints them for pytest, each `signoff run` and each check of the project's own. This page gives those figures for two runs and compares each part with its share.
 
-## 2 Run
+## 2 Runs
 
-The figures come from one run of CI at commit 0b0c44d, made on this machine in a fresh clone with an empty HOME, pinned to two cores:
+The figures come from two runs of CI, at commits 0b0c44d and 026864c, each made on this machine in a fresh clone with an empty HOME and pinned to two cores:
 
-    git clone -q main ci3 && cd ci3
+    git clone -q main ci-check && cd ci-check
     HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run
 
-It exited 0 in 1070 s (17.8 min) of wall time and 1786 CPU s. The other six cores of the machine ran other work at times during the run, so the CPU seconds carry some contention. The two configurations ended in SIGNOFF OPEN, as their pending rows allow, and pytest passed 1065 cases.
+Both exited 0, with pytest passing 1065 cases and both configurations ending in SIGNOFF OPEN, as their pending rows allow. Between the two commits only comments and documents changed, and the design input of the detector lost two limits that its post script did not read. In the first run the other six cores of the machine ran other work at times. In the second they were idle, but the CPU time of the sign-off runs came out higher, so the two runs show how far one figure moves from run to run.
 
 ## 3 Parts
 
-The following table gives each part of the run against its share.
+The following table gives each part of the two runs against its share.
 
-| Part | Wall (s) | CPU (s) | Share (CPU s) | Within |
-|---|---:|---:|---:|---|
-| Installation (venv and pip) | 64.0 | 62.4 | part of the whole | |
-| Build (`make build`) | 270.1 | 441.1 | 600 | yes |
-| pytest | 217.7 | 317.6 | 600 | yes |
-| `signoff run signoff/envelope_detector.toml` | 126.7 | 247.7 | 1400 | yes |
-| `signoff run signoff/step_attenuator.toml` | 387.2 | 712.8 | 900 | yes |
-| Guard rings, Verilog-A, quasi-static and datasheet checks | 4.1 | 4.5 | part of the whole | |
-| Whole of `.ci/run` | 1070.2 | 1786.5 | 5100 | yes |
+| Part | Wall at 0b0c44d (s) | CPU at 0b0c44d (s) | Wall at 026864c (s) | CPU at 026864c (s) | Share (CPU s) |
+|---|---:|---:|---:|---:|---:|
+| Installation (venv and pip) | 64.0 | 62.4 | 41.1 | 39.6 | part of the whole |
+| Build (`make build`) | 270.1 | 441.1 | 233.3 | 384.3 | 600 |
+| pytest | 217.7 | 317.6 | 244.2 | 370.4 | 600 |
+| `signoff run signoff/envelope_detector.toml` | 126.7 | 247.7 | 207.8 | 407.5 | 1400 |
+| `signoff run signoff/step_attenuator.toml` | 387.2 | 712.8 | 467.5 | 850.6 | 900 |
+| Guard rings, Verilog-A, quasi-static and datasheet checks | 4.1 | 4.5 | 3.4 | 3.7 | part of the whole |
+| Whole of `.ci/run` | 1070.2 | 1786.5 | 1198.2 | 2056.5 | 5100 |
 
-The built parts take 1719 CPU s of their 3500. The whole run is 30% of the 60 minutes.
+Each part is within its share in both runs. The built parts take 1719 and 2013 CPU s of their 3500, and the whole run is 18 and 20 minutes of the 60. The step attenuator has the least margin, 5% in the second run, and its compression bench is the largest item in it (Section 4).
 
-signoff times each group of checks in wall seconds. The following table gives the groups of the two configurations in the same run.
+signoff times each group of checks in wall seconds. The following table gives the groups of the two configurations in the second run.
 
 | Configuration | lock | drc | lvs | pex | lef | rebuilt | spec | faults |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| envelope_detector | 0.0 | n/a | n/a | n/a | n/a | n/a | 125.8 | n/a |
-| step_attenuator | 0.3 | 12.0 | 4.1 | 13.9 | 0.7 | 0.6 | 273.2 | 112.7 |
+| envelope_detector | 0.1 | n/a | n/a | n/a | n/a | n/a | 206.3 | n/a |
+| step_attenuator | 0.0 | 18.1 | 5.2 | 24.9 | 1.0 | 1.0 | 326.3 | 139.6 |
 
 The envelope detector has no layout yet, so it has no checks of a layout and no faults.
 
 ## 4 Cost of each bench
 
-The following table gives the CPU seconds of one run of each bench at tt 27 C, ngspice alone with one thread, before and after the changes of Section 5. The figures after are the median of three runs of the decks of the CI run above, each in a copy of its run folder. The figures before come from Detect bench at a fraction of its time points, Section 6, and from Sparam and compression decks of the step attenuator, Section 3. The post scripts add about 1.3 CPU s to a sparam run and less to the others.
+The following table gives the CPU seconds of one run of each bench at tt 27 C, ngspice alone with one thread, before and after the changes of Section 5. The figures after are the median of three runs of the decks of the run at 0b0c44d, each in a copy of its run folder. The figures before come from Detect bench at a fraction of its time points, Section 6, and from Sparam and compression decks of the step attenuator, Section 3. The post scripts add about 1.3 CPU s to a sparam run and less to the others.
 
 | Bench | Runs in CI | Before (CPU s) | After (CPU s) |
 |---|---|---:|---:|
@@ -54,7 +54,7 @@ The following table gives the CPU seconds of one run of each bench at tt 27 C, n
 | detect | 9 corners and 30 samples | 313 | 5.5 |
 | noise | 9 corners | 312 | 2.2 |
 
-Every bench is now under the target of 30 CPU s a run of Section 9 but the compression bench, which misses it by about 1 CPU s, and whose nine runs take about 280 CPU s. The supply, bias and baseband benches did not change.
+Every bench is now under the target of 30 CPU s a run of Section 9 but the compression bench, which misses it by about 1 CPU s, and whose nine runs take about 280 CPU s. A largest step of a 20th of a period instead of a 25th moved its gains by less than 0.001 dB at tt 27 C and ss 85 C, but saved only 5% of its time in a run of `signoff sim` at those two corners, so the step was kept. The supply, bias and baseband benches did not change.
 
 ## 5 What was cut
 
@@ -71,4 +71,4 @@ Before the last three cuts, a run of CI at commit b5a6fe4 in the same way took 1
 
 ## 6 Not run
 
-The figures are those of one run. Repeated runs on this machine moved the CPU time of one bench by up to 20% when other work shared it, and the step attenuator's sign-off took 895 CPU s in the run at b5a6fe4 and 713 CPU s in the run above, with one compression power between them. No run was made on a machine of two cores alone. The time of installing apt packages is not in the figures, because the machine had them.
+Repeated runs on this machine moved the CPU time of one bench by up to 20% when other work shared it, and the CPU time of the detector's sign-off by 65% between the two runs above. The step attenuator's sign-off took 895 CPU s in the run at b5a6fe4, with one compression power more. No run was made on a machine that has two cores alone. The time of installing apt packages is not in the figures, because the machine had them.
