@@ -169,11 +169,12 @@ first release plan, and the section cited under the fix is a section of Fleck ar
      - Each [[fault]] entry is added with the part that it tests, once the clean design meets that row. A
        fault that cannot yet be judged stays on the pending list (Section 7.6).
      - Covered for the step attenuator. Its seven [[fault]] entries were added once the clean block met
-       every row that they are aimed at, and signoff's faults check runs them in every signoff run. Two are
-       not caught and stay on the pending list with their figures: half_series_w, which leaves the worst
-       insertion loss at 1.960 dB under the 3 dB row, and short_rs_layout_step, whose layout signoff
-       refuses to extract because its RF ports are shorted. The detector faults are not planted yet and
-       stay on the pending list.
+       every row that they are aimed at, and signoff's faults check runs them in every signoff run. One is
+       not caught and stays on the pending list with its figure: half_series_w, which leaves the worst
+       insertion loss at 1.960 dB under the 3 dB row. The short across Rs is drawn in the block's top cell
+       over the first stage only, so that the ports stay apart, the layout extracts and both short_rs_layout
+       entries can be judged. The detector has no [[fault]] entry yet. Its first, rt_open, comes with the
+       detector layout that it guards, and unbuilt:layout:envelope_detector holds that layout open.
 
 4 Cases of the second review
 ============================

@@ -100,7 +100,7 @@ Each [[fault]] entry of signoff/step_attenuator.toml plants a patch from tests/f
 | half_series_w | design record: M1 from 32 to 16 fingers | spec:insertion_loss |
 | half_series_w_step | the same patch | spec:step_error |
 | short_rp_segment | layout script: met1 across one Rp segment | spec:step_error |
-| short_rs_layout | layout script: met1 across one Rs segment | lvs |
+| short_rs_layout | block layout script: met1 across the Rs array of the first stage, placed from the stage's Rs instance | lvs |
 | short_rs_layout_step | the same patch | spec:step_error |
 | swapped_rp_formula | Fleck's shunt leg relation: 1 + t and 1 - t swapped | the sizing test of the 4 dB stage's closed form |
 | no_guard_ring | layout script: the stage's guard ring removed | `make guard-rings` |
