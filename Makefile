@@ -234,11 +234,10 @@ guard-rings:
 	@$(TIMED) $(PYTHON) -m fleck.guard_ring $(LAYOUTS)
 
 # The Verilog-A model against the extracted block at tt 27 C, from the sparam
-# run of the last signoff run. Steps 01 and 11 miss their 0.10 dB tolerance
-# by 0.010 and 0.036 dB (listed misses: the legs of the extracted stage
-# conduct more at 2.45 GHz than at DC, and the block is not quite two stages
-# in cascade). A listed miss that comes within tolerance fails the compare.
-VA_MISSES = --listed-miss "step 01" --listed-miss "step 11"
+# run of the last signoff run. No difference is over its tolerance, and no
+# miss is listed. A miss is listed as --listed-miss "NAME" (such as
+# "step 01"), and a listed miss that comes within tolerance fails the compare.
+VA_MISSES =
 
 veriloga:
 	@$(TIMED) $(PYTHON) -m fleck.veriloga compare --model build/views/$(BLOCK).osdi \

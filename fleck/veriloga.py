@@ -17,7 +17,7 @@ from fleck.corners import corner_by_name, header, locked_corners
 from fleck.design import load_block, read_toml
 from fleck.errors import DesignError, FleckError, SimulationError
 from fleck.extract import EXTRACT_HANG_S, ExtractionError, _run
-from fleck.ngspice import run_deck
+from fleck.ngspice import LOG_NAME, parse_figures, run_deck
 from fleck.post import STATES, BenchError, read_touchstone, sparam_figures
 from fleck.record import RULE, load_record, write_atomic
 from fleck.relations import parallel
@@ -47,8 +47,10 @@ EXTRA_KEYS       = ("through_ohm", "rswitch_ohm", "rarray_ohm", "rleg_in_ohm", "
                     "cnode_in_ff", "cnode_out_ff")
 ATTENUATING_KEYS = ("cnode_att_in_ff", "cnode_att_out_ff", "cseries_att_ff")
 STAGE_PORTS      = ("IN", "OUT", "VG", "VGB", "VSS")
-RESISTANCES      = ("through_ohm", "series_off_ohm", "leg_in_ohm", "leg_out_ohm")
-ATTENUATING      = ("node_att_in_ff", "node_att_out_ff", "series_att_ff")
+RESISTANCES      = ("through_dc_ohm", "series_off_dc_ohm", "leg_in_dc_ohm", "leg_out_dc_ohm")
+ADMITTANCES      = ("y11_real_s", "y11_imag_s", "y12_real_s", "y12_imag_s", "y22_real_s",
+                    "y22_imag_s")
+STATE_GATES      = {"through": ("hi", "0"), "attenuating": ("0", "hi")}
 PORT_OFFSETS     = (("ports_above", DRIVE_V), ("ports_below", -DRIVE_V))
 
 STEP_TOL_DB   = 0.10
@@ -136,13 +138,19 @@ def model_values(record_path, table_path, parasitics_path):
 # ------------------------------------------------------------------------------
 # Parasitics of the extracted stage
 # ------------------------------------------------------------------------------
-# The resistive extras are the DC resistances of the extracted stage less
-# the lumped values of the record, and each node capacitance is the 0 dB
-# shunt capacitance of the node less the part that its shunt leg takes.
-# Ron1 and Ron2 are the switch table's values at VGS 1.8 V and VDS 10 mV,
-# taken as the on-resistance near VDS 0. The deck drives the stage with
-# 0.1 mV, and the change of the on-resistance between the two drain voltages
-# is carried into the extras.
+# The resistive extras are the resistances of the extracted stage at the
+# bench frequency less the lumped values of the record, and each node
+# capacitance is the 0 dB shunt capacitance of the node less the part that
+# its shunt leg takes. Ron1 and Ron2 are the switch table's values at
+# VGS 1.8 V and VDS 10 mV, taken as the on-resistance near VDS 0. The decks
+# hold the stage within 0.1 mV of VSS, and the change of the on-resistance
+# between the two drain voltages is carried into the extras.
+#
+# The resistances are taken from the Y parameters at 2.45 GHz and not at DC,
+# because the legs of the extracted stage conduct more there (198.4 against
+# 203.3 ohm at IN). The device capacitance of each node is reached through
+# contact and wiring resistance and through the gate and body resistors of
+# M1 and M2. The DC resistances are still measured and written beside them.
 
 def extract_stage(config, folder, defines=(), cell=STAGE):
     """Netlist of the stage that signoff extract writes from the configured
@@ -187,10 +195,10 @@ def resistance_deck(kit, corner, netlist, ports, cell=STAGE):
                   f"VOUT_{name} out_{name} 0 {out_v:g}"]
 
     # Current leaves a driven port through its source, so i() is negative there
-    figures = (("through_ohm",    f"{DRIVE_V:g} / i(VOUT_through)"),
-               ("series_off_ohm", f"{DRIVE_V:g} / i(VOUT_off)"),
-               ("leg_in_ohm",     f"-{DRIVE_V:g} / i(VIN_legs)"),
-               ("leg_out_ohm",    f"-{DRIVE_V:g} / i(VOUT_legs)"))
+    figures = (("through_dc_ohm",    f"{DRIVE_V:g} / i(VOUT_through)"),
+               ("series_off_dc_ohm", f"{DRIVE_V:g} / i(VOUT_off)"),
+               ("leg_in_dc_ohm",     f"-{DRIVE_V:g} / i(VIN_legs)"),
+               ("leg_out_dc_ohm",    f"-{DRIVE_V:g} / i(VOUT_legs)"))
     lines += ["", ".control", "op"]
     for name, expression in figures:
         lines += [f"let {name} = {expression}", f'echo "{name} = $&{name}"']
@@ -226,79 +234,135 @@ def measure_nodes(netlist, run_dir, frequency_hz, cell=STAGE, kit=KIT):
 
 
 # ------------------------------------------------------------------------------
-# Attenuating state
+# Stage at the bench frequency
 # ------------------------------------------------------------------------------
-# The attenuating state has capacitances of its own, taken from the two-port
-# Y parameters of the stage at the bench frequency. Copy a of the stage
-# drives IN and copy b drives OUT, each port held by an AC voltage source,
-# so that the port currents of the two copies are the columns of Y. The
-# shunt capacitance of each node is Im(Y11 + Y12) / omega and
-# Im(Y22 + Y12) / omega, in which the series arm cancels.
+# The resistances of both states and the capacitances of the attenuating
+# state are taken from the two-port Y parameters of the stage at the bench
+# frequency. Copy a of the stage drives IN and copy b drives OUT, each port
+# held by an AC voltage source, so that the port currents of the two copies
+# are the columns of Y. The pi of the model has the arms Y11 + Y12 and
+# Y22 + Y12 from IN and OUT to VSS and -Y12 from IN to OUT. Each resistance
+# is the inverse of the real part of its arm, and each capacitance the
+# imaginary part over omega. The deck prints Y with twelve digits, because a
+# leg arm is the difference of two entries some eight times larger.
 #
-# The leg is Ron2 + Rp + rleg, near 203 ohm, and the model holds it as a
-# resistor, so that the whole of Im(Y11 + Y12) is placed at the node. A
-# capacitance at the far end of M2 is read smaller by the square of
-# (Rp + rleg) / (Ron2 + Rp + rleg), 0.86 with the lumped values and rleg, so
-# that a capacitance as large as Coff2 (32 fF) there would be read 4.7 fF
-# low. The imaginary part of the node admittance in the model is the
+# In the attenuating state the leg is Ron2 + Rp + rleg, near 198 ohm, and the
+# model holds it as a resistor, so that the whole of Im(Y11 + Y12) is placed
+# at the node. A capacitance at the far end of M2 is read smaller by the
+# square of (Rp + rleg) / (Ron2 + Rp + rleg), 0.85 with the lumped values and
+# rleg, so that a capacitance as large as Coff2 (32 fF) there would be read
+# 4.8 fF low. The imaginary part of the node admittance in the model is the
 # measured one either way.
 #
-# The series arm is the Rs path, whose resistance R_off is the measured DC
-# resistance from IN to OUT, in parallel with M1 behind rswitch. With
-# Z_arm = 1 / (-Y12 - 1 / R_off), the series capacitance is
-# C = -1 / (omega Im(Z_arm)), which the model holds as Coff1 and an extra.
+# The series arm of the attenuating state is the Rs path in parallel with the
+# off M1 behind rswitch. The branch of M1 adds (omega C)^2 rswitch to
+# Re(-Y12), near 1e-5 S against 0.036 S, which reads the Rs path 0.008 ohm
+# low, and the model keeps that. The series capacitance Im(-Y12) / omega is
+# held as Coff1 and an extra. In the 0 dB state the series arm is the Rs path
+# in parallel with M1 and rswitch.
 #
-# M2 conducts with its drain and source at one DC voltage, where the model
-# splits the channel charge by the sign of VDS, as for M1 in the 0 dB state.
-# Each deck therefore holds both ports a small offset above or below VSS,
-# which sets the sign in both legs, and the figures are the mean of the two
-# decks.
+# With the ports at VSS, M2 conducts in the attenuating state with its drain
+# and source at one DC voltage, where the model splits the channel charge by
+# the sign of VDS. Each deck therefore holds both ports a small offset above
+# or below VSS, which sets the sign in both legs, and Y is the mean of the
+# two decks. M1 in the 0 dB state stays at VDS 0, where the two decks give
+# through resistances 0.0003 ohm apart.
 #
 # In the 0 dB state 64.4 fF lies across the on M1 of the extracted stage, in
 # parallel with Ron1 || Rs of near 6 ohm. In a hand calculation of the block
 # at 2.45 GHz it adds 0.0007 dB to the 0 dB loss and takes at most
 # 0.0007 dB from a step, so the model leaves it out.
 
-def attenuating_deck(kit, corner, netlist, ports, series_off_ohm, frequency_hz, offset_v,
-                     cell=STAGE):
-    lines = [f"* attenuating-state capacitance of {cell} at {corner.name} ({corner}), "
+def admittance_deck(kit, corner, netlist, ports, state, frequency_hz, offset_v, cell=STAGE):
+    gate, gate_bar = STATE_GATES[state]
+    lines = [f"* {state}-state admittance of {cell} at {corner.name} ({corner}), "
              f"ports {offset_v:+g} V from VSS", header(kit, corner).rstrip(),
              f'.include "{Path(netlist).resolve()}"', "", "VHI hi 0 {vdd}"]
     for way, levels in (("a", (1, 0)), ("b", (0, 1))):
-        pins = {"IN": f"in_{way}", "OUT": f"out_{way}", "VG": "0", "VGB": "hi", "VSS": "0"}
+        pins = {"IN": f"in_{way}", "OUT": f"out_{way}", "VG": gate, "VGB": gate_bar, "VSS": "0"}
         lines += ["", f"X{way} {' '.join(pins[port] for port in ports)} {cell}",
                   f"VIN_{way} in_{way} 0 dc {offset_v:.6g} ac {levels[0]}",
                   f"VOUT_{way} out_{way} 0 dc {offset_v:.6g} ac {levels[1]}"]
 
     # Current leaves a driven port through its source, so Y is -i()
-    lines += ["", ".control", f"ac lin 1 {frequency_hz:.9g} {frequency_hz:.9g}",
-              f"let omega = 2 * pi * {frequency_hz:.9g}",
-              "let y11 = -i(VIN_a)",
-              "let y12 = -i(VIN_b)",
-              "let y22 = -i(VOUT_b)",
-              f"let arm = 1 / (-y12 - 1 / {series_off_ohm:.9g})",
-              "let node_att_in_ff = 1e15 * imag(y11 + y12) / omega",
-              "let node_att_out_ff = 1e15 * imag(y22 + y12) / omega",
-              "let series_att_ff = -1e15 / (omega * imag(arm))"]
-    lines += [f'echo "{name} = $&{name}"' for name in ATTENUATING]
+    lines += ["", ".control", "set numdgt=12", f"ac lin 1 {frequency_hz:.9g} {frequency_hz:.9g}"]
+    for name, source in (("y11", "VIN_a"), ("y12", "VIN_b"), ("y22", "VOUT_b")):
+        lines += [f"let {name}_real_s = -real(i({source}))",
+                  f"let {name}_imag_s = -imag(i({source}))"]
+    lines += [f"print {name}" for name in ADMITTANCES]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def measure_attenuating(netlist, run_dir, series_off_ohm, frequency_hz, cell=STAGE, kit=KIT):
-    """Shunt capacitance of IN and OUT and the series capacitance of the
-    stage in the attenuating state in fF, with R_off the DC resistance from
-    IN to OUT in that state."""
-    if not (math.isfinite(series_off_ohm) and series_off_ohm > 0):
-        raise DesignError(f"the attenuating-state resistance {series_off_ohm!r} ohm is not "
-                          "a resistance")
+def read_admittances(output, log_path=None):
+    """Y11, Y12 and Y22 in S from the printed lines of an admittance deck."""
+    figures = parse_figures(output, log_path)
+    missing = [name for name in ADMITTANCES if name not in figures]
+    if missing:
+        where = f" (log {log_path})" if log_path else ""
+        raise SimulationError(f"ngspice did not print {', '.join(missing)}{where}")
+    return {name: complex(figures[f"{name}_real_s"], figures[f"{name}_imag_s"])
+            for name in ("y11", "y12", "y22")}
+
+
+def measure_admittances(netlist, run_dir, state, frequency_hz, cell=STAGE, kit=KIT):
+    """Y11, Y12 and Y22 of the stage in S in one state, the mean of the two
+    port offsets."""
     corner = corner_by_name(locked_corners(), CORNER)
     ports = _stage_ports(netlist, cell)
-    runs = [run_deck(attenuating_deck(kit, corner, netlist, ports, series_off_ohm, frequency_hz,
-                                      offset, cell),
-                     Path(run_dir) / folder, timeout_s=900, expect=ATTENUATING)
-            for folder, offset in PORT_OFFSETS]
-    return {name: sum(run[name] for run in runs) / len(runs) for name in ATTENUATING}
+    runs = []
+    for folder, offset in PORT_OFFSETS:
+        folder = Path(run_dir) / folder
+        output = run_deck(admittance_deck(kit, corner, netlist, ports, state, frequency_hz,
+                                          offset, cell),
+                          folder, timeout_s=900, figures=False)
+        runs.append(read_admittances(output, folder / LOG_NAME))
+    return {name: sum(run[name] for run in runs) / len(runs) for name in runs[0]}
+
+
+def _arm_resistance(name, admittance, where):
+    if not (math.isfinite(admittance.real) and admittance.real > 0):
+        raise DesignError(f"{where}: {name} has a conductance of {admittance.real:.6g} S, "
+                          "which is not a resistance")
+    return 1.0 / admittance.real
+
+
+def _arm_capacitance_ff(name, admittance, omega, where):
+    if not math.isfinite(admittance.imag):
+        raise DesignError(f"{where}: {name} has a susceptance of {admittance.imag!r} S")
+    return 1e15 * admittance.imag / omega
+
+
+def band_figures(through, attenuating, frequency_hz, where="Y parameters"):
+    """Resistances in ohm and capacitances in fF of the stage at the bench
+    frequency, from Y11, Y12 and Y22 of the 0 dB and the attenuating state."""
+    if not (math.isfinite(frequency_hz) and frequency_hz > 0):
+        raise DesignError(f"{where}: {frequency_hz!r} Hz is not a frequency")
+    omega = 2 * math.pi * frequency_hz
+    shunt_in = attenuating["y11"] + attenuating["y12"]
+    shunt_out = attenuating["y22"] + attenuating["y12"]
+    return {
+        "through_ohm":     _arm_resistance("the 0 dB series arm -Y12", -through["y12"], where),
+        "series_off_ohm":  _arm_resistance("the attenuating series arm -Y12", -attenuating["y12"],
+                                           where),
+        "leg_in_ohm":      _arm_resistance("the attenuating arm Y11 + Y12", shunt_in, where),
+        "leg_out_ohm":     _arm_resistance("the attenuating arm Y22 + Y12", shunt_out, where),
+        "node_att_in_ff":  _arm_capacitance_ff("the attenuating arm Y11 + Y12", shunt_in, omega,
+                                               where),
+        "node_att_out_ff": _arm_capacitance_ff("the attenuating arm Y22 + Y12", shunt_out, omega,
+                                               where),
+        "series_att_ff":   _arm_capacitance_ff("the attenuating series arm -Y12",
+                                               -attenuating["y12"], omega, where),
+    }
+
+
+def measure_band(netlist, run_dir, frequency_hz, cell=STAGE, kit=KIT):
+    """Resistances of both states and capacitances of the attenuating state
+    at the bench frequency, in ohm and fF."""
+    run_dir = Path(run_dir)
+    states = {state: measure_admittances(netlist, run_dir / state, state, frequency_hz, cell, kit)
+              for state in STATE_GATES}
+    return band_figures(states["through"], states["attenuating"], frequency_hz, netlist)
 
 
 def _not_negative(name, value, where):
@@ -309,12 +373,13 @@ def _not_negative(name, value, where):
 
 
 def parasitics(measured, lumped, where="characterisation"):
-    """Extras of the stage over the lumped values, in ohm and fF.
+    """Extras of the stage over the lumped values, in ohm and fF, from the
+    resistances at the bench frequency.
 
     The through extra is that of the 0 dB state over Ron1 || Rs. A resistor
     shared by M1 and Rs would add the same in both states, and the extracted
     stage need not. The model therefore holds rswitch in series with M1 and
-    rarray in series with Rs, which keep the DC resistance of both states."""
+    rarray in series with Rs, which keep the resistance of both states."""
     through, series_off = measured["through_ohm"], measured["series_off_ohm"]
     if not 0 < through < series_off:
         raise DesignError(f"{where}: the 0 dB resistance {through:.6g} ohm is not below the "
@@ -340,10 +405,9 @@ def parasitics(measured, lumped, where="characterisation"):
 def characterise(netlist, record_path, table_path, run_dir, frequency_hz, kit=KIT):
     lumped, _ = lumped_values(record_path, table_path)
     run_dir = Path(run_dir)
-    measured = measure_resistances(netlist, run_dir / "resistance", kit=kit)
+    measured = measure_band(netlist, run_dir / "band", frequency_hz, kit=kit)
+    measured.update(measure_resistances(netlist, run_dir / "resistance", kit=kit))
     measured.update(measure_nodes(netlist, run_dir / "capacitance", frequency_hz, kit=kit))
-    measured.update(measure_attenuating(netlist, run_dir / "attenuating",
-                                        measured["series_off_ohm"], frequency_hz, kit=kit))
     return lumped, measured, parasitics(measured, lumped)
 
 
@@ -352,17 +416,21 @@ def characterise(netlist, record_path, table_path, run_dir, frequency_hz, kit=KI
 # ------------------------------------------------------------------------------
 
 MEASURED_NOTES = {
-    "through_ohm":     "0 dB state, IN to OUT",
-    "series_off_ohm":  "attenuating state, IN to OUT",
-    "leg_in_ohm":      "attenuating state, IN to VSS with OUT at the voltage of IN",
-    "leg_out_ohm":     "attenuating state, OUT to VSS with IN at the voltage of OUT",
-    "node_in_ff":      "0 dB state, whole shunt capacitance of IN",
-    "leg_part_in_ff":  "0 dB state, part of it taken by the IN leg",
-    "node_out_ff":     "0 dB state, whole shunt capacitance of OUT",
-    "leg_part_out_ff": "0 dB state, part of it taken by the OUT leg",
-    "node_att_in_ff":  "attenuating state, Im(Y11 + Y12) / omega",
-    "node_att_out_ff": "attenuating state, Im(Y22 + Y12) / omega",
-    "series_att_ff":   "attenuating state, series capacitance from Y12 less the Rs path",
+    "through_ohm":       "0 dB state, 1 / Re(-Y12)",
+    "series_off_ohm":    "attenuating state, 1 / Re(-Y12)",
+    "leg_in_ohm":        "attenuating state, 1 / Re(Y11 + Y12)",
+    "leg_out_ohm":       "attenuating state, 1 / Re(Y22 + Y12)",
+    "through_dc_ohm":    "DC, 0 dB state, IN to OUT",
+    "series_off_dc_ohm": "DC, attenuating state, IN to OUT",
+    "leg_in_dc_ohm":     "DC, attenuating state, IN to VSS with OUT at the voltage of IN",
+    "leg_out_dc_ohm":    "DC, attenuating state, OUT to VSS with IN at the voltage of OUT",
+    "node_in_ff":        "0 dB state, whole shunt capacitance of IN",
+    "leg_part_in_ff":    "0 dB state, part of it taken by the IN leg",
+    "node_out_ff":       "0 dB state, whole shunt capacitance of OUT",
+    "leg_part_out_ff":   "0 dB state, part of it taken by the OUT leg",
+    "node_att_in_ff":    "attenuating state, Im(Y11 + Y12) / omega",
+    "node_att_out_ff":   "attenuating state, Im(Y22 + Y12) / omega",
+    "series_att_ff":     "attenuating state, Im(-Y12) / omega",
 }
 
 
@@ -382,17 +450,20 @@ def parasitics_text(source, lumped, measured, extras, frequency_hz):
              RULE.rstrip(),
              "# Generated by python -m fleck.veriloga characterise from",
              f"# {source},",
-             f"# at {CORNER} with a {DRIVE_V * 1e3:g} mV DC drive and at "
-             f"{frequency_hz / 1e9:g} GHz. Do not edit: rerun make.",
+             f"# at {CORNER} from the Y parameters of the stage at {frequency_hz / 1e9:g} GHz,",
+             f"# with the DC resistances of a {DRIVE_V * 1e3:g} mV drive beside them. "
+             "Do not edit: rerun make.",
              "", "[stage]", f'cell   = "{STAGE}"', f'corner = "{CORNER}"',
              "", "# Lumped values of the record and switch table, which the extras leave out",
              "[lumped]"]
     # Coff1 comes from the table, not the record, and needs more digits to match
     lines += _rows({key: lumped[name] * scale for name, (key, scale) in LUMPED_KEYS.items()},
                    digits=9)
-    lines += ["", "# DC resistance and shunt capacitance of the extracted stage", "[measured]"]
-    lines += _rows(measured, MEASURED_NOTES)
-    lines += ["", "# Parasitics over the lumped values", "[extra]"]
+    band = f"{frequency_hz / 1e9:g} GHz"
+    lines += ["", f"# Resistance at {band} and at DC, and shunt capacitance of the extracted stage",
+              "[measured]"]
+    lines += _rows({key: measured[key] for key in MEASURED_NOTES}, MEASURED_NOTES)
+    lines += ["", f"# Parasitics over the lumped values, the resistances at {band}", "[extra]"]
     lines += _rows({key: extras[key] for key in EXTRA_KEYS})
     lines += ["", "# Capacitances of the attenuating state, the series one over Coff1",
               "[attenuating]"]

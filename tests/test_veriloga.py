@@ -17,9 +17,10 @@ from fleck.errors import DesignError, SimulationError
 from fleck.post import STATES, BenchError
 from fleck.record import load_record
 from fleck.relations import abcd_to_s, cascade, parallel, pi_abcd, shunt_abcd
-from fleck.veriloga import (LOSS_TOL_DB, PHASE_TOL_DEG, STEP_TOL_DB, Sweep, compile_model,
-                            differences, measure_attenuating, measure_resistances, model_networks,
-                            parasitics, parasitics_text, read_parasitics, render_text, worst)
+from fleck.veriloga import (ADMITTANCES, LOSS_TOL_DB, PHASE_TOL_DEG, STEP_TOL_DB, Sweep,
+                            band_figures, compile_model, differences, measure_band,
+                            measure_resistances, model_networks, parasitics, parasitics_text,
+                            read_admittances, read_parasitics, render_text, worst)
 
 ROOT       = Path(__file__).resolve().parent.parent
 RECORD     = ROOT / "designs" / "pi_stage.record.toml"
@@ -177,11 +178,12 @@ def test_garbled_parasitics_fails(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("rleg_in_ohm  = 21.2916", "rleg_ohm     = 21.2916", "missing key extra.rleg_in_ohm"),
-    ("rswitch_ohm  = 3.11244", 'rswitch_ohm  = "3.11244"', "extra.rswitch_ohm = '3.11244' is not"),
+    ("rleg_in_ohm  = 16.3923", "rleg_ohm     = 16.3923", "missing key extra.rleg_in_ohm"),
+    ("rswitch_ohm  = 3.11268", 'rswitch_ohm  = "3.11268"', "extra.rswitch_ohm = '3.11268' is not"),
     ("cnode_out_ff = 46.1064", "cnode_out_ff = inf", "extra.cnode_out_ff = inf is not"),
     ("rp_ohm   = 166.72", "rp       = 166.72", "missing key lumped.rp_ohm"),
-    ("rarray_ohm   = 0.9622", "rarray_ohm   = -0.9622", "extra.rarray_ohm = -0.9622 is below zero"),
+    ("rarray_ohm   = 0.965651", "rarray_ohm   = -0.965651",
+     "extra.rarray_ohm = -0.965651 is below zero"),
     ("cnode_in_ff  = 49.1752", "cnode_in_ff  = -1e-9", "extra.cnode_in_ff = -1e-09 is below zero"),
 ])
 def test_garbled_parasitics_value_fails(parasitics_variant, old, new, message):
@@ -192,11 +194,11 @@ def test_garbled_parasitics_value_fails(parasitics_variant, old, new, message):
 @pytest.mark.parametrize("old, new, message", [
     ("cnode_att_in_ff  = 99.2189", "cnode_att_ff     = 99.2189",
      "missing key attenuating.cnode_att_in_ff"),
-    ("cseries_att_ff   = 10.3968", 'cseries_att_ff   = "10.3968"',
-     "attenuating.cseries_att_ff = '10.3968' is not"),
+    ("cseries_att_ff   = 10.3961", 'cseries_att_ff   = "10.3961"',
+     "attenuating.cseries_att_ff = '10.3961' is not"),
     ("cnode_att_out_ff = 96.1932", "cnode_att_out_ff = nan",
      "attenuating.cnode_att_out_ff = nan is not"),
-    ("cseries_att_ff   = 10.3968", "cseries_att_ff   = -1e-9",
+    ("cseries_att_ff   = 10.3961", "cseries_att_ff   = -1e-9",
      "attenuating.cseries_att_ff = -1e-09 is below zero"),
     ("[attenuating]", "[attenuation]", "missing key attenuating.cnode_att_in_ff"),
     ("coff1_ff = 103.8592", "coff1    = 103.8592", "missing key lumped.coff1_ff"),
@@ -207,7 +209,7 @@ def test_garbled_attenuating_value_fails(parasitics_variant, old, new, message):
 
 
 def test_zero_extra_is_kept(parasitics_variant):
-    path = parasitics_variant("rarray_ohm   = 0.9622", "rarray_ohm   = 0.0")
+    path = parasitics_variant("rarray_ohm   = 0.965651", "rarray_ohm   = 0.0")
     assert defaults(render_text(RECORD, TABLE, path))["rarray"] == 0.0
 
 
@@ -233,7 +235,7 @@ def test_parasitics_must_hold_the_table_coff1(parasitics_variant, scale, fails):
         with pytest.raises(DesignError, match="lumped.coff1_ff .* characterise the stage again"):
             render_text(RECORD, TABLE, path)
     else:
-        assert defaults(render_text(RECORD, TABLE, path))["cseries_att"] == 10.3968e-15
+        assert defaults(render_text(RECORD, TABLE, path))["cseries_att"] == 10.3961e-15
 
 
 # ------------------------------------------------------------------------------
@@ -248,23 +250,28 @@ PUT    = {"rswitch": 3.0, "rarray": 1.0, "rleg_in": 20.0, "rleg_out": 12.0,
 
 
 def measured(**changes):
-    """DC resistances and capacitances of VALUES with PUT, with changes."""
+    """Resistances at the bench frequency and capacitances of VALUES with PUT,
+    with changes, and DC resistances 5 ohm above them."""
     extra = dict(PUT, **changes)
-    return {"through_ohm":     parallel(VALUES["ron1"] + extra["rswitch"],
-                                        VALUES["rs"] + extra["rarray"]),
-            "series_off_ohm":  VALUES["rs"] + extra["rarray"],
-            "leg_in_ohm":      VALUES["ron2"] + VALUES["rp"] + extra["rleg_in"],
-            "leg_out_ohm":     VALUES["ron2"] + VALUES["rp"] + extra["rleg_out"],
-            "node_in_ff":      30.0 + extra["cnode_in"],
-            "leg_part_in_ff":  30.0,
-            "node_out_ff":     28.0 + extra["cnode_out"],
-            "leg_part_out_ff": 28.0,
-            "node_att_in_ff":  extra["cnode_att_in"],
-            "node_att_out_ff": extra["cnode_att_out"],
-            "series_att_ff":   VALUES["coff1"] * 1e15 + extra["cseries_att"]}
+    values = {"through_ohm":     parallel(VALUES["ron1"] + extra["rswitch"],
+                                          VALUES["rs"] + extra["rarray"]),
+              "series_off_ohm":  VALUES["rs"] + extra["rarray"],
+              "leg_in_ohm":      VALUES["ron2"] + VALUES["rp"] + extra["rleg_in"],
+              "leg_out_ohm":     VALUES["ron2"] + VALUES["rp"] + extra["rleg_out"],
+              "node_in_ff":      30.0 + extra["cnode_in"],
+              "leg_part_in_ff":  30.0,
+              "node_out_ff":     28.0 + extra["cnode_out"],
+              "leg_part_out_ff": 28.0,
+              "node_att_in_ff":  extra["cnode_att_in"],
+              "node_att_out_ff": extra["cnode_att_out"],
+              "series_att_ff":   VALUES["coff1"] * 1e15 + extra["cseries_att"]}
+    for name in ("through", "series_off", "leg_in", "leg_out"):
+        values[f"{name}_dc_ohm"] = values[f"{name}_ohm"] + 5.0
+    return values
 
 
 def test_extras_are_what_was_put_in():
+    # The DC resistances of measured() differ, and the extras must not use them
     extras = parasitics(measured(), VALUES)
     for name, value in PUT.items():
         unit = "ff" if name.startswith("c") else "ohm"
@@ -316,49 +323,55 @@ def test_parasitics_file_reads_back(tmp_path):
     assert read_parasitics(path, VALUES) == pytest.approx(extras, rel=1e-5)
     assert path.read_text().startswith("# " + "=" * 78 + "\n# pi_stage_parasitics.toml    ")
 
+    # Both sets of resistances are written, the DC ones for comparison
+    written = read_toml(path, "parasitics file")["measured"]
+    assert written == pytest.approx(measured(), rel=1e-5)
+    assert written["leg_in_dc_ohm"] == pytest.approx(written["leg_in_ohm"] + 5.0, rel=1e-5)
+
 
 @pytest.mark.ngspice
-def test_characterisation_of_a_lumped_stage(tmp_path):
+def test_dc_resistances_of_a_lumped_stage(tmp_path):
     """The fixture stage has ideal switches and known resistors in series with
     M1, Rs and each leg, which the DC deck must give back."""
-    # capacitance.py measures the nodes, so only the resistances are replaced
-    values = measured()
-    values.update(measure_resistances(NETLIST, tmp_path))
-    extras = parasitics(values, VALUES)
-    for name in ("rswitch", "rarray", "rleg_in", "rleg_out"):
-        assert extras[f"{name}_ohm"] == pytest.approx(PUT[name], rel=1e-3), name
+    found = measure_resistances(NETLIST, tmp_path)
+    for name in ("through", "series_off", "leg_in", "leg_out"):
+        assert found[f"{name}_dc_ohm"] == pytest.approx(measured()[f"{name}_ohm"], rel=1e-3), name
 
 
 @pytest.mark.ngspice
-def test_attenuating_capacitances_of_a_lumped_stage(tmp_path):
-    """The fixture stage holds known capacitors at each node and across M1 in
-    the attenuating state, which the Y parameters must give back."""
-    values = measured()
-    values.update(measure_resistances(NETLIST, tmp_path / "resistance"))
-    found = measure_attenuating(NETLIST, tmp_path / "attenuating", values["series_off_ohm"], BAND)
+def test_band_figures_of_a_lumped_stage(tmp_path):
+    """The fixture stage holds known resistors, and known capacitors at each
+    node and across M1 in the attenuating state, which the Y parameters of
+    both states must give back."""
+    found = measure_band(NETLIST, tmp_path, BAND)
 
     # 40 + 55 fF at IN, 35 + 50 fF at OUT, 90 + 12 fF across
     assert found["node_att_in_ff"] == pytest.approx(95.0, rel=1e-3)
     assert found["node_att_out_ff"] == pytest.approx(85.0, rel=1e-3)
     assert found["series_att_ff"] == pytest.approx(102.0, rel=1e-3)
 
+    # 8 || 28 ohm through, 28 ohm off and legs of 205 and 197 ohm. The off M1
+    # adds (omega 90 fF)^2 3 ohm, 5.8e-6 S, to the Rs path, which reads it
+    # 0.005 ohm low.
+    assert found["through_ohm"] == pytest.approx(56 / 9, rel=1e-3)
+    assert found["series_off_ohm"] == pytest.approx(28.0, abs=0.01)
+    assert found["leg_in_ohm"] == pytest.approx(205.0, rel=1e-3)
+    assert found["leg_out_ohm"] == pytest.approx(197.0, rel=1e-3)
+
+    values = measured()
     values.update(found)
     extras = parasitics(values, VALUES)
+    for name in ("rswitch", "rarray", "rleg_in", "rleg_out"):
+        assert extras[f"{name}_ohm"] == pytest.approx(PUT[name], abs=0.02), name
     assert extras["cnode_att_in_ff"] == pytest.approx(PUT["cnode_att_in"], rel=1e-3)
     assert extras["cnode_att_out_ff"] == pytest.approx(PUT["cnode_att_out"], rel=1e-3)
     assert extras["cseries_att_ff"] == pytest.approx(PUT["cseries_att"], abs=102.0 * 1e-3)
 
 
-@pytest.mark.parametrize("resistance", [0.0, -1e-12, math.nan, math.inf])
-def test_attenuating_needs_a_series_resistance(tmp_path, resistance):
-    with pytest.raises(DesignError, match="is not a resistance"):
-        measure_attenuating(NETLIST, tmp_path, resistance, BAND)
-
-
-def test_attenuating_without_ngspice_fails(tmp_path, monkeypatch):
+def test_band_without_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(SimulationError, match="ngspice is not on PATH"):
-        measure_attenuating(NETLIST, tmp_path / "runs", 28.0, BAND)
+        measure_band(NETLIST, tmp_path / "runs", BAND)
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -393,12 +406,126 @@ def test_garbled_netlist_fails(tmp_path, text, message):
     (".subckt other IN OUT VG VGB VSS\n.ends\n", "no .subckt pi_stage"),
     (".subckt pi_stage IN OUT VGB VSS\n.ends\n", "has the ports IN OUT VGB VSS"),
 ])
-def test_garbled_netlist_fails_the_attenuating_state(tmp_path, text, message):
+def test_garbled_netlist_fails_the_band_figures(tmp_path, text, message):
     path = tmp_path / "garbled.spice"
     if text is not None:
         path.write_text(text)
     with pytest.raises(DesignError, match=re.escape(message)):
-        measure_attenuating(path, tmp_path / "runs", 28.0, BAND)
+        measure_band(path, tmp_path / "runs", BAND)
+
+
+# ------------------------------------------------------------------------------
+# Figures from the Y parameters
+# ------------------------------------------------------------------------------
+# A pi of known arms at the bench frequency. In the 0 dB state it has 0.16 S
+# across, 60 fF at IN and 50 fF at OUT. In the attenuating state it has
+# 0.04 S and 100 fF across, 0.005 S and 95 fF at IN, and 0.00625 S and 85 fF
+# at OUT. Y11 is the IN arm plus the series arm, Y12 the series arm negated.
+
+OMEGA = 2 * math.pi * BAND
+
+Y_THROUGH     = {"y11": 0.16 + 1j * OMEGA * 60e-15,
+                 "y12": -0.16 + 0j,
+                 "y22": 0.16 + 1j * OMEGA * 50e-15}
+Y_ATTENUATING = {"y11": 0.045 + 1j * OMEGA * 195e-15,
+                 "y12": -0.04 - 1j * OMEGA * 100e-15,
+                 "y22": 0.04625 + 1j * OMEGA * 185e-15}
+
+
+def printed(admittances, **lines):
+    """ngspice output of an admittance deck for the given Y, with lines
+    replaced by figure name, or dropped where the replacement is None."""
+    rows = {}
+    for name, value in admittances.items():
+        rows[f"{name}_real_s"] = f"{name}_real_s = {value.real:.12e}"
+        rows[f"{name}_imag_s"] = f"{name}_imag_s = {value.imag:.12e}"
+    rows.update(lines)
+    text = ["Circuit: * attenuating-state admittance of pi_stage", "Doing analysis at TEMP = 27",
+            "No. of Data Rows : 1"]
+    return "\n".join(text + [row for row in rows.values() if row is not None]) + "\n"
+
+
+def test_printed_admittances_read_back():
+    assert read_admittances(printed(Y_ATTENUATING)) == pytest.approx(Y_ATTENUATING, rel=1e-11)
+
+
+def test_figures_of_a_hand_computed_pi():
+    figures = band_figures(read_admittances(printed(Y_THROUGH)),
+                           read_admittances(printed(Y_ATTENUATING)), BAND)
+    assert figures == pytest.approx({"through_ohm":     6.25,
+                                     "series_off_ohm":  25.0,
+                                     "leg_in_ohm":      200.0,
+                                     "leg_out_ohm":     160.0,
+                                     "node_att_in_ff":  95.0,
+                                     "node_att_out_ff": 85.0,
+                                     "series_att_ff":   100.0}, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ADMITTANCES)
+def test_missing_admittance_line_fails(name):
+    with pytest.raises(SimulationError, match=f"ngspice did not print {name}"):
+        read_admittances(printed(Y_ATTENUATING, **{name: None}))
+
+
+@pytest.mark.parametrize("line", ["y12_real_s = -4.0x-02", "y12_real_s =", "y12_real_s = nan",
+                                  "y12_real_s = inf", "y12_real_s = -4e-02 -4e-02"])
+def test_garbled_admittance_line_fails(line):
+    with pytest.raises(SimulationError, match="does not parse"):
+        read_admittances(printed(Y_ATTENUATING, y12_real_s=line))
+
+
+def test_admittance_printed_twice_fails():
+    text = printed(Y_ATTENUATING) + "y22_imag_s = 1e-3\n"
+    with pytest.raises(SimulationError, match="y22_imag_s is printed twice"):
+        read_admittances(text)
+
+
+# Each resistance: its arm, the state, the arm's conductance and the entries
+# of Y that move it, with their signs, while the other arms stay
+ARM_CASES = {"through_ohm":    ("the 0 dB series arm -Y12", "through", 0.16, {"y12": -1}),
+             "series_off_ohm": ("the attenuating series arm -Y12", "attenuating", 0.04,
+                                {"y11": 1, "y12": -1, "y22": 1}),
+             "leg_in_ohm":     ("the attenuating arm Y11 + Y12", "attenuating", 0.005, {"y11": 1}),
+             "leg_out_ohm":    ("the attenuating arm Y22 + Y12", "attenuating", 0.00625,
+                                {"y22": 1})}
+
+
+def with_arm(name, conductance):
+    """The hand-computed states with the conductance of one arm replaced."""
+    _, state, before, signs = ARM_CASES[name]
+    states = {"through": dict(Y_THROUGH), "attenuating": dict(Y_ATTENUATING)}
+    for entry, sign in signs.items():
+        states[state][entry] += sign * (conductance - before)
+    return states
+
+
+@pytest.mark.parametrize("name", list(ARM_CASES))
+@pytest.mark.parametrize("conductance, fails", [(-1e-9, True), (0.0, True), (1e-9, False),
+                                                (math.nan, True), (math.inf, True)])
+def test_arm_without_conductance_fails(name, conductance, fails):
+    states = with_arm(name, conductance)
+    if fails:
+        with pytest.raises(DesignError, match=re.escape(ARM_CASES[name][0]) +
+                           " has a conductance of .* which is not a resistance"):
+            band_figures(states["through"], states["attenuating"], BAND)
+    else:
+        figures = band_figures(states["through"], states["attenuating"], BAND)
+        assert figures[name] == pytest.approx(1e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("entry", ["y11", "y12", "y22"])
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_non_finite_susceptance_fails(entry, value):
+    states = {"through": Y_THROUGH, "attenuating": dict(Y_ATTENUATING)}
+    states["attenuating"][entry] = complex(Y_ATTENUATING[entry].real, value)
+    with pytest.raises(DesignError, match="susceptance"):
+        band_figures(states["through"], states["attenuating"], BAND)
+
+
+@pytest.mark.parametrize("frequency", [0.0, -BAND, math.nan, math.inf])
+def test_band_figures_need_a_frequency(frequency):
+    with pytest.raises(DesignError, match="is not a frequency"):
+        band_figures(Y_THROUGH, Y_ATTENUATING, frequency)
 
 
 # ------------------------------------------------------------------------------
