@@ -26,6 +26,7 @@ DECKS     = $(BENCHES:%=build/benches/%.sp)
 LEFS      = build/lef/$(BLOCK).lef
 SYMBOLS   = build/views/$(BLOCK).sym
 MODELS    = build/views/pi_stage_parasitics.toml build/views/$(BLOCK).va build/views/$(BLOCK).osdi
+EXTRACTED = $(CELLS:%=build/extracted/%.spice)
 
 # signoff runs the benches' post scripts as python3 from PATH
 PYTHON_BIN = $(shell $(PYTHON) -c 'import os, sys; print(os.path.dirname(sys.executable))')
@@ -48,8 +49,8 @@ DETECTOR_BENCHES = bias baseband detect noise
 DETECTOR_BUILT = build/records/$(NETWORK).toml build/records/$(DETECTOR).toml \
                  build/cells/$(DETECTOR).spice $(DETECTOR_BENCHES:%=build/benches/%.sp)
 
-build: $(BUILT_TABLES) $(RECORDS) $(NETLISTS) $(LAYOUTS) $(DECKS) $(LEFS) $(SYMBOLS) $(MODELS) \
-       $(DETECTOR_BUILT)
+build: $(BUILT_TABLES) $(RECORDS) $(NETLISTS) $(LAYOUTS) $(EXTRACTED) $(DECKS) $(LEFS) $(SYMBOLS) \
+       $(MODELS) $(DETECTOR_BUILT)
 
 # Switch tables of the nine locked corners, one ngspice process per corner
 build/tables/nfet_01v8_switch.csv: $(SOURCES)
@@ -131,13 +132,22 @@ redraw:
 build/views/%.sym: build/cells/%.spice $(SOURCES)
 	$(PYTHON) -m fleck.symbol $< $* -o $@
 
+# Netlist that signoff extract writes from the GDS of a stage, read by the
+# Verilog-A characterisation and by the tests. Its report folder is kept
+# apart, because the default one is that of the sign-off run and is emptied
+# first.
+build/extracted/%.spice: build/gds/%.gds build/cells/%.spice $(CONFIG)
+	@rm -f $@
+	PATH="$(PYTHON_BIN):$$PATH" signoff extract $(CONFIG) $* -D gds=build/gds -D cells=build/cells \
+	    --out build/runs/extract/$* --to build/extracted
+	@test -s $@ || { echo "signoff extract: $* netlist not written"; exit 1; }
+
 # Verilog-A model of the block: the parasitics of the extracted stage at
 # tt 27 C, the model rendered from them with the record and the switch table,
 # and its OpenVAF build that ngspice loads
-build/views/pi_stage_parasitics.toml: build/gds/pi_stage.gds build/cells/pi_stage.spice \
-        build/records/pi_stage.toml build/tables/nfet_01v8_switch.csv $(CONFIG) $(SOURCES)
-	PATH="$(PYTHON_BIN):$$PATH" $(PYTHON) -m fleck.veriloga characterise --config $(CONFIG) \
-	    -D gds=build/gds -D cells=build/cells --record build/records/pi_stage.toml \
+build/views/pi_stage_parasitics.toml: build/extracted/pi_stage.spice build/records/pi_stage.toml \
+        build/tables/nfet_01v8_switch.csv $(SOURCES)
+	$(PYTHON) -m fleck.veriloga characterise --netlist $< --record build/records/pi_stage.toml \
 	    --table build/tables/nfet_01v8_switch.csv --runs build/runs/veriloga_char -o $@
 
 build/views/$(BLOCK).va: build/records/pi_stage.toml build/tables/nfet_01v8_switch.csv \
