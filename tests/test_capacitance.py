@@ -12,10 +12,9 @@ import pytest
 from fleck.capacitance import (NodeBreakdown, breakdown, largest_part, leg_elements, main,
                                parse_netlist, read_netlist, table, wiring_groups, wiring_sum_ff)
 from fleck.errors import DesignError
+from fleck.record import load_record
 
-FIXTURE = Path(__file__).parent / "fixtures" / "pi_stage_extracted"
-NETLIST = FIXTURE / "pi_stage.spice"
-LAYOUT  = FIXTURE / "pi_stage.gds.gz"
+RECORD = Path(__file__).resolve().parents[1] / "designs" / "pi_stage.record.toml"
 
 SMALL = """* small extracted stage
 .subckt pi_stage IN OUT VG VGB VSS
@@ -105,22 +104,22 @@ def net_geometry(layout, name):
     return json.loads(result.stdout)
 
 
-def test_hand_calculation_of_vg_wiring_to_vss():
+def test_hand_calculation_of_vg_wiring_to_vss(extracted_stage):
     """VG is used rather than na. The VG shapes (the lower head stack of the
     gate resistor, its met1 pad and the met2 run to the port) lie over open
     field and are found by the port label. The na entry also holds the side
     coupling of the interleaved drain and source strips of M2a to VSS, which
-    an area and fringe sum leaves out (12.0 fF by this method against the
-    extracted 19.6 fF). The poly head is left out on both sides, because
-    Magic leaves resistor layers to the resistor model.
+    an area and fringe sum leaves out. The poly head is left out on both
+    sides, because Magic leaves resistor layers to the resistor model.
 
     Some difference is expected: the fringe of the met2 run also reaches the
     met3 VSS plate 0.3 um away, and Magic shields part of the fringe by the
-    neighbouring shapes, which this sum ignores."""
-    shapes = net_geometry(LAYOUT, HAND_NET)
+    neighbouring shapes, which this sum ignores. On the stage of make build
+    at commit bf2fe1b the sum gave 0.792 fF against 0.879 fF extracted."""
+    shapes = net_geometry(extracted_stage.layout, HAND_NET)
     hand_ff = sum(area * SUBSTRATE_CAP[layer][0] + perimeter * SUBSTRATE_CAP[layer][1]
                   for layer, (area, perimeter) in shapes.items()) / 1000
-    extracted_ff = wiring_sum_ff(read_netlist(NETLIST), HAND_NET, ("VSS",))
+    extracted_ff = wiring_sum_ff(read_netlist(extracted_stage.netlist), HAND_NET, ("VSS",))
 
     assert shapes["metal2"][0] > 1.0 and shapes["metal3"] == [0.0, 0.0]
     assert abs(hand_ff / extracted_ff - 1) <= HAND_TOLERANCE, (hand_ff, extracted_ff)
@@ -163,11 +162,38 @@ def test_unnamed_far_net_has_its_own_group():
     assert [label for label, _ in wiring_groups(netlist, "OUT")] == ["VSS"]
 
 
-def test_fixture_netlist_parses():
-    netlist = read_netlist(NETLIST)
+# Devices of the drawn stage besides the fingers and segments of the record
+GATE_RESISTORS = 3
+BODY_RESISTORS = 1
+SYMMETRY_SHARE = 0.05
+
+
+def test_extracted_netlist_parses(extracted_stage):
+    """Magic writes each transistor finger and each resistor segment as one
+    X line, so their count follows from the committed record: M1 and both
+    M2, the Rs array and the two Rp arrays with their dummies, the three gate
+    resistors and the body resistor. Every C line of the file must be parsed.
+
+    The two shunt legs are drawn as mirror images, row A above M1 and row B
+    below it, so the wiring of na and nb to VSS must agree within
+    SYMMETRY_SHARE. On the stage of make build at commit bf2fe1b it was
+    7.21 and 7.40 fF."""
+    netlist = read_netlist(extracted_stage.netlist)
+    record = load_record(RECORD)
     kinds = [element.name[0] for element in netlist.elements]
-    assert (kinds.count("X"), kinds.count("C")) == (71, 137)
-    assert wiring_sum_ff(netlist, "na", ("VSS",)) == pytest.approx(19.60, abs=0.01)
+    fingers = record["switch"]["series_fingers"] + 2 * record["switch"]["shunt_fingers"]
+    segments = (record["rs"]["count"] + record["rs"]["dummies"]
+                + 2 * (record["rp"]["count"] + record["rp"]["dummies"]))
+    capacitor_lines = [line for line in extracted_stage.netlist.read_text().splitlines()
+                       if line[:1] in ("C", "c")]
+
+    assert kinds.count("X") == fingers + segments + GATE_RESISTORS + BODY_RESISTORS
+    assert kinds.count("C") == len(capacitor_lines) > 0
+
+    na = wiring_sum_ff(netlist, "na", ("VSS",))
+    nb = wiring_sum_ff(netlist, "nb", ("VSS",))
+    assert na > 0 and nb > 0
+    assert abs(na / nb - 1) <= SYMMETRY_SHARE, (na, nb)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -213,9 +239,9 @@ def test_largest_part_in_both_orders(junction, leg, expected):
 # Breakdown
 # ------------------------------------------------------------------------------
 # The wiring, junction and leg parts leave out the M1 channel, gate edge and
-# gate node and the Rs array, which hold a little under half of the whole in
-# this layout. With the whole M1 switch and Rs in their place, the parts
-# close on the whole within a few percent.
+# gate node and the Rs array, which held about a fifth of the whole on the
+# stage of make build at commit bf2fe1b. With the whole M1 switch and Rs in
+# their place, the parts closed on the whole within 8%.
 
 PARTS_SHARE   = (0.45, 1.0)
 CLOSURE_SHARE = 0.10
@@ -223,8 +249,9 @@ ROUNDING_FF   = 0.01
 
 
 @pytest.mark.ngspice
-def test_breakdown_of_fixture(tmp_path):
-    result = breakdown(read_netlist(NETLIST), tmp_path / "runs")
+def test_breakdown_of_extracted_stage(tmp_path, extracted_stage):
+    netlist = read_netlist(extracted_stage.netlist)
+    result = breakdown(netlist, tmp_path / "runs")
 
     for node, item in result.nodes.items():
         # Loads to ground
@@ -244,6 +271,10 @@ def test_breakdown_of_fixture(tmp_path):
                   + item.leg_ff + item.rs_ff)
         assert abs(closed / item.whole_ff - 1) <= CLOSURE_SHARE, (node, closed, item.whole_ff)
 
-    assert result.to_ground == pytest.approx({"na": 19.60, "nb": 19.60}, abs=0.01)
+    # Wiring of the shunt nodes to VSS, the same sum as the netlist's own
+    to_ground = {node: wiring_sum_ff(netlist, node, ("VSS",)) for node in ("na", "nb")}
+    assert result.to_ground == pytest.approx(to_ground, abs=1e-9)
+    assert abs(result.to_ground["na"] / result.to_ground["nb"] - 1) <= SYMMETRY_SHARE
     text = table(result)
-    assert "| Whole shunt capacitance |" in text and "| nb | 19.60 |" in text
+    assert "| Whole shunt capacitance |" in text
+    assert f"| nb | {to_ground['nb']:.2f} |" in text

@@ -17,9 +17,10 @@ from fleck.ngspice import run_deck
 from fleck.post import (BenchError, compression_bench, compression_point, fundamental,
                         phase_spread_deg, port_impedance, read_touchstone, read_waves,
                         skrf_delta_db, sparam_bench, sparam_figures, supply_figures)
+from fleck.relations import abcd_to_s, cascade, pi_abcd, shunt_abcd
 
 ROOT    = Path(__file__).resolve().parents[1]
-FIXTURE = Path(__file__).parent / "fixtures" / "sparam_tt_27c"
+CASE    = Path(__file__).parent / "cases" / "sparam" / "step_attenuator.spice"
 STATES  = ("00", "01", "10", "11")
 BAND    = 2.45e9
 FREQ    = np.arange(1, 61) * 50e6
@@ -205,13 +206,70 @@ def test_port_impedance_takes_current_into_the_network():
 
 
 @pytest.fixture
-def run_folder(tmp_path):
+def run_folder(tmp_path, sparam_run):
     folder = tmp_path / "tt_27c"
-    shutil.copytree(FIXTURE, folder)
+    shutil.copytree(sparam_run, folder)
     return folder
 
 
-def test_fixture_agrees_with_skrf(run_folder):
+def case_values():
+    """Element values of the .param lines of the sparam case."""
+    values = {}
+    for line in CASE.read_text().splitlines():
+        match = re.fullmatch(r"\.param\s+(\w+)\s*=\s*(\S+)\s*", line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def case_networks(freq):
+    """S matrices of the four states of the sparam case, from the ABCD
+    matrices of its two sections and the capacitor between them."""
+    value = case_values()
+    omega = 2 * np.pi * freq
+
+    def section(k, attenuating):
+        bypass = value["goff"] if attenuating else 1.0 / value["rbypass"]
+        shunt = 1.0 / value["rshunt"] if attenuating else value["goff"]
+        series = 1.0 / (bypass + 1.0 / value[f"rs{k}"] + 1j * omega * value[f"cs{k}"])
+        leg = 1.0 / shunt + value[f"rp{k}"]
+        return pi_abcd(series, leg, leg)
+
+    joint = shunt_abcd(1j * omega * value["cmid"])
+    return {code: (freq, abcd_to_s(cascade(section(0, code[1] == "1"), joint,
+                                           section(1, code[0] == "1"))))
+            for code in STATES}
+
+
+def test_case_run_agrees_with_its_abcd(run_folder):
+    """The bench and the post script against the case's element values,
+    within the seven digits of the Touchstone files."""
+    figures, detail = sparam_bench(run_folder, BAND)
+    expected, expected_detail = sparam_figures(case_networks(FREQ), BAND)
+
+    for code in STATES:
+        freq, s, _ = read_touchstone(run_folder / f"sparam_{code}.s2p")
+        assert np.allclose(freq, FREQ, rtol=0, atol=1.0), code
+        assert np.allclose(s, case_networks(freq)[code][1], rtol=0, atol=2e-6), code
+        assert detail["loss_db"][code] == pytest.approx(expected_detail["loss_db"][code], abs=1e-4)
+        assert detail["phase_deg"][code] == pytest.approx(expected_detail["phase_deg"][code],
+                                                          abs=1e-3)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=1e-4), name
+
+
+def test_case_states_differ():
+    """Each state of the case has its own loss, step error and phase, so that
+    a file of one state read as another changes the figures."""
+    _, detail = sparam_figures(case_networks(FREQ), BAND)
+    for name in ("loss_db", "phase_deg", "s11_db"):
+        values = sorted(detail[name].values())
+        assert min(np.diff(values)) > 0.05, (name, detail[name])
+    errors = sorted(detail["step_error_db"].values())
+    assert min(np.diff(errors)) > 0.05, detail["step_error_db"]
+
+
+def test_case_run_agrees_with_skrf(run_folder):
     assert sparam_bench(run_folder, BAND)[0]["skrf_delta_db"] < 1e-3
 
 

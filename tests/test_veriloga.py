@@ -28,7 +28,6 @@ VIEW       = ROOT / "views" / "step_attenuator.va"
 CASES      = Path(__file__).parent / "cases" / "veriloga"
 PARASITICS = Path(__file__).parents[1] / "views" / "pi_stage_parasitics.toml"
 NETLIST    = CASES / "pi_stage_lumped.spice"
-FIXTURE    = Path(__file__).parent / "fixtures" / "sparam_tt_27c"
 BAND       = 2.45e9
 PARAMETER  = re.compile(r"^\s*parameter real (\w+)\s*=\s*(\S+)\s+from", re.MULTILINE)
 
@@ -489,12 +488,12 @@ def test_nan_difference_is_over():
 # ------------------------------------------------------------------------------
 
 @pytest.fixture
-def extracted(tmp_path):
-    """A copy of the four Touchstone files of the sparam fixture."""
+def extracted(tmp_path, sparam_run):
+    """A copy of the four Touchstone files of the session's sparam run."""
     folder = tmp_path / "extracted"
     folder.mkdir()
     for code in STATES:
-        shutil.copy(FIXTURE / f"sparam_{code}.s2p", folder)
+        shutil.copy(sparam_run / f"sparam_{code}.s2p", folder)
     return folder
 
 

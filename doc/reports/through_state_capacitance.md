@@ -32,7 +32,7 @@ The following table gives the breakdown of node IN before (the stage of the firs
 
 Before, M1 took about 100 fF of each node, of which the zero-bias gate-edge junction (0.238 fF/um over 160 um, about 38 fF) stays in the model when the drain area is removed. The shunt leg took about 53 fF, including 19.6 fF of wiring from na to VSS, most of it side coupling between the interleaved drain and source strips of M2. After the changes M1 takes under 5 fF and the leg 31 fF. The new wiring from IN to na is the coupling inside the M2 comb, now that one side of it is the RF node.
 
-The hand calculation of tests/test_capacitance.py holds one entry to the kit's area and fringe capacitance: the wiring of VG to VSS over open field, 0.792 fF by hand against 0.883 fF extracted. The na wiring was not used, because side coupling inside the M2 comb, which an area and fringe sum leaves out, makes up a third of it.
+The hand calculation of tests/test_capacitance.py holds one entry to the kit's area and fringe capacitance: the wiring of VG to VSS over open field. It runs on the stage that `make build` draws and extracts, and on the build of commit bf2fe1b it gave 0.792 fF by hand against 0.879 fF extracted. The na wiring was not used, because side coupling inside the M2 comb, which an area and fringe sum leaves out, makes up a third of it.
 
 ## 3 One extracted stage
 
