@@ -127,4 +127,6 @@ The folders are listed below.
 | signoff/   | signoff configurations, the locked limits and the pending list |
 | views/     | The hand-over views of the block: xschem symbol and testbench, LEF abstract and Verilog-A model |
 | doc/       | The design review table and short reports |
-| tests/     | pytest cases; cases/ holds own inputs, fixtures/ outside files, faults/ patches |
+| tests/     | pytest cases, with the project's own inputs in cases/, files copied or cut from sign-off runs in fixtures/ and the patches of the planted faults in faults/ |
+
+No layout, waveform or extraction output is committed. The tests that need them make them once per pytest session. The capacitance tests read the GDS and the extracted netlist of the stage, which a session fixture asks of make as `make build/gds/pi_stage.gds build/extracted/pi_stage.spice`. After `make build` make has nothing to do, and in a clean tree it sizes and draws the stage first. The tests of the sparam post script and of the Verilog-A comparison read one run of the sparam bench, rendered from templates/sparam.sp.j2 with 60 points from 50 MHz to 3 GHz, on the stand-in cell of tests/cases/sparam/. That cell holds two switched pi sections of ideal switches, resistors and capacitors, so its run needs no kit models, and the tests derive its S-parameters from its element values.
