@@ -173,7 +173,9 @@ first release plan, and the section cited under the fix is a section of Fleck ar
        not caught and stays on the pending list with its figure: half_series_w, which leaves the worst
        insertion loss at 1.960 dB under the 3 dB row. The short across Rs is drawn in the block's top cell
        over the first stage only, so that the ports stay apart, the layout extracts and both short_rs_layout
-       entries can be judged. The detector has no [[fault]] entry yet. Its first, rt_open, comes with the
+       entries can be judged. In the clean-clone CI run at commit 3bcad16, lvs caught short_rs_layout (the
+       middle net of the schematic has no match) and the step row caught short_rs_layout_step (2.199 dB at
+       ss 85 C, every corner from 1.695 dB up). The detector has no [[fault]] entry yet. Its first, rt_open, comes with the
        detector layout that it guards, and unbuilt:layout:envelope_detector holds that layout open.
 
 4 Cases of the second review

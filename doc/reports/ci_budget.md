@@ -4,7 +4,7 @@
 
 CI must end within 60 minutes on a machine of two cores, with every block in it (Fleck architecture, Section 9). Section 9 gives each part of a CI run a share of 5100 CPU s, of which the parts built so far hold 3500: pytest 600, the build 600, the step attenuator's sign-off with its faults 900 and the envelope detector's 1400. The fine stage (700), the reflective load (400) and the attenuator of 0 to 11 dB (500) are not built yet. A part's CPU time is the user and system time of its processes and all their children, and on two cores its wall time is about half of it.
 
-`.ci/run` prints the wall and CPU time of its installation, of `make build` and of the whole of `make test`, and `make test` prints them for pytest, each `signoff run` and each check of the project's own. This page gives those figures for two runs and compares each part with its share.
+`.ci/run` prints the wall and CPU time of its installation, of `make build` and of the whole of `make test`, and `make test` prints them for pytest, each `signoff run` and each check of the project's own. This page gives those figures for two runs and compares each part with its share, and Section 6 gives a third run, made after a planted fault changed.
 
 ## 2 Runs
 
@@ -69,6 +69,21 @@ Each cut keeps the checks that it touches. The following list gives each with th
 
 Before the last three cuts, a run of CI at commit b5a6fe4 in the same way took 1636 s and 2823 CPU s. Its build took 684 CPU s, over its share of 600, and its pytest 754 CPU s, over its share of 600, while the step attenuator took 895 CPU s.
 
-## 6 Not run
+## 6 Run after the Rs short was moved
+
+The short_rs_layout patch now draws its short in the block's top cell over the first stage, so that the layout of short_rs_layout_step extracts and its step row runs at the nine corners, where signoff had refused the layout before. The Verilog-A characterisation reads the Y parameters in both states, and `make build` extracts the stage once as a target of its own. A run of CI at commit 3bcad16, made in the same way as those of Section 2, exited 0 with pytest passing 1107 cases. The following table gives its parts.
+
+| Part | Wall (s) | CPU (s) | Share (CPU s) |
+|---|---:|---:|---:|
+| Installation (venv and pip) | 58.6 | 56.3 | part of the whole |
+| Build (`make build`) | 313.2 | 514.6 | 600 |
+| pytest | 274.5 | 404.6 | 600 |
+| `signoff run signoff/envelope_detector.toml` | 201.7 | 396.9 | 1400 |
+| `signoff run signoff/step_attenuator.toml` | 496.3 | 941.4 | 900 |
+| Whole of `.ci/run` | 1348.1 | 2317.9 | 5100 |
+
+The step attenuator's sign-off is 41 CPU s (5%) over its share. The fault short_rs_layout_step now draws, extracts and runs the sparam bench at the nine corners, about 75 s of wall time from its build to its last run, where before it stopped at the extraction. Its faults group took 154 s of wall time against 140 s at 026864c, and its spec group 340 s against 326 s. The whole run is 22 minutes of the 60 and 2318 CPU s of the 5100.
+
+## 7 Not run
 
 Repeated runs on this machine moved the CPU time of one bench by up to 20% when other work shared it, and the CPU time of the detector's sign-off by 65% between the two runs above. The step attenuator's sign-off took 895 CPU s in the run at b5a6fe4, with one compression power more. No run was made on a machine that has two cores alone. The time of installing apt packages is not in the figures, because the machine had them.
