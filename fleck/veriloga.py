@@ -16,7 +16,6 @@ from fleck.capacitance import RF_NODES, leg_elements, netlist_text, read_netlist
 from fleck.corners import corner_by_name, header, locked_corners
 from fleck.design import load_block, read_toml
 from fleck.errors import DesignError, FleckError, SimulationError
-from fleck.extract import EXTRACT_HANG_S, ExtractionError, _run
 from fleck.ngspice import LOG_NAME, parse_figures, run_deck
 from fleck.post import STATES, BenchError, read_touchstone, sparam_figures
 from fleck.record import RULE, load_record, write_atomic
@@ -47,7 +46,6 @@ EXTRA_KEYS       = ("through_ohm", "rswitch_ohm", "rarray_ohm", "rleg_in_ohm", "
                     "cnode_in_ff", "cnode_out_ff")
 ATTENUATING_KEYS = ("cnode_att_in_ff", "cnode_att_out_ff", "cseries_att_ff")
 STAGE_PORTS      = ("IN", "OUT", "VG", "VGB", "VSS")
-RESISTANCES      = ("through_dc_ohm", "series_off_dc_ohm", "leg_in_dc_ohm", "leg_out_dc_ohm")
 ADMITTANCES      = ("y11_real_s", "y11_imag_s", "y12_real_s", "y12_imag_s", "y22_real_s",
                     "y22_imag_s")
 STATE_GATES      = {"through": ("hi", "0"), "attenuating": ("0", "hi")}
@@ -150,23 +148,7 @@ def model_values(record_path, table_path, parasitics_path):
 # because the legs of the extracted stage conduct more there (198.4 against
 # 203.3 ohm at IN). The device capacitance of each node is reached through
 # contact and wiring resistance and through the gate and body resistors of
-# M1 and M2. The DC resistances are still measured and written beside them.
-
-def extract_stage(config, folder, defines=(), cell=STAGE):
-    """Netlist of the stage that signoff extract writes from the configured
-    layout; each define is a NAME=VALUE entry of its [vars]."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "extracted" / f"{cell}.spice"
-    netlist.unlink(missing_ok=True)
-    options = [word for define in defines for word in ("-D", define)]
-    result = _run(["signoff", "extract", str(config), cell, *options,
-                   "--out", str(folder / "signoff"), "--to", str(folder / "extracted")],
-                  Path.cwd(), folder / "extract.log", EXTRACT_HANG_S, "extraction")
-    if result.returncode != 0 or not netlist.is_file():
-        raise ExtractionError(f"signoff extract failed on {cell} (log {folder / 'extract.log'})")
-    return netlist
-
+# M1 and M2.
 
 def _stage_ports(path, cell):
     for line in netlist_text(path).splitlines():
@@ -178,42 +160,6 @@ def _stage_ports(path, cell):
                                   f"not {' '.join(STAGE_PORTS)}")
             return ports
     raise DesignError(f"{path}: no .subckt {cell}")
-
-
-def resistance_deck(kit, corner, netlist, ports, cell=STAGE):
-    """DC deck of three copies of the stage: the 0 dB and the attenuating
-    state with OUT held at 0 V, and the attenuating state with OUT driven to
-    the voltage of IN, where Rs carries no current and each port sees its
-    own leg."""
-    lines = [f"* DC resistance of {cell} at {corner.name} ({corner})", header(kit, corner).rstrip(),
-             f'.include "{Path(netlist).resolve()}"', "", "VHI hi 0 {vdd}"]
-    copies = (("through", "hi", "0", 0.0), ("off", "0", "hi", 0.0), ("legs", "0", "hi", DRIVE_V))
-    for name, gate, gate_bar, out_v in copies:
-        pins = {"IN": f"in_{name}", "OUT": f"out_{name}", "VG": gate, "VGB": gate_bar, "VSS": "0"}
-        lines += ["", f"X{name} {' '.join(pins[port] for port in ports)} {cell}",
-                  f"VIN_{name} in_{name} 0 {DRIVE_V:g}",
-                  f"VOUT_{name} out_{name} 0 {out_v:g}"]
-
-    # Current leaves a driven port through its source, so i() is negative there
-    figures = (("through_dc_ohm",    f"{DRIVE_V:g} / i(VOUT_through)"),
-               ("series_off_dc_ohm", f"{DRIVE_V:g} / i(VOUT_off)"),
-               ("leg_in_dc_ohm",     f"-{DRIVE_V:g} / i(VIN_legs)"),
-               ("leg_out_dc_ohm",    f"-{DRIVE_V:g} / i(VOUT_legs)"))
-    lines += ["", ".control", "op"]
-    for name, expression in figures:
-        lines += [f"let {name} = {expression}", f'echo "{name} = $&{name}"']
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def measure_resistances(netlist, run_dir, cell=STAGE, kit=KIT):
-    """DC resistances of the stage in ohm: IN to OUT in the 0 dB state
-    (through) and in the attenuating state (series_off), and each leg."""
-    corner = corner_by_name(locked_corners(), CORNER)
-    ports = _stage_ports(netlist, cell)
-    figures = run_deck(resistance_deck(kit, corner, netlist, ports, cell), run_dir,
-                       expect=RESISTANCES)
-    return {name: figures[name] for name in RESISTANCES}
 
 
 def measure_nodes(netlist, run_dir, frequency_hz, cell=STAGE, kit=KIT):
@@ -406,7 +352,6 @@ def characterise(netlist, record_path, table_path, run_dir, frequency_hz, kit=KI
     lumped, _ = lumped_values(record_path, table_path)
     run_dir = Path(run_dir)
     measured = measure_band(netlist, run_dir / "band", frequency_hz, kit=kit)
-    measured.update(measure_resistances(netlist, run_dir / "resistance", kit=kit))
     measured.update(measure_nodes(netlist, run_dir / "capacitance", frequency_hz, kit=kit))
     return lumped, measured, parasitics(measured, lumped)
 
@@ -420,10 +365,6 @@ MEASURED_NOTES = {
     "series_off_ohm":    "attenuating state, 1 / Re(-Y12)",
     "leg_in_ohm":        "attenuating state, 1 / Re(Y11 + Y12)",
     "leg_out_ohm":       "attenuating state, 1 / Re(Y22 + Y12)",
-    "through_dc_ohm":    "DC, 0 dB state, IN to OUT",
-    "series_off_dc_ohm": "DC, attenuating state, IN to OUT",
-    "leg_in_dc_ohm":     "DC, attenuating state, IN to VSS with OUT at the voltage of IN",
-    "leg_out_dc_ohm":    "DC, attenuating state, OUT to VSS with IN at the voltage of OUT",
     "node_in_ff":        "0 dB state, whole shunt capacitance of IN",
     "leg_part_in_ff":    "0 dB state, part of it taken by the IN leg",
     "node_out_ff":       "0 dB state, whole shunt capacitance of OUT",
@@ -450,9 +391,8 @@ def parasitics_text(source, lumped, measured, extras, frequency_hz):
              RULE.rstrip(),
              "# Generated by python -m fleck.veriloga characterise from",
              f"# {source},",
-             f"# at {CORNER} from the Y parameters of the stage at {frequency_hz / 1e9:g} GHz,",
-             f"# with the DC resistances of a {DRIVE_V * 1e3:g} mV drive beside them. "
-             "Do not edit: rerun make.",
+             f"# at {CORNER} from the Y parameters of the stage at {frequency_hz / 1e9:g} GHz.",
+             "# Do not edit: rerun make.",
              "", "[stage]", f'cell   = "{STAGE}"', f'corner = "{CORNER}"',
              "", "# Lumped values of the record and switch table, which the extras leave out",
              "[lumped]"]
@@ -460,7 +400,7 @@ def parasitics_text(source, lumped, measured, extras, frequency_hz):
     lines += _rows({key: lumped[name] * scale for name, (key, scale) in LUMPED_KEYS.items()},
                    digits=9)
     band = f"{frequency_hz / 1e9:g} GHz"
-    lines += ["", f"# Resistance at {band} and at DC, and shunt capacitance of the extracted stage",
+    lines += ["", f"# Resistance at {band} and shunt capacitance of the extracted stage",
               "[measured]"]
     lines += _rows({key: measured[key] for key in MEASURED_NOTES}, MEASURED_NOTES)
     lines += ["", f"# Parasitics over the lumped values, the resistances at {band}", "[extra]"]
@@ -714,11 +654,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     measurer = commands.add_parser("characterise", help="parasitics of the extracted stage")
-    source = measurer.add_mutually_exclusive_group(required=True)
-    source.add_argument("--config", help="sign-off configuration to extract the stage with")
-    source.add_argument("--netlist", help="netlist of the stage, already extracted")
-    measurer.add_argument("-D", dest="defines", action="append", default=[], metavar="NAME=VALUE",
-                          help="entry of the configuration's [vars], passed to signoff extract")
+    measurer.add_argument("--netlist", required=True, help="netlist of the extracted stage")
     measurer.add_argument("--record", default=str(RECORD), help="design record of the stage")
     measurer.add_argument("--table", default=str(TABLE), help="switch table of the record")
     measurer.add_argument("--design", default=str(DESIGN), help="block design input with the bench")
@@ -749,14 +685,10 @@ def main(argv=None):
         if args.command == "characterise":
             runs = Path(args.runs)
             frequency = design_sweep(args.design)[1]
-            if args.config:
-                netlist = extract_stage(args.config, runs / "extract", args.defines)
-                source = f"the {STAGE} layout extracted with {args.config}"
-            else:
-                netlist, source = args.netlist, args.netlist
-            lumped, measured, extras = characterise(netlist, args.record, args.table, runs,
+            lumped, measured, extras = characterise(args.netlist, args.record, args.table, runs,
                                                     frequency)
-            write_atomic(args.output, parasitics_text(source, lumped, measured, extras, frequency))
+            write_atomic(args.output, parasitics_text(args.netlist, lumped, measured, extras,
+                                                      frequency))
             for name, value in extras.items():
                 print(f"{name} = {value:.6g}")
             return 0

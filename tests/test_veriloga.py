@@ -19,7 +19,7 @@ from fleck.record import load_record
 from fleck.relations import abcd_to_s, cascade, parallel, pi_abcd, shunt_abcd
 from fleck.veriloga import (ADMITTANCES, LOSS_TOL_DB, PHASE_TOL_DEG, STEP_TOL_DB, Sweep,
                             band_figures, compile_model, differences, measure_band,
-                            measure_resistances, model_networks, parasitics, parasitics_text,
+                            model_networks, parasitics, parasitics_text,
                             read_admittances, read_parasitics, render_text, worst)
 
 ROOT       = Path(__file__).resolve().parent.parent
@@ -250,7 +250,7 @@ PUT    = {"rswitch": 3.0, "rarray": 1.0, "rleg_in": 20.0, "rleg_out": 12.0,
 
 def measured(**changes):
     """Resistances at the bench frequency and capacitances of VALUES with PUT,
-    with changes, and DC resistances 5 ohm above them."""
+    with changes."""
     extra = dict(PUT, **changes)
     values = {"through_ohm":     parallel(VALUES["ron1"] + extra["rswitch"],
                                           VALUES["rs"] + extra["rarray"]),
@@ -264,13 +264,10 @@ def measured(**changes):
               "node_att_in_ff":  extra["cnode_att_in"],
               "node_att_out_ff": extra["cnode_att_out"],
               "series_att_ff":   VALUES["coff1"] * 1e15 + extra["cseries_att"]}
-    for name in ("through", "series_off", "leg_in", "leg_out"):
-        values[f"{name}_dc_ohm"] = values[f"{name}_ohm"] + 5.0
     return values
 
 
 def test_extras_are_what_was_put_in():
-    # The DC resistances of measured() differ, and the extras must not use them
     extras = parasitics(measured(), VALUES)
     for name, value in PUT.items():
         unit = "ff" if name.startswith("c") else "ohm"
@@ -322,19 +319,8 @@ def test_parasitics_file_reads_back(tmp_path):
     assert read_parasitics(path, VALUES) == pytest.approx(extras, rel=1e-5)
     assert path.read_text().startswith("# " + "=" * 78 + "\n# pi_stage_parasitics.toml    ")
 
-    # Both sets of resistances are written, the DC ones for comparison
     written = read_toml(path, "parasitics file")["measured"]
     assert written == pytest.approx(measured(), rel=1e-5)
-    assert written["leg_in_dc_ohm"] == pytest.approx(written["leg_in_ohm"] + 5.0, rel=1e-5)
-
-
-@pytest.mark.ngspice
-def test_dc_resistances_of_a_lumped_stage(tmp_path):
-    """The fixture stage has ideal switches and known resistors in series with
-    M1, Rs and each leg, which the DC deck must give back."""
-    found = measure_resistances(NETLIST, tmp_path)
-    for name in ("through", "series_off", "leg_in", "leg_out"):
-        assert found[f"{name}_dc_ohm"] == pytest.approx(measured()[f"{name}_ohm"], rel=1e-3), name
 
 
 @pytest.mark.ngspice
@@ -377,27 +363,6 @@ def test_missing_netlist_fails(tmp_path):
     assert veriloga.main(["characterise", "--netlist", str(tmp_path / "absent.spice"),
                           "--runs", str(tmp_path / "runs"), "-o", str(tmp_path / "out.toml")]) == 2
     assert not (tmp_path / "out.toml").exists()
-    with pytest.raises(DesignError, match="netlist not found"):
-        measure_resistances(tmp_path / "absent.spice", tmp_path / "runs")
-
-
-def test_extraction_that_cannot_run_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
-    assert veriloga.main(["characterise", "--config", "signoff/step_attenuator.toml",
-                          "--runs", str(tmp_path / "runs"), "-o", str(tmp_path / "out.toml")]) == 2
-    assert "signoff is not on PATH" in capsys.readouterr().err
-    assert not (tmp_path / "out.toml").exists()
-
-
-@pytest.mark.parametrize("text, message", [
-    (".subckt other IN OUT VG VGB VSS\n.ends\n", "no .subckt pi_stage"),
-    (".subckt pi_stage IN OUT VG VSS\n.ends\n", "has the ports IN OUT VG VSS"),
-])
-def test_garbled_netlist_fails(tmp_path, text, message):
-    path = tmp_path / "garbled.spice"
-    path.write_text(text)
-    with pytest.raises(DesignError, match=re.escape(message)):
-        measure_resistances(path, tmp_path / "runs")
 
 
 @pytest.mark.parametrize("text, message", [

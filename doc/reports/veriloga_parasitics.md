@@ -20,7 +20,7 @@ The stage is run in an AC analysis at 2.45 GHz in each state. Copy a of the stag
 | node_att_out_ff | attenuating | Im(Y22 + Y12) / omega |
 | series_att_ff | attenuating | Im(-Y12) / omega |
 
-The extras are derived as before. rswitch is the M1 branch of the two series resistances less Ron1, rarray is series_off_ohm less Rs, and each rleg is its leg less Ron2 and Rp. The off M1 adds about 1e-5 S to Re(-Y12) in the attenuating state, which reads the Rs path 0.008 ohm low. A conductance that is not positive and finite, or a missing or unparsed line of the deck, stops the characterisation. The DC deck still runs, and the parasitics file keeps its figures as through_dc_ohm, series_off_dc_ohm, leg_in_dc_ohm and leg_out_dc_ohm for comparison. The model does not read them.
+The extras are derived as before. rswitch is the M1 branch of the two series resistances less Ron1, rarray is series_off_ohm less Rs, and each rleg is its leg less Ron2 and Rp. The off M1 adds about 1e-5 S to Re(-Y12) in the attenuating state, which reads the Rs path 0.008 ohm low. A conductance that is not positive and finite, or a missing or unparsed line of the deck, stops the characterisation. The DC deck that gave the resistances before was run beside the Y deck at commit 4ed9c2b, which gave the DC column of Section 3. It was then removed, because the model reads none of its figures, and the characterisation now reads its netlist from `make build/extracted/pi_stage.spice` instead of extracting the stage itself.
 
 ## 3 Figures
 
