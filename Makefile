@@ -10,7 +10,7 @@ CELLS     = pi_stage
 BLOCK     = step_attenuator
 BENCHES   = sparam supply compression
 CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SOURCES   = $(wildcard fleck/*.py)
+SOURCES   = $(wildcard fleck/*.py fleck/*/*.py)
 
 TABLES    = nfet_01v8_switch nfet_01v8_gmid pfet_01v8_gmid
 CONFIG    = signoff/step_attenuator.toml
@@ -54,7 +54,7 @@ build: $(BUILT_TABLES) $(RECORDS) $(NETLISTS) $(LAYOUTS) $(EXTRACTED) $(DECKS) $
 
 # Switch tables of the nine locked corners, one ngspice process per corner
 build/tables/nfet_01v8_switch.csv: $(SOURCES)
-	$(PYTHON) -m fleck.tables -o $@ --runs build/runs/tables
+	$(PYTHON) -m fleck.attenuator.switch_table -o $@ --runs build/runs/tables
 
 # Width search and absorption loop on the schematic, then on the extracted stage
 build/records/%.toml: designs/%.toml build/tables/nfet_01v8_switch.csv templates/%.spice.j2 \
@@ -69,7 +69,7 @@ build/cells/%.spice build/layout/%.tcl: build/records/%.toml templates/%.spice.j
 # gm/ID tables of nfet_01v8 and pfet_01v8 over the nine locked corners, one
 # ngspice process per corner and two at a time
 build/tables/nfet_01v8_gmid.csv build/tables/pfet_01v8_gmid.csv &: $(SOURCES)
-	$(PYTHON) -m fleck.gmid -o build/tables/ --runs build/runs/gmid
+	$(PYTHON) -m fleck.detector.gmid -o build/tables/ --runs build/runs/gmid
 
 # ------------------------------------------------------------------------------
 # Envelope detector
@@ -84,11 +84,11 @@ $(NETWORK_SPARAM)/tt_27c/sparam_00.s2p: build/gds/$(BLOCK).gds build/cells/$(BLO
 	    -D gds=build/gds -D cells=build/cells --out build/network/attenuator
 
 build/records/$(NETWORK).toml: designs/$(NETWORK).toml $(NETWORK_SPARAM)/tt_27c/sparam_00.s2p $(SOURCES)
-	$(PYTHON) -m fleck.network size $< --touchstone $(NETWORK_SPARAM) -o $@ --runs build/runs/network
+	$(PYTHON) -m fleck.detector.network size $< --touchstone $(NETWORK_SPARAM) -o $@ --runs build/runs/network
 
 build/records/$(DETECTOR).toml: designs/$(DETECTOR).toml build/records/$(NETWORK).toml \
         build/tables/nfet_01v8_gmid.csv build/tables/pfet_01v8_gmid.csv $(SOURCES)
-	$(PYTHON) -m fleck.detector size $< --nfet build/tables/nfet_01v8_gmid.csv \
+	$(PYTHON) -m fleck.detector.size size $< --nfet build/tables/nfet_01v8_gmid.csv \
 	    --pfet build/tables/pfet_01v8_gmid.csv --network build/records/$(NETWORK).toml \
 	    --touchstone $(NETWORK_SPARAM) --runs build/runs/detector -o $@
 
@@ -96,7 +96,7 @@ build/cells/$(DETECTOR).spice $(DETECTOR_BENCHES:%=build/benches/%.sp) &: build/
         build/records/$(NETWORK).toml templates/$(DETECTOR).spice.j2 templates/network.sp.j2 \
         templates/held.sp.j2 templates/held_circuit.sp.j2 \
         $(DETECTOR_BENCHES:%=templates/%.sp.j2) $(SOURCES)
-	$(PYTHON) -m fleck.detector render $< --network build/records/$(NETWORK).toml \
+	$(PYTHON) -m fleck.detector.size render $< --network build/records/$(NETWORK).toml \
 	    --schematic build/cells/$(DETECTOR).spice --benches build/benches
 
 # The block reads the stage's GDS, so its script names it relative to build/layout
@@ -130,7 +130,7 @@ redraw:
 
 # xschem symbol of the block, with the ports of its schematic in their order
 build/views/%.sym: build/cells/%.spice $(SOURCES)
-	$(PYTHON) -m fleck.symbol $< $* -o $@
+	$(PYTHON) -m fleck.views.symbol $< $* -o $@
 
 # Netlist that signoff extract writes from the GDS of a stage, read by the
 # Verilog-A characterisation and by the tests. Its report folder is kept
@@ -147,16 +147,16 @@ build/extracted/%.spice: build/gds/%.gds build/cells/%.spice $(CONFIG)
 # and its OpenVAF build that ngspice loads
 build/views/pi_stage_parasitics.toml: build/extracted/pi_stage.spice build/records/pi_stage.toml \
         build/tables/nfet_01v8_switch.csv $(SOURCES)
-	$(PYTHON) -m fleck.veriloga characterise --netlist $< --record build/records/pi_stage.toml \
+	$(PYTHON) -m fleck.views.veriloga characterise --netlist $< --record build/records/pi_stage.toml \
 	    --table build/tables/nfet_01v8_switch.csv --runs build/runs/veriloga_char -o $@
 
 build/views/$(BLOCK).va: build/records/pi_stage.toml build/tables/nfet_01v8_switch.csv \
         build/views/pi_stage_parasitics.toml templates/$(BLOCK).va.j2 $(SOURCES)
-	$(PYTHON) -m fleck.veriloga render build/records/pi_stage.toml \
+	$(PYTHON) -m fleck.views.veriloga render build/records/pi_stage.toml \
 	    build/tables/nfet_01v8_switch.csv build/views/pi_stage_parasitics.toml -o $@
 
 build/views/%.osdi: build/views/%.va
-	$(PYTHON) -m fleck.veriloga compile $< -o $@
+	$(PYTHON) -m fleck.views.veriloga compile $< -o $@
 
 # LEF abstract of the block, written by Magic from its GDS, with every layer
 # other than the pins hidden under obstructions
@@ -199,7 +199,7 @@ views: build
 # built one depends on every source and would be measured again first.
 
 loop-benchmark: designs/pi_stage.toml designs/tables/nfet_01v8_switch.csv
-	$(PYTHON) -m fleck.benchmark $< --table designs/tables/nfet_01v8_switch.csv \
+	$(PYTHON) -m fleck.studies.benchmark $< --table designs/tables/nfet_01v8_switch.csv \
 	    --extract $(CONFIG) --runs build/runs/benchmark -o doc/reports/loop_benchmark.md
 
 # ------------------------------------------------------------------------------
@@ -214,7 +214,7 @@ loop-benchmark: designs/pi_stage.toml designs/tables/nfet_01v8_switch.csv
 mc300:
 	PATH="$(PYTHON_BIN):$$PATH" signoff sim $(CONFIG) sparam --samples 300 -j 1 --out build/mc300
 	PATH="$(PYTHON_BIN):$$PATH" signoff sim $(CONFIG) sparam --samples 30 -j 1 --out build/mc30
-	$(PYTHON) -m fleck.mismatch build/mc300 --samples 300 --first 30 --against build/mc30 \
+	$(PYTHON) -m fleck.studies.mismatch build/mc300 --samples 300 --first 30 --against build/mc30 \
 	    --config $(CONFIG) -o doc/reports/mismatch_300.md
 
 # ------------------------------------------------------------------------------
@@ -241,7 +241,7 @@ signoff: build
 # check of the project's own that signoff does not make. It reads the layouts
 # that signoff has just judged, and builds nothing.
 guard-rings:
-	@$(TIMED) $(PYTHON) -m fleck.guard_ring $(LAYOUTS)
+	@$(TIMED) $(PYTHON) -m fleck.checks.guard_ring $(LAYOUTS)
 
 # The Verilog-A model against the extracted block at tt 27 C, from the sparam
 # run of the last signoff run. No difference is over its tolerance, and no
@@ -250,14 +250,14 @@ guard-rings:
 VA_MISSES =
 
 veriloga:
-	@$(TIMED) $(PYTHON) -m fleck.veriloga compare --model build/views/$(BLOCK).osdi \
+	@$(TIMED) $(PYTHON) -m fleck.views.veriloga compare --model build/views/$(BLOCK).osdi \
 	    --extracted $(RUN_DIR)/spec/sparam/tt_27c --runs build/runs/veriloga $(VA_MISSES)
 
 # The rectified current of the detect bench at tt 27 C against the
 # quasi-static average of a DC sweep of the input device at the same bias,
 # from the detect run of the last signoff run (Fleck architecture, Section 7.4)
 quasistatic:
-	@$(TIMED) $(PYTHON) -m fleck.quasistatic build/signoff/$(DETECTOR)/spec/detect/tt_27c/run.log \
+	@$(TIMED) $(PYTHON) -m fleck.detector.quasistatic build/signoff/$(DETECTOR)/spec/detect/tt_27c/run.log \
 	    --record designs/$(DETECTOR).record.toml --runs build/runs/quasistatic
 
 # The datasheet from the spec folder of the last signoff run, with S21 and
@@ -274,13 +274,13 @@ $(PLOT_DIR)/sparam.sp: designs/$(BLOCK).toml templates/sparam.sp.j2 $(SOURCES)
 datasheet: $(PLOT_DIR)/sparam.sp
 	PATH="$(PYTHON_BIN):$$PATH" signoff sim $(CONFIG) sparam --corner tt_27c --samples 0 -j 1 \
 	    -D sparam=$(PLOT_DIR)/sparam.sp --out $(PLOT_DIR)/run
-	$(PYTHON) -m fleck.datasheet --spec $(RUN_DIR)/spec --config $(CONFIG) \
+	$(PYTHON) -m fleck.views.datasheet --spec $(RUN_DIR)/spec --config $(CONFIG) \
 	    --touchstone $(PLOT_DIR)/run/spec/sparam/tt_27c --design designs/$(BLOCK).toml \
 	    --run "The figures come from \`$(SIGNOFF_RUN)\`. The plots come from \`signoff sim $(CONFIG) sparam --corner tt_27c -D sparam=$(PLOT_DIR)/sparam.sp\` of make datasheet, on the deck of the wide sweep. Both ran on the layouts that make build drew into build/gds, and make datasheet ran at commit $$(git describe --always --dirty)." \
 	    -o $(DATASHEET)
 
 datasheet-check:
-	@$(TIMED) $(PYTHON) -m fleck.datasheet --check $(DATASHEET) --spec $(RUN_DIR)/spec --config $(CONFIG)
+	@$(TIMED) $(PYTHON) -m fleck.views.datasheet --check $(DATASHEET) --spec $(RUN_DIR)/spec --config $(CONFIG)
 
 pending:
 	@echo "Open items (signoff/pending):"

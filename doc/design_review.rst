@@ -71,7 +71,7 @@ first release plan, and the section cited under the fix is a section of Fleck ar
        50 mV limit. The ro of the devices alone (about 500 Mohm) fails the 10 kHz bandwidth.
      - A drawn element sets the output resistance between 40 and 159 Mohm. The pairs are sized for about
        3% sigma, or REF is built by offset cancellation (Section 5).
-     - Partly covered. fleck.detector sizes the output string from the conversion at ff 85 C (two
+     - Partly covered. fleck.detector.size sizes the output string from the conversion at ff 85 C (two
        devices of 1260 um, 18.6 Mohm at tt 27 C) and the pairs from the offset allowance at 5 sigma. On the
        schematic the offset_mismatch row gives 35.9 mV in the worst of 30 samples, the bandwidth row
        20.3 kHz at ss 85 C and the conversion_mismatch row 6.85 mV (signoff run at commit 9a14f24). The
@@ -82,7 +82,7 @@ first release plan, and the section cited under the fix is a section of Fleck ar
        makes each branch carry 18 nA, which breaks the 40 nA supply_current row.
      - The gm/ID target is stated at tt 27 C, the conversion is sized with the 85 C value, and mirrors keep
        L at 0.5 um or more (Section 5).
-     - Covered on the schematic. The gm/ID tables of fleck.gmid hold both devices at five lengths and the
+     - Covered on the schematic. The gm/ID tables of fleck.detector.gmid hold both devices at five lengths and the
        nine corners, and tests/test_gmid.py compares one point with an .op run. The sizing reads gm/ID of
        the drawn devices from an .op run, since the tables hold 1 um wide devices and the kit bins its
        models by width: M1 gives 26.5 at tt 27 C and 22.3 at ff 85 C, and the conversion is sized with the
@@ -321,7 +321,7 @@ that report names (Sections 4 and 5).
      - Figure
    * - 20 M3 takes the 0 dB state's return-loss margin
      - The return_loss row of every signoff run, and the rival cell measured once on the improved stage
-       (``python -m fleck.stage_report ... --pair --rival-m3 80 160 240``)
+       (``python -m fleck.attenuator.stage_report ... --pair --rival-m3 80 160 240``)
      - 15.47 dB at ss 85 C for the block. With M3 of 80 um two stages give 12.48 dB, so M3 stays out.
    * - 21 The 0 dB loss budget was about half the real figure
      - The insertion_loss and insertion_loss_stretch rows of every signoff run
@@ -332,7 +332,7 @@ that report names (Sections 4 and 5).
      - 0.303 dB at ff -40 C
    * - 23 The phase budget was low by almost half
      - The phase_difference row of every signoff run, and the one-stage phase difference of
-       ``python -m fleck.stage_report``
+       ``python -m fleck.attenuator.stage_report``
      - 1.10 deg at ff 85 C for the block and 0.29 deg for one stage. At the crossing corners the worst
        is 1.148 deg at ff 85 C with VDD = 1.62 V (Step attenuator at the crossing corners, Section 3).
 
@@ -394,7 +394,7 @@ signoff/envelope_detector.toml that make test makes, and from the design records
        schematic its worst sample is 20.9 kHz. The row waits for the layout on the pending list.
    * - 13 The detector did not load RFOUT, so the attenuator saw no 50 ohm load
      - RFDET is terminated in the drawn RT, and the L-match of the board brings 50 ohm up to RT. RT is sized
-       by fleck.network through the extracted attenuator in its four states
+       by fleck.detector.network through the extracted attenuator in its four states
        (designs/envelope_detector_network.record.toml).
      - Partly covered. tests/test_network.py holds the relations to the ABCD and scikit-rf S11 of the same
        network. The receiver bench and its rows receiver_return_loss, receiver_step_error and

@@ -7,11 +7,11 @@ import sys
 
 from fleck.design import load_block, load_design
 from fleck.errors import FleckError
-from fleck.extract import stage_extractor
+from fleck.spice.extract import stage_extractor
 from fleck.record import load_record, write_record
-from fleck.render import render_benches, render_block, render_plot_deck, render_stage
-from fleck.sizing import size_pi_stage
-from fleck.tables import load_switch_table
+from fleck.attenuator.render import render_benches, render_block, render_plot_deck, render_stage
+from fleck.attenuator.size import size_pi_stage
+from fleck.attenuator.switch_table import load_switch_table
 
 
 def main(argv=None):

@@ -13,7 +13,7 @@ from skrf.circuit import Circuit
 from skrf.media import DefinedGammaZ0
 
 from fleck.errors import DesignError, SimulationError
-from fleck.ngspice import run_deck
+from fleck.spice.ngspice import run_deck
 from fleck.record import load_record
 from fleck.relations import (abcd_to_s, cascade, parallel, pi_abcd, series_resistance,
                              shunt_leg_resistance)

@@ -4,9 +4,9 @@
 
 import pytest
 
-from fleck.corners import Corner, corner_by_name, header, locked_corners, model_lines
+from fleck.spice.corners import Corner, corner_by_name, header, locked_corners, model_lines
 from fleck.errors import DesignError, KitError, SimulationError
-from fleck.session import CornerSessions, Session
+from fleck.spice.session import CornerSessions, Session
 
 DIVIDER = """* divider
 .param top=1k

@@ -7,8 +7,8 @@ from dataclasses import replace
 
 import pytest
 
-from fleck.corners import Corner, header, locked_corners
-from fleck.crossings import (bench_figures, compare, corner_table, crossing_corners,
+from fleck.spice.corners import Corner, header, locked_corners
+from fleck.studies.crossings import (bench_figures, compare, corner_table, crossing_corners,
                              crossing_deck, load_rows, measure, row_table, worst)
 from fleck.errors import DesignError, SimulationError
 

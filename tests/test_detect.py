@@ -7,7 +7,7 @@ import math
 import pytest
 
 from detect_log import OFFSET, held_log
-from fleck.post import (CHECK_LIMIT, FAR_LIMIT, GATE_LIMIT, BenchError, detect_figures,
+from fleck.spice.post import (CHECK_LIMIT, FAR_LIMIT, GATE_LIMIT, BenchError, detect_figures,
                         noise_figures, sensitivity_dbm, settled_offset, worst_change)
 
 

@@ -8,10 +8,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fleck import detector
-from fleck.corners import corner_by_name, header, locked_corners
+from fleck.detector import size
+from fleck.spice.corners import corner_by_name, header, locked_corners
 from fleck.errors import DesignError, SizingError
-from fleck.ngspice import run_deck
+from fleck.spice.ngspice import run_deck
 from fleck.relations import abcd_to_s, cascade, series_abcd, shunt_abcd
 
 ROOT    = Path(__file__).parents[1]
@@ -33,7 +33,7 @@ def variant(tmp_path, old, new):
 # ------------------------------------------------------------------------------
 
 def test_committed_design_input_loads():
-    design = detector.load_design(DESIGN)
+    design = size.load_design(DESIGN)
     assert design["input"]["gm_id_min"] == 25.0
     assert design["bench"]["available_dbm"] == -40.0
 
@@ -53,21 +53,21 @@ def test_committed_design_input_loads():
 ])
 def test_garbled_design_input_fails(tmp_path, old, new, message):
     with pytest.raises(DesignError, match=message.replace("[", r"\[").replace("]", r"\]")):
-        detector.load_design(variant(tmp_path, old, new))
+        size.load_design(variant(tmp_path, old, new))
 
 
 def test_input_length_just_at_the_limit_passes(tmp_path):
-    design = detector.load_design(variant(tmp_path, "length_um    = 1.0", "length_um    = 0.5"))
+    design = size.load_design(variant(tmp_path, "length_um    = 1.0", "length_um    = 0.5"))
     assert design["input"]["length_um"] == 0.5
 
 
 def test_missing_or_unreadable_design_input_fails(tmp_path):
     with pytest.raises(DesignError, match="not found"):
-        detector.load_design(tmp_path / "absent.toml")
+        size.load_design(tmp_path / "absent.toml")
     garbled = tmp_path / "garbled.toml"
     garbled.write_text("[design\nname = ")
     with pytest.raises(DesignError, match="not valid TOML"):
-        detector.load_design(garbled)
+        size.load_design(garbled)
 
 
 # ------------------------------------------------------------------------------
@@ -76,7 +76,7 @@ def test_missing_or_unreadable_design_input_fails(tmp_path):
 
 def test_s_to_abcd_inverts_abcd_to_s():
     abcd = cascade(series_abcd(12 + 30j), shunt_abcd(0.004 - 0.002j), series_abcd(3.0))
-    back = detector.s_to_abcd(abcd_to_s(abcd))
+    back = size.s_to_abcd(abcd_to_s(abcd))
     assert np.allclose(back, abcd, rtol=1e-12, atol=1e-12)
 
 
@@ -89,7 +89,7 @@ def test_pad_amplitude_of_a_lossless_match_is_sqrt_2_p_rt():
     network = {"inductor_h": q * 50.0 / w, "inductor_esr_ohm": 0.0,
                "capacitor_f": q / (w * rt), "capacitor_esr_ohm": 0.0}
     through = np.array([[0.0, 1.0], [1.0, 0.0]], dtype=complex)
-    amplitude = detector.pad_amplitude(through, network, f, rt, 0.0, -40.0)
+    amplitude = size.pad_amplitude(through, network, f, rt, 0.0, -40.0)
     assert amplitude == pytest.approx(math.sqrt(2 * 1e-7 * rt), rel=1e-9)
     assert amplitude == pytest.approx(14.14e-3, rel=1e-3)
 
@@ -103,22 +103,22 @@ def test_pad_amplitude_falls_with_attenuator_loss():
     t = 10 ** (-1.0 / 20)
     lossy = np.array([[0.0, t], [t, 0.0]], dtype=complex)
     through = np.array([[0.0, 1.0], [1.0, 0.0]], dtype=complex)
-    ratio = (detector.pad_amplitude(lossy, network, f, rt, 0.0, -40.0)
-             / detector.pad_amplitude(through, network, f, rt, 0.0, -40.0))
+    ratio = (size.pad_amplitude(lossy, network, f, rt, 0.0, -40.0)
+             / size.pad_amplitude(through, network, f, rt, 0.0, -40.0))
     assert ratio == pytest.approx(t, rel=1e-9)
 
 
 def test_rectified_current_is_square_law():
-    assert detector.rectified_a(10e-9, 0.01, 25.0) == pytest.approx(10e-9 * 0.0625 / 4)
-    assert detector.rectified_a(10e-9, 0.02, 25.0) == pytest.approx(
-        4 * detector.rectified_a(10e-9, 0.01, 25.0))
+    assert size.rectified_a(10e-9, 0.01, 25.0) == pytest.approx(10e-9 * 0.0625 / 4)
+    assert size.rectified_a(10e-9, 0.02, 25.0) == pytest.approx(
+        4 * size.rectified_a(10e-9, 0.01, 25.0))
 
 
 def test_offset_sigma_adds_the_four_devices():
-    sigma = detector.offset_sigma_v(10e-9, 20e6, 25.0, 1e-3, 15.0, 2e-3)
+    sigma = size.offset_sigma_v(10e-9, 20e6, 25.0, 1e-3, 15.0, 2e-3)
     assert sigma == pytest.approx(0.2 * math.sqrt(2 * 0.025 ** 2 + 2 * 0.03 ** 2))
     # the nfet and pfet terms in both orders
-    assert detector.offset_sigma_v(10e-9, 20e6, 15.0, 2e-3, 25.0, 1e-3) == pytest.approx(sigma)
+    assert size.offset_sigma_v(10e-9, 20e6, 15.0, 2e-3, 25.0, 1e-3) == pytest.approx(sigma)
 
 
 OUTPUT = {"reference_um": 100.0, "devices": 2, "length_step_um": 10.0}
@@ -128,28 +128,28 @@ def test_output_device_length_by_hand():
     # 7000 ohm/um with a -200 ohm offset: 100 um is 699.8 k and 1000 um 6999.8 k
     passive = {"segment_ohm": 699800.0, "long_ohm": 6999800.0}
     # 9 Mohm a device is 1285.74 um, so 1290 um in 10 um steps
-    length, ohm = detector.output_device(passive, 18e6, OUTPUT)
+    length, ohm = size.output_device(passive, 18e6, OUTPUT)
     assert length == pytest.approx(1290.0)
     assert ohm == pytest.approx(7000.0 * 1290.0 - 200.0)
     # just at a whole step it is not rounded up
-    length, _ = detector.output_device(passive, 2 * (7000.0 * 1280.0 - 200.0), OUTPUT)
+    length, _ = size.output_device(passive, 2 * (7000.0 * 1280.0 - 200.0), OUTPUT)
     assert length == pytest.approx(1280.0)
-    length, _ = detector.output_device(passive, 2 * (7000.0 * 1280.0 - 200.0) + 2.0, OUTPUT)
+    length, _ = size.output_device(passive, 2 * (7000.0 * 1280.0 - 200.0) + 2.0, OUTPUT)
     assert length == pytest.approx(1290.0)
 
 
 def test_output_device_of_more_devices_is_shorter():
     passive = {"segment_ohm": 699800.0, "long_ohm": 6999800.0}
-    two, _ = detector.output_device(passive, 18e6, OUTPUT)
-    three, _ = detector.output_device(passive, 18e6, dict(OUTPUT, devices=3))
+    two, _ = size.output_device(passive, 18e6, OUTPUT)
+    three, _ = size.output_device(passive, 18e6, dict(OUTPUT, devices=3))
     assert three < two
 
 
 def test_output_device_from_garbled_passives_fails():
     with pytest.raises(SizingError, match="ohm/um"):
-        detector.output_device({"segment_ohm": 7e5, "long_ohm": 7e5}, 18e6, OUTPUT)
+        size.output_device({"segment_ohm": 7e5, "long_ohm": 7e5}, 18e6, OUTPUT)
     with pytest.raises(SizingError, match="ohm/um"):
-        detector.output_device({"segment_ohm": 7e6, "long_ohm": 7e5}, 18e6, OUTPUT)
+        size.output_device({"segment_ohm": 7e6, "long_ohm": 7e5}, 18e6, OUTPUT)
 
 
 def test_network_record_with_a_missing_key_fails(tmp_path):
@@ -158,7 +158,7 @@ def test_network_record_with_a_missing_key_fails(tmp_path):
     path.write_text(text)
     from fleck.design import read_toml
     with pytest.raises(DesignError, match="offchip_c_ff"):
-        detector.network_values(read_toml(path, "network record"), path)
+        size.network_values(read_toml(path, "network record"), path)
 
 
 def test_attenuator_without_the_bench_frequency_fails(tmp_path):
@@ -167,7 +167,7 @@ def test_attenuator_without_the_bench_frequency_fails(tmp_path):
     (folder / "sparam_00.s2p").write_text(
         "! title\n# Hz S RI R 50\n2.4e9 0 0 1 0 1 0 0 0\n2.5e9 0 0 1 0 1 0 0 0\n")
     with pytest.raises(SizingError, match="no point at 2.45e"):
-        detector.attenuator_s(tmp_path, "ff_85c", 2.45e9)
+        size.attenuator_s(tmp_path, "ff_85c", 2.45e9)
 
 
 # ------------------------------------------------------------------------------
@@ -206,8 +206,8 @@ def test_measured_mim_capacitor_matches_the_model_card(tmp_path):
     """Hand calculation from the kit's typical values, camimc = 2.00 fF/um2
     and cpmimc = 0.19 fF/um: 20 x 20 um gives 800 + 80 x 0.19 = 815.2 fF,
     with m3_dw and tol_m3 taken as zero. A factor of 2 or a wrong unit shows."""
-    design = detector.load_design(DESIGN)
-    passives = detector.measure_passives("sky130A", design, tmp_path)
+    design = size.load_design(DESIGN)
+    passives = size.measure_passives("sky130A", design, tmp_path)
     assert passives["tt_27c"]["mim_f"] == pytest.approx(815.2e-15, rel=0.02)
     # the output device is the same element at every corner, highest when cold and slow
     assert passives["ss_m40c"]["segment_ohm"] > passives["tt_27c"]["segment_ohm"] \

@@ -6,14 +6,14 @@ import copy
 
 import pytest
 
-from fleck.corners import Corner, header
-from fleck.crossings import crossing_deck
-from fleck.detector_crossings import (bench_figures, compare, corner_table, detector_crossings,
+from fleck.spice.corners import Corner, header
+from fleck.studies.crossings import crossing_deck
+from fleck.studies.detector_crossings import (bench_figures, compare, corner_table, detector_crossings,
                                       failing, load_rows, measure, read_schematic, row_table,
                                       signoff_command, worst)
 from fleck.errors import DesignError, SimulationError
 from detect_log import held_log
-from fleck.post import detect_figures
+from fleck.spice.post import detect_figures
 
 KIT       = "sky130A"
 SCHEMATIC = ("* schematic\n.subckt envelope_detector RFDET OUT REF IBIAS VDD VSS\n"

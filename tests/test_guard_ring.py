@@ -8,7 +8,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from fleck.guard_ring import main
+from fleck.checks.guard_ring import main
 
 TAP   = (65, 44)
 DIFF  = (65, 20)
@@ -260,7 +260,7 @@ def test_error_does_not_stop_the_other_files(tmp_path, capsys):
 
 def test_command_line(tmp_path):
     path = write(ringed(gap=True), tmp_path / "cut.gds")
-    result = subprocess.run([sys.executable, "-m", "fleck.guard_ring", path],
+    result = subprocess.run([sys.executable, "-m", "fleck.checks.guard_ring", path],
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert "no closed p+ tap ring on VSS" in result.stdout

@@ -13,8 +13,8 @@ import numpy as np
 import pytest
 import skrf
 
-from fleck.ngspice import run_deck
-from fleck.post import (BenchError, compression_bench, compression_point, fundamental,
+from fleck.spice.ngspice import run_deck
+from fleck.spice.post import (BenchError, compression_bench, compression_point, fundamental,
                         phase_spread_deg, port_impedance, read_touchstone, read_waves,
                         skrf_delta_db, sparam_bench, sparam_figures, supply_figures)
 from fleck.relations import abcd_to_s, cascade, pi_abcd, shunt_abcd
@@ -382,7 +382,7 @@ def test_bad_supply_log_fails(lines):
 
 def post(*args):
     environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    return subprocess.run([sys.executable, "-m", "fleck.post", *args], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "fleck.spice.post", *args], cwd=ROOT,
                           env=environment, capture_output=True, text=True, timeout=120)
 
 

@@ -10,7 +10,7 @@ import pytest
 from fleck.__main__ import main
 from fleck.errors import DesignError
 from fleck.record import dumps, load_record, write_record
-from fleck.render import render_stage
+from fleck.attenuator.render import render_stage
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "designs" / "pi_stage.record.toml"

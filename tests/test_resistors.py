@@ -5,7 +5,7 @@
 import pytest
 
 from fleck.errors import SegmentTooShortError, SizingError
-from fleck.ngspice import models_line, run_deck
+from fleck.spice.ngspice import models_line, run_deck
 from fleck.resistors import (MIN_LENGTH_UM, ResistorArray, pick_parallel, pick_series_arm,
                              pick_shunt_arm, segment_resistance, solve_length)
 

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from fleck.corners import corner_by_name, header, locked_corners
-from fleck.ngspice import run_deck
+from fleck.spice.corners import corner_by_name, header, locked_corners
+from fleck.spice.ngspice import run_deck
 
 KIT      = "sky130A"
 CORNER   = "tt_27c"

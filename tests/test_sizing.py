@@ -10,10 +10,10 @@ from fleck.errors import SizingError
 from fleck.relations import (abcd_to_s, parallel, pi_abcd, s21_db, series_abcd,
                              series_resistance, shunt_leg_resistance, through_loss_db)
 from fleck.record import load_record
-import fleck.sizing
-from fleck.sizing import (attenuating_step_db, closed_form, series_fingers, shunt_fingers,
+import fleck.attenuator.size
+from fleck.attenuator.size import (attenuating_step_db, closed_form, series_fingers, shunt_fingers,
                           size_pi_stage)
-from fleck.tables import load_switch_table, ron_per_um
+from fleck.attenuator.switch_table import load_switch_table, ron_per_um
 
 RECORD  = Path(__file__).resolve().parent.parent / "designs" / "pi_stage.record.toml"
 CORNERS = ("tt_27c", "tt_m40c", "tt_85c", "ss_m40c", "ss_27c", "ss_85c",
@@ -160,7 +160,7 @@ def fake_rounds(monkeypatch, fractions):
         return {"switch": {"shunt_fingers": fingers,
                            "shunt_ron_fraction": fractions[len(calls) - 1]}}
 
-    monkeypatch.setattr(fleck.sizing, "_size_once", once)
+    monkeypatch.setattr(fleck.attenuator.size, "_size_once", once)
     return calls
 
 

@@ -7,10 +7,10 @@ import math
 import pytest
 
 from fleck.errors import SimulationError
-from fleck.loop import CornerFigures
-from fleck.stage_report import (pair_deck, pair_summary, spread, stage_figures, table,
+from fleck.attenuator.loop import CornerFigures
+from fleck.attenuator.stage_report import (pair_deck, pair_summary, spread, stage_figures, table,
                                 with_tracking_switch)
-from fleck.corners import locked_corners
+from fleck.spice.corners import locked_corners
 
 RECORD = {"rs":   {"device": "sky130_fd_pr__res_high_po_5p73", "width_um": 5.73,
                    "total_ohm": 85.0, "count": 2},

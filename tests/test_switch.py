@@ -5,8 +5,8 @@
 import pytest
 
 from fleck.errors import KitError, SimulationError, SizingError
-from fleck.ngspice import models_line, parse_figures, run_deck
-from fleck.switch import corner_vth_shift, measure_ron_per_um, model_bin, square_law_ron_per_um
+from fleck.spice.ngspice import models_line, parse_figures, run_deck
+from fleck.attenuator.switch import corner_vth_shift, measure_ron_per_um, model_bin, square_law_ron_per_um
 
 
 # ------------------------------------------------------------------------------

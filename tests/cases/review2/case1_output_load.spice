@@ -3,7 +3,7 @@
 * case1_output_load.spice    Diode load against a poly resistor string
 * ==============================================================================
 * corner.spice holds the model lines of one corner. The test writes it into
-* the run folder from fleck.corners.header before ngspice starts.
+* the run folder from fleck.spice.corners.header before ngspice starts.
 
 .include corner.spice
 

@@ -5,17 +5,17 @@
 import math
 from pathlib import Path
 
-from fleck.corners import locked_corners
+from fleck.spice.corners import locked_corners
 from fleck.errors import MatchLimitError, SegmentTooShortError, SimulationError, SizingError
-from fleck.loop import (REFERENCE, STATES, LoopSettings, absorb, centred_error,
+from fleck.attenuator.loop import (REFERENCE, STATES, LoopSettings, absorb, centred_error,
                         centred_worst_error, corner_figures, expected_figures, loop_deck,
                         lumped_jacobian, measure_commands, parameterise, s_parameters,
                         share_commands, worst_corner)
 from fleck.relations import parallel, series_resistance, shunt_leg_resistance, through_loss_db
-from fleck.render import schematic_text
+from fleck.attenuator.render import schematic_text
 from fleck.resistors import MIN_LENGTH_UM, exact_length, pick_series_arm, pick_shunt_arm
-from fleck.session import CornerSessions, Session
-from fleck.tables import ron_per_um
+from fleck.spice.session import CornerSessions, Session
+from fleck.attenuator.switch_table import ron_per_um
 
 GATE_DEVICE    = "sky130_fd_pr__res_xhigh_po_0p35"
 GATE_WIDTH_UM  = 0.35

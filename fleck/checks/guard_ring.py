@@ -170,7 +170,7 @@ def check(path, net=NET):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="fleck.guard_ring",
+    parser = argparse.ArgumentParser(prog="fleck.checks.guard_ring",
                                      description="Closed p+ tap ring on VSS around every device")
     parser.add_argument("gds", nargs="+", help="layout to check")
     parser.add_argument("--net", default=NET)
@@ -181,7 +181,7 @@ def main(argv=None):
         try:
             passed, line = check(path, args.net)
         except FleckError as error:
-            print(f"fleck.guard_ring: error: {error}", file=sys.stderr)
+            print(f"fleck.checks.guard_ring: error: {error}", file=sys.stderr)
             status = 2
             continue
         print(line)

@@ -14,11 +14,11 @@ from pathlib import Path
 
 import numpy as np
 
-from fleck.corners import corner_by_name, header, locked_corners
+from fleck.spice.corners import corner_by_name, header, locked_corners
 from fleck.design import read_toml
 from fleck.errors import FleckError
-from fleck.ngspice import run_deck
-from fleck.post import BenchError, _one, _read_log, detect_figures
+from fleck.spice.ngspice import run_deck
+from fleck.spice.post import BenchError, _one, _read_log, detect_figures
 
 NFET    = "sky130_fd_pr__nfet_01v8"
 POINTS  = 201          # sweep points across the gate swing
@@ -87,7 +87,7 @@ def agree(bench_a, average_a, limit=AGREE):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m fleck.quasistatic",
+    parser = argparse.ArgumentParser(prog="python -m fleck.detector.quasistatic",
                                      description="Second opinion on the detect bench")
     parser.add_argument("log", help="run.log of the detect bench at tt 27 C")
     parser.add_argument("--record", required=True, help="design record of the detector")
@@ -97,7 +97,7 @@ def main(argv=None):
         bench, average, where = second_opinion(args.log, args.record, args.runs)
         ok = agree(bench, average)
     except FleckError as error:
-        print(f"fleck.quasistatic: error: {error}", file=sys.stderr)
+        print(f"fleck.detector.quasistatic: error: {error}", file=sys.stderr)
         return 2
     print(f"gate bias {where['bias_v']:.4f} V, amplitude {where['amplitude_v'] * 1e3:.3f} mV, "
           f"drain {where['drain_v']:.4f} V")
@@ -105,9 +105,9 @@ def main(argv=None):
           f"{average * 1e12:.2f} pA, {100 * (bench - average) / average:+.1f}% "
           f"(limit {100 * AGREE:.0f}%)")
     if not ok:
-        print("fleck.quasistatic: the two figures do not agree")
+        print("fleck.detector.quasistatic: the two figures do not agree")
         return 1
-    print("fleck.quasistatic: the two figures agree")
+    print("fleck.detector.quasistatic: the two figures agree")
     return 0
 
 

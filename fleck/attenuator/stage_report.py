@@ -9,17 +9,17 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from fleck.corners import header, locked_corners
+from fleck.spice.corners import header, locked_corners
 from fleck.errors import FleckError, SimulationError
-from fleck.extract import stage_extractor
-from fleck.loop import (PARAMETERS, centred_worst_error, corner_figures, expected_figures,
+from fleck.spice.extract import stage_extractor
+from fleck.attenuator.loop import (PARAMETERS, centred_worst_error, corner_figures, expected_figures,
                         loop_deck, s_parameters, sparameter_echoes)
-from fleck.loop import STATES as CODES
-from fleck.ngspice import run_deck
+from fleck.attenuator.loop import STATES as CODES
+from fleck.spice.ngspice import run_deck
 from fleck.record import load_record
 from fleck.resistors import exact_length, segment_resistance
-from fleck.switch import diffusion
-from fleck.tables import load_switch_table, ron_per_um
+from fleck.attenuator.switch import diffusion
+from fleck.attenuator.switch_table import load_switch_table, ron_per_um
 
 STATES  = ("through", "attenuating")
 WORKERS = 2
@@ -226,7 +226,7 @@ def table(figures):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="fleck.stage_report",
+    parser = argparse.ArgumentParser(prog="fleck.attenuator.stage_report",
                                      description="One extracted stage at the locked corners")
     parser.add_argument("record", help="design record of the stage")
     parser.add_argument("--extract", metavar="CONFIG", required=True)
@@ -260,7 +260,7 @@ def main(argv=None):
                 pair = measure_pair(rival, cell, kit, f"{args.runs}/rival_{width:g}_pair")
                 print(pair_line(pair_summary(pair)))
     except FleckError as error:
-        print(f"fleck.stage_report: error: {error}", file=sys.stderr)
+        print(f"fleck.attenuator.stage_report: error: {error}", file=sys.stderr)
         return 2
     return 0
 

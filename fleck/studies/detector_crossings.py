@@ -14,15 +14,15 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from fleck.corners import corner_by_name, locked_corners
-from fleck.crossings import crossing_corners, crossing_deck, read_bench
+from fleck.spice.corners import corner_by_name, locked_corners
+from fleck.studies.crossings import crossing_corners, crossing_deck, read_bench
 from fleck.design import read_toml
-from fleck.detector import load_design
+from fleck.detector.size import load_design
 from fleck.errors import DesignError, FleckError, SimulationError
-from fleck.ngspice import LOG_NAME, run_deck
-from fleck.post import CHECK_LIMIT, FAR_LIMIT, BenchError, _one, detect_figures
+from fleck.spice.ngspice import LOG_NAME, run_deck
+from fleck.spice.post import CHECK_LIMIT, FAR_LIMIT, BenchError, _one, detect_figures
 
-ROOT        = Path(__file__).resolve().parent.parent
+ROOT        = Path(__file__).resolve().parents[2]
 CELL        = "envelope_detector"
 CONFIG      = "signoff/envelope_detector.toml"
 LIMITS      = ROOT / "signoff" / "envelope_detector.limits.toml"
@@ -85,11 +85,11 @@ def read_schematic(path):
 
 
 # The detect deck prints each .meas result under the same name in every
-# transient, which the figure parser of fleck.ngspice refuses as a repeated
+# transient, which the figure parser of fleck.spice.ngspice refuses as a repeated
 # figure, so the runs here only write the log and check it for errors.
 def run_bench(deck_text, folder, timeout_s=TIMEOUT_S):
     """A bench deck in its own folder; its log is read by the bench's post
-    arithmetic, not by the figure reader of fleck.ngspice."""
+    arithmetic, not by the figure reader of fleck.spice.ngspice."""
     run_deck(deck_text, folder, timeout_s, figures=False)
 
 
@@ -439,7 +439,7 @@ def report(context, corners, locked, results, failures, rows, comparison):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    parser = argparse.ArgumentParser(prog="fleck.detector_crossings",
+    parser = argparse.ArgumentParser(prog="fleck.studies.detector_crossings",
                                      description="Envelope detector benches at the crossing "
                                                  "corners")
     parser.add_argument("-o", "--report", required=True, help="report to write")
@@ -476,25 +476,25 @@ def main(argv=None):
         seconds = time.monotonic() - start
 
         comparison = compare(results, references)
-        context = {"command": shlex.join(["python", "-m", "fleck.detector_crossings", *argv]),
+        context = {"command": shlex.join(["python", "-m", "fleck.studies.detector_crossings", *argv]),
                    "date": datetime.date.today().isoformat(), "seconds": seconds}
         text = report(context, corners, locked, results, failures, rows, comparison)
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
         Path(args.report).write_text(text)
     except FleckError as error:
-        print(f"fleck.detector_crossings: error: {error}", file=sys.stderr)
+        print(f"fleck.studies.detector_crossings: error: {error}", file=sys.stderr)
         return 2
 
     sys.stdout.write(corner_table(corners, results, rows))
     for (name, bench), message in sorted(failures.items()):
-        print(f"fleck.detector_crossings: {name} {bench}: {message}", file=sys.stderr)
+        print(f"fleck.studies.detector_crossings: {name} {bench}: {message}", file=sys.stderr)
     binding = [row for row in rows if not row.stretch]
     held = all(row.holds(worst(row, results)[1]) for row in binding)
     agreed = all(line[-1] for line in comparison)
     if not held:
-        print("fleck.detector_crossings: a binding row fails at a crossing", file=sys.stderr)
+        print("fleck.studies.detector_crossings: a binding row fails at a crossing", file=sys.stderr)
     if not agreed:
-        print("fleck.detector_crossings: a second opinion does not agree", file=sys.stderr)
+        print("fleck.studies.detector_crossings: a second opinion does not agree", file=sys.stderr)
     return 0 if held and agreed else 1
 
 

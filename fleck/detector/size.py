@@ -17,16 +17,16 @@ from types import SimpleNamespace
 import jinja2
 import numpy as np
 
-from fleck.corners import corner_by_name, header, locked_corners
+from fleck.spice.corners import corner_by_name, header, locked_corners
 from fleck.design import (_any, _at_least, _check_kit, _kit_name, _name, _positive, _read_tables,
                           read_toml)
 from fleck.errors import DesignError, FleckError, SizingError
-from fleck.gmid import density_for_gm_id, gm_id_at, load_gmid_table
-from fleck.ngspice import run_deck
-from fleck.post import CHECK_LIMIT, read_touchstone
+from fleck.detector.gmid import density_for_gm_id, gm_id_at, load_gmid_table
+from fleck.spice.ngspice import run_deck
+from fleck.spice.post import CHECK_LIMIT, read_touchstone
 from fleck.record import write_atomic, write_record
 from fleck.relations import cascade, series_abcd, shunt_abcd
-from fleck.render import environment
+from fleck.attenuator.render import environment
 
 TYPICAL   = "tt_27c"
 FAST_HOT  = "ff_85c"
@@ -485,7 +485,7 @@ def render(record_path, network_path, schematic, benches):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m fleck.detector",
+    parser = argparse.ArgumentParser(prog="python -m fleck.detector.size",
                                      description="Sizing of the envelope detector")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -516,7 +516,7 @@ def main(argv=None):
         else:
             render(args.record, args.network, args.schematic, args.benches)
     except FleckError as error:
-        print(f"fleck.detector: error: {error}", file=sys.stderr)
+        print(f"fleck.detector.size: error: {error}", file=sys.stderr)
         return 2
     return 0
 

@@ -335,7 +335,7 @@ def run_date(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m fleck.mismatch",
+    parser = argparse.ArgumentParser(prog="python -m fleck.studies.mismatch",
                                      description="Step error statistics of mismatch sample runs")
     parser.add_argument("run", help="--out folder of signoff sim")
     parser.add_argument("--samples", type=int, required=True, help="samples the run must hold")
@@ -346,7 +346,7 @@ def main(argv=None):
     parser.add_argument("--date", help="date of the report, by default that of the run (UTC)")
     parser.add_argument("-o", "--report", required=True, help="report to write")
     args = parser.parse_args(argv)
-    command = "python -m fleck.mismatch " + " ".join(sys.argv[1:] if argv is None else argv)
+    command = "python -m fleck.studies.mismatch " + " ".join(sys.argv[1:] if argv is None else argv)
     if not 2 <= args.first <= args.samples:
         parser.error("--first must lie between 2 and --samples")
 
@@ -361,7 +361,7 @@ def main(argv=None):
                            against, stats, comparison)
         write_atomic(args.report, text)
     except FleckError as error:
-        print(f"fleck.mismatch: error: {error}", file=sys.stderr)
+        print(f"fleck.studies.mismatch: error: {error}", file=sys.stderr)
         return 2
 
     print(f"{stats.count} samples: mean {stats.mean:.4f} {row.unit}, sigma {stats.sigma:.4f} "

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from fleck.design import kit_root
 from fleck.errors import FleckError
-from fleck.render import render_stage
+from fleck.attenuator.render import render_stage
 
 MAGIC_HANG_S   = 900
 EXTRACT_HANG_S = 900

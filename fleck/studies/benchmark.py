@@ -15,21 +15,21 @@ from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
 
-from fleck.corners import locked_corners
+from fleck.spice.corners import locked_corners
 from fleck.design import load_design
 from fleck.errors import FleckError
-from fleck.extract import stage_extractor
-from fleck.loop import (REFERENCE, STATES, corner_figures, expected_figures, loop_deck,
+from fleck.spice.extract import stage_extractor
+from fleck.attenuator.loop import (REFERENCE, STATES, corner_figures, expected_figures, loop_deck,
                         measure_commands, parameterise, s_parameters, sparameter_echoes,
                         worst_corner)
-from fleck.ngspice import LOG_NAME, run_deck
+from fleck.spice.ngspice import LOG_NAME, run_deck
 from fleck.record import write_atomic
-from fleck.render import schematic_text
+from fleck.attenuator.render import schematic_text
 from fleck.resistors import exact_length, pick_series_arm, pick_shunt_arm
-from fleck.session import Session
-from fleck.sizing import (SWITCH_DEVICE, check_lengths, closed_form, series_fingers, stage_record,
+from fleck.spice.session import Session
+from fleck.attenuator.size import (SWITCH_DEVICE, check_lengths, closed_form, series_fingers, stage_record,
                           size_pi_stage)
-from fleck.tables import load_switch_table, ron_per_um
+from fleck.attenuator.switch_table import load_switch_table, ron_per_um
 
 SERIES_WIDTHS_UM = (120.0, 160.0, 200.0)
 SHUNT_WIDTHS_UM  = (50.0, 60.0, 70.0)
@@ -586,7 +586,7 @@ The loop ran as `fleck size` runs it, with {loop.notes['width_points']} width pa
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m fleck.benchmark",
+    parser = argparse.ArgumentParser(prog="python -m fleck.studies.benchmark",
                                      description="Library loads of the loop against a grid search")
     parser.add_argument("design")
     parser.add_argument("--table", required=True, help="switch table of the nine corners")
@@ -596,7 +596,7 @@ def main(argv=None):
     parser.add_argument("-o", "--report", required=True, help="report to write")
     parser.add_argument("--workers", type=int, help="ngspice processes at once, at most nproc")
     args = parser.parse_args(argv)
-    command = "python -m fleck.benchmark " + " ".join(sys.argv[1:] if argv is None else argv)
+    command = "python -m fleck.studies.benchmark " + " ".join(sys.argv[1:] if argv is None else argv)
 
     cores = len(os.sched_getaffinity(0))
     workers = args.workers or cores
@@ -619,7 +619,7 @@ def main(argv=None):
         write_atomic(args.report, report_text(command, date, design, corners, loop, grid,
                                                  workers))
     except FleckError as error:
-        print(f"fleck.benchmark: error: {error}", file=sys.stderr)
+        print(f"fleck.studies.benchmark: error: {error}", file=sys.stderr)
         return 2
     return 0
 

@@ -9,9 +9,9 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from fleck.corners import corner_by_name, header, locked_corners
+from fleck.spice.corners import corner_by_name, header, locked_corners
 from fleck.errors import DesignError, FleckError
-from fleck.ngspice import run_deck
+from fleck.spice.ngspice import run_deck
 
 KIT          = "sky130A"
 CORNER       = "tt_27c"
@@ -486,7 +486,7 @@ def table(result):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="fleck.capacitance",
+    parser = argparse.ArgumentParser(prog="fleck.attenuator.capacitance",
                                      description="Shunt capacitance of the RF nodes of a stage")
     parser.add_argument("netlist", help="netlist that Magic extracted")
     parser.add_argument("--cell", default="pi_stage")
@@ -495,7 +495,7 @@ def main(argv=None):
     try:
         result = breakdown(read_netlist(args.netlist, args.cell), args.runs)
     except FleckError as error:
-        print(f"fleck.capacitance: error: {error}", file=sys.stderr)
+        print(f"fleck.attenuator.capacitance: error: {error}", file=sys.stderr)
         return 2
     sys.stdout.write(table(result))
     return 0

@@ -14,11 +14,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from fleck.corners import LIMITS, corner_by_name, header, locked_corners
+from fleck.spice.corners import LIMITS, corner_by_name, header, locked_corners
 from fleck.design import load_block, read_toml
 from fleck.errors import DesignError, FleckError, SimulationError
-from fleck.ngspice import LOG_NAME, run_deck
-from fleck.post import BenchError, sparam_bench, supply_figures
+from fleck.spice.ngspice import LOG_NAME, run_deck
+from fleck.spice.post import BenchError, sparam_bench, supply_figures
 
 CELL        = "step_attenuator"
 CONFIG      = "signoff/step_attenuator.toml"
@@ -391,7 +391,7 @@ def report(context, corners, locked, results, rows, comparison):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    parser = argparse.ArgumentParser(prog="fleck.crossings",
+    parser = argparse.ArgumentParser(prog="fleck.studies.crossings",
                                      description="Block benches at the crossing corners")
     parser.add_argument("--netlist", required=True, help="extracted netlist of the block")
     parser.add_argument("-o", "--report", required=True, help="report to write")
@@ -425,14 +425,14 @@ def main(argv=None):
         references = {(name, bench): bench_figures(bench, folder, frequency, SIGNOFF_LOG)
                       for name, bench, folder in args.second_opinion}
         comparison = compare(results, references)
-        context = {"command": shlex.join(["python", "-m", "fleck.crossings", *argv]),
+        context = {"command": shlex.join(["python", "-m", "fleck.studies.crossings", *argv]),
                    "date": datetime.date.today().isoformat(),
                    "frequency": frequency, "seconds": seconds}
         text = report(context, corners, locked, results, rows, comparison)
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
         Path(args.report).write_text(text)
     except FleckError as error:
-        print(f"fleck.crossings: error: {error}", file=sys.stderr)
+        print(f"fleck.studies.crossings: error: {error}", file=sys.stderr)
         return 2
 
     sys.stdout.write(corner_table(corners, results, rows))
@@ -440,9 +440,9 @@ def main(argv=None):
     held = all(row.holds(worst(row, results)[1]) for row in binding)
     agreed = all(line[-1] for line in comparison)
     if not held:
-        print("fleck.crossings: a binding row fails at a crossing", file=sys.stderr)
+        print("fleck.studies.crossings: a binding row fails at a crossing", file=sys.stderr)
     if not agreed:
-        print("fleck.crossings: a second opinion does not agree", file=sys.stderr)
+        print("fleck.studies.crossings: a second opinion does not agree", file=sys.stderr)
     return 0 if held and agreed else 1
 
 

@@ -10,9 +10,9 @@ import jinja2
 
 from fleck.errors import DesignError
 from fleck.record import write_atomic
-from fleck.switch import diffusion
+from fleck.attenuator.switch import diffusion
 
-TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
+TEMPLATES = Path(__file__).resolve().parents[2] / "templates"
 
 
 def environment():

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from fleck.errors import SimulationError
-from fleck.ngspice import _ERROR, DECK_NAME, LOG_NAME, SPICEINIT, parse_figures
+from fleck.spice.ngspice import _ERROR, DECK_NAME, LOG_NAME, SPICEINIT, parse_figures
 
 SENTINEL   = "fleck_done"
 HANG_S     = 600

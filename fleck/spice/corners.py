@@ -10,7 +10,7 @@ from pathlib import Path
 from fleck.design import model_library, read_toml
 from fleck.errors import DesignError, KitError
 
-LIMITS    = Path(__file__).resolve().parent.parent / "signoff" / "step_attenuator.limits.toml"
+LIMITS    = Path(__file__).resolve().parents[2] / "signoff" / "step_attenuator.limits.toml"
 PROCESSES = ("tt", "ss", "ff")
 PASSIVES  = ("typ", "low", "high")
 

@@ -18,15 +18,15 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from fleck.corners import corner_by_name, header, locked_corners
+from fleck.spice.corners import corner_by_name, header, locked_corners
 from fleck.design import read_toml
-from fleck.detector import context, network_values
+from fleck.detector.size import context, network_values
 from fleck.errors import DesignError, FleckError, SimulationError
-from fleck.ngspice import _ERROR as ERROR_LINE
-from fleck.ngspice import DECK_NAME, LOG_NAME, SPICEINIT, run_deck
-from fleck.post import DETECT_PHASES, BenchError, _lines, _one
+from fleck.spice.ngspice import _ERROR as ERROR_LINE
+from fleck.spice.ngspice import DECK_NAME, LOG_NAME, SPICEINIT, run_deck
+from fleck.spice.post import DETECT_PHASES, BenchError, _lines, _one
 from fleck.record import write_atomic
-from fleck.render import environment
+from fleck.attenuator.render import environment
 
 CORNER          = "tt_27c"
 STEPS_PER_CYCLE = (100, 200)          # coarse, then fine
@@ -915,7 +915,7 @@ def report(info, run, analysis):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    parser = argparse.ArgumentParser(prog="python -m fleck.long_transient",
+    parser = argparse.ArgumentParser(prog="python -m fleck.detector.long_transient",
                                      description="Detect bench conversion with OUT free")
     parser.add_argument("--record", default="designs/envelope_detector.record.toml")
     parser.add_argument("--network", default="designs/envelope_detector_network.record.toml")
@@ -949,7 +949,7 @@ def main(argv=None):
             history = _lines(stamp, "commands") if stamp.is_file() else []
             write_atomic(stamp, "\n".join(history + [
                 "\t".join([datetime.date.today().isoformat(),
-                           shlex.join(["python", "-m", "fleck.long_transient", *argv]),
+                           shlex.join(["python", "-m", "fleck.detector.long_transient", *argv]),
                            " ".join(run["ran"])])]) + "\n")
         commands = [line.split("\t") for line in _lines(stamp, "commands")]
         if not commands or any(len(fields) != 3 for fields in commands):
@@ -961,12 +961,12 @@ def main(argv=None):
             two_hold = _one("\n".join(_lines(args.two_hold_post, "detect bench post log")),
                             "dv_out_mv")
         info = {"commands": commands, "bench_mv": bench_mv, "two_hold_mv": two_hold,
-                "command": shlex.join(["python", "-m", "fleck.long_transient", *argv]),
+                "command": shlex.join(["python", "-m", "fleck.detector.long_transient", *argv]),
                 "ran": run["ran"],
                 "quasistatic_pa": args.quasistatic_pa}
         write_atomic(args.report, report(info, run, analysis))
     except FleckError as error:
-        print(f"fleck.long_transient: error: {error}", file=sys.stderr)
+        print(f"fleck.detector.long_transient: error: {error}", file=sys.stderr)
         return 1
 
     for steps in STEPS_PER_CYCLE:

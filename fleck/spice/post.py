@@ -466,7 +466,7 @@ def noise_figures(log_text, available_dbm):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="fleck.post", description="Figures of a bench run")
+    parser = argparse.ArgumentParser(prog="fleck.spice.post", description="Figures of a bench run")
     parser.add_argument("bench", choices=("sparam", "supply", "compression", "detect", "noise"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default: $SIGNOFF_DIR)")
@@ -475,7 +475,7 @@ def main(argv=None):
                         help="available power of the noise bench's tone, dBm")
     args = parser.parse_args(argv)
     if not args.dir:
-        print("fleck.post: error: no run folder (--dir or SIGNOFF_DIR)", file=sys.stderr)
+        print("fleck.spice.post: error: no run folder (--dir or SIGNOFF_DIR)", file=sys.stderr)
         return 2
 
     try:
@@ -512,7 +512,7 @@ def main(argv=None):
         else:
             figures, _ = supply_figures(_read_log(Path(args.dir) / "run.log"))
     except FleckError as error:
-        print(f"fleck.post: error: {error}", file=sys.stderr)
+        print(f"fleck.spice.post: error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

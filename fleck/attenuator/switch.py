@@ -10,7 +10,7 @@ from pathlib import Path
 
 from fleck.design import model_library
 from fleck.errors import KitError, SimulationError, SizingError
-from fleck.ngspice import models_line, run_deck
+from fleck.spice.ngspice import models_line, run_deck
 
 DEVICE          = "sky130_fd_pr__nfet_01v8"
 MODEL_FILE      = Path("continuous", "models_fet.spice")

@@ -20,7 +20,7 @@ The project is driven by two make targets.
 
 A pi stage is sized in four steps, each of which `fleck size` runs from the design input.
 
-1. The switch table (designs/tables/nfet_01v8_switch.csv, written by `python -m fleck.tables`) gives Ron and Coff per micron of sky130_fd_pr__nfet_01v8 at L = 0.15 um at the nine locked corners, one ngspice process per corner.
+1. The switch table (designs/tables/nfet_01v8_switch.csv, written by `python -m fleck.attenuator.switch_table`) gives Ron and Coff per micron of sky130_fd_pr__nfet_01v8 at L = 0.15 um at the nine locked corners, one ngspice process per corner.
 2. The width search starts the shunt switch at Ron2 of the stated fraction of the shunt leg at the corner of highest Ron, and picks the narrowest series switch, from the least width of the design input, whose step error over the nine corners, once centred, stays under the width budget. Once the loop has centred the stage, the share of the shunt leg taken by the switch is measured at every corner on the schematic, and a share over the fraction widens the shunt switch and repeats the search.
 3. The absorption loop moves Rs and Rp with a bounded Broyden step until the 8 dB step of two cascaded stages is centred between its extreme corners and the input is matched at tt 27 C. Each corner keeps one ngspice process, and its library, for the whole loop.
 4. With `--extract`, the stage is drawn, extracted with `signoff extract`, and the loop runs again on the extracted netlist, so that routing is absorbed. A stage whose lengths move is drawn and extracted once more and checked. The share of the shunt leg on the extracted stage holds the contacts and wiring too, and is reported, not held. Ron2 from the switch table is held to the stated fraction of the leg once more with the final Rp, and a shunt switch that takes more is widened and the sizing repeated.
@@ -31,7 +31,7 @@ The design record holds the chosen values, the closed-form starting values, and 
 
 ## 3 Stage, block and benches
 
-In each pi stage the series switch M1 lies across Rs, and each shunt leg is the shunt switch M2 at the RF node in series with Rp to VSS. M1 sits in a p-well over deep n-well whose body is held at VSS through a 10 um xhigh_po resistor, so that its junctions follow the RF node in the 0 dB state. Through-state capacitance of the pi stage (a report in doc/reports/) gives the capacitance of each RF node before and after these choices, and `python -m fleck.capacitance` and `python -m fleck.stage_report` give the breakdown and the figures of one extracted stage.
+In each pi stage the series switch M1 lies across Rs, and each shunt leg is the shunt switch M2 at the RF node in series with Rp to VSS. M1 sits in a p-well over deep n-well whose body is held at VSS through a 10 um xhigh_po resistor, so that its junctions follow the RF node in the 0 dB state. Through-state capacitance of the pi stage (a report in doc/reports/) gives the capacitance of each RF node before and after these choices, and `python -m fleck.attenuator.capacitance` and `python -m fleck.attenuator.stage_report` give the breakdown and the figures of one extracted stage.
 
 The step attenuator (cells/step_attenuator.spice) contains two copies of the sized pi stage in cascade and one control inverter per stage. The design input designs/step_attenuator.toml holds the inverter sizes (L = 0.5 um), the sweeps and the input powers of the benches, and the wide sweep of the datasheet plots. Stage 1 attenuates when B0 is high and stage 2 when B1 is high. Each bit drives the shunt switches of its stage directly and the series switch through its inverter, and all gates are fed through the stage's poly resistors.
 
@@ -45,9 +45,9 @@ The step attenuator (cells/step_attenuator.spice) contains two copies of the siz
 | supply | .op in all four states | idd_max_na |
 | compression | transients of the 0 dB state at -10, 0, +4, +7, +9 and +10 dBm available | input_p1db_dbm |
 
-The sparam bench sweeps only the band of the detector's input network, and phase_spread_deg is the largest difference of the S21 phase at 2.45 GHz between any two states, taken within -180 to 180 deg. The compression bench takes its small-signal gain at -10 dBm and places the other powers where the gain starts to fall, closely from +7 dBm. It interpolates the 1 dB point linearly between the powers on either side, and prints +10 dBm, the top of its sweep, when the gain does not fall by 1 dB within it, which makes the figure a lower bound. `python -m fleck.crossings` runs the sparam and supply benches on the extracted block at the crossing corners outside the locked table (slow and fast transistors with the opposite passives, and fast at 85 C with VDD = 1.62 V) and writes doc/reports/crossings.md.
+The sparam bench sweeps only the band of the detector's input network, and phase_spread_deg is the largest difference of the S21 phase at 2.45 GHz between any two states, taken within -180 to 180 deg. The compression bench takes its small-signal gain at -10 dBm and places the other powers where the gain starts to fall, closely from +7 dBm. It interpolates the 1 dB point linearly between the powers on either side, and prints +10 dBm, the top of its sweep, when the gain does not fall by 1 dB within it, which makes the figure a lower bound. `python -m fleck.studies.crossings` runs the sparam and supply benches on the extracted block at the crossing corners outside the locked table (slow and fast transistors with the opposite passives, and fast at 85 C with VDD = 1.62 V) and writes doc/reports/crossings.md.
 
-Each sparam run writes a Touchstone file of each state (sparam_00.s2p to sparam_11.s2p) in its run folder. The post script `python3 -m fleck.post` reads these files and prints the figures at 2.45 GHz. It also rebuilds each state from the Z-parameters of the AC runs with scikit-rf and prints the largest difference of |S21| and |S11| as skrf_delta_db. The post scripts need Fleck's Python environment first on PATH, which `make test` arranges. A missing or garbled output file fails the bench.
+Each sparam run writes a Touchstone file of each state (sparam_00.s2p to sparam_11.s2p) in its run folder. The post script `python3 -m fleck.spice.post` reads these files and prints the figures at 2.45 GHz. It also rebuilds each state from the Z-parameters of the AC runs with scikit-rf and prints the largest difference of |S21| and |S11| as skrf_delta_db. The post scripts need Fleck's Python environment first on PATH, which `make test` arranges. A missing or garbled output file fails the bench.
 
 ### 3.1 Hand-over views
 
@@ -55,9 +55,9 @@ The views that a chip team takes over are in views/ and doc/. Each is built by `
 
 | View | File | Built by | Held by |
 |------|------|----------|---------|
-| xschem symbol | views/step_attenuator.sym | `python -m fleck.symbol` from the .subckt line of the schematic | signoff's rebuilt check; tests/test_symbol.py netlists views/step_attenuator_tb.sch with xschem |
+| xschem symbol | views/step_attenuator.sym | `python -m fleck.views.symbol` from the .subckt line of the schematic | signoff's rebuilt check; tests/test_symbol.py netlists views/step_attenuator_tb.sch with xschem |
 | LEF abstract | views/step_attenuator.lef | Magic's `lef write -hide` from the block's GDS | signoff's rebuilt and lef checks |
-| Verilog-A model | views/step_attenuator.va | `python -m fleck.veriloga render` from the design record, the switch table and the parasitics measured on the extracted stage | signoff's rebuilt check; `make veriloga` compiles it with OpenVAF and compares it with the extracted block at tt 27 C |
+| Verilog-A model | views/step_attenuator.va | `python -m fleck.views.veriloga render` from the design record, the switch table and the parasitics measured on the extracted stage | signoff's rebuilt check; `make veriloga` compiles it with OpenVAF and compares it with the extracted block at tt 27 C |
 | Datasheet | doc/step_attenuator.md with its S21 and S11 plots | `make datasheet` from the spec folder of a signoff run, and for the plots from its own sparam run from 0.05 to 3 GHz at tt 27 C | `make datasheet-check` holds its figures to the run of `make test` within 2% |
 
 The testbench views/step_attenuator_tb.sch places the symbol between 50 ohm ports from xschem's own device library. views/xschemrc points xschem at that library and at views/.
@@ -66,9 +66,9 @@ The testbench views/step_attenuator_tb.sch places the symbol between 50 ohm port
 
 The detector is sized in three steps, each rebuilt by `make build`.
 
-1. `python -m fleck.gmid` writes the gm/ID tables of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 (designs/tables/) over VGS at five lengths and the nine locked corners, one ngspice process per corner, for devices 1 um wide.
-2. `python -m fleck.network size` sizes the input network: RT, which terminates RFDET, and the board's L-match (series L from 50 ohm, shunt C at RFDET). RT is the largest value that holds 10 dB of return loss at RFIN through the extracted attenuator in its four states, from the attenuator's sparam bench at the nine corners, over 2.40 to 2.50 GHz, with L and C at nominal and at both ends of their 2% tolerance and with inductor Q 30 and capacitor Q 100. The record is designs/envelope_detector_network.record.toml.
-3. `python -m fleck.detector size` sizes the detector from designs/envelope_detector.toml. The input device meets its gm/ID target at tt 27 C, read from an .op run of the drawn device because the kit bins its models by width. The output strings give the conversion at ff 85 C with the low resistor corner, the lossy network and the attenuator's 0 dB loss. Each string is two long devices of sky130_fd_pr__res_xhigh_po_0p35, each to be drawn as a serpentine of one poly strip, and their length is found from an .op run of the device at two lengths. The pairs are sized for the offset allowance. `python -m fleck.detector render` writes cells/envelope_detector.spice and the detector's benches.
+1. `python -m fleck.detector.gmid` writes the gm/ID tables of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 (designs/tables/) over VGS at five lengths and the nine locked corners, one ngspice process per corner, for devices 1 um wide.
+2. `python -m fleck.detector.network size` sizes the input network: RT, which terminates RFDET, and the board's L-match (series L from 50 ohm, shunt C at RFDET). RT is the largest value that holds 10 dB of return loss at RFIN through the extracted attenuator in its four states, from the attenuator's sparam bench at the nine corners, over 2.40 to 2.50 GHz, with L and C at nominal and at both ends of their 2% tolerance and with inductor Q 30 and capacitor Q 100. The record is designs/envelope_detector_network.record.toml.
+3. `python -m fleck.detector.size size` sizes the detector from designs/envelope_detector.toml. The input device meets its gm/ID target at tt 27 C, read from an .op run of the drawn device because the kit bins its models by width. The output strings give the conversion at ff 85 C with the low resistor corner, the lossy network and the attenuator's 0 dB loss. Each string is two long devices of sky130_fd_pr__res_xhigh_po_0p35, each to be drawn as a serpentine of one poly strip, and their length is found from an .op run of the device at two lengths. The pairs are sized for the offset allowance. `python -m fleck.detector.size render` writes cells/envelope_detector.spice and the detector's benches.
 
 The detector's benches are rendered with its schematic, and each drives RFDET through the board's network from a 50 ohm source.
 
@@ -81,7 +81,7 @@ The detector's benches are rendered with its schematic, and each drives RFDET th
 
 The detect bench holds OUT with a 1 ohm source at its quiescent voltage and averages the holding current over the ninth period of the carrier, with the carrier at 0 and at 180 degrees, whose mean cancels the linear feedthrough of the input device. It runs at a fixed step of a 100th of a period with reltol 1e-4, vntol 1e-9, abstol 1e-13 and chgtol 1e-18, all set in the deck. The average is taken by the trapezoidal rule (`meas tran ... integ`), because ngspice's `meas avg` reads several percent off at these steps. After eight periods the gate's mean still lies a few microvolts below its bias, because RB1 returns the charge that the gate capacitance takes at the carrier's start over about 300 periods, so that offset times gm of the input device is added to the held current. Holding OUT also holds the input device's bias, which follows OUT through the node that the output string shares with the diode stack, so OUT is held a second time at the change that the first hold and the AC resistance of OUT predict, and the figure is where the net holding current with the carrier falls to zero between the two holds. The whole measurement runs again with the step halved and again with reltol ten times tighter, and the post script fails when either moves the figure by more than 2%. The noise bench repeats only the first run. `make quasistatic` compares the rectified current at tt 27 C with the quasi-static average of a DC sweep of the input device at the same bias, within 20%. The detect bench and its comparison with the long transient are described in Detect bench at a fraction of its time points.
 
-`python -m fleck.detector_crossings` runs the bias and detect benches on the schematic at the crossing corners outside the locked table and writes doc/reports/detector_crossings.md.
+`python -m fleck.studies.detector_crossings` runs the bias and detect benches on the schematic at the crossing corners outside the locked table and writes doc/reports/detector_crossings.md.
 
 In the detector, the input device M1 takes RF from RFDET through the MIM capacitor CC. Its replica M2 gives REF. A PMOS mirror feeds both branches, and strings of two long poly devices return OUT and REF to the top of the diode stack that IBIAS feeds. The detector has no layout yet, so signoff/envelope_detector.toml holds its rows on the schematic. The rows that need a layout stay on the pending list. The stretch row sensitivity (at most -45 dBm) is missed on the schematic at tt 85 C, ff 27 C and ff 85 C. Detect bench at a fraction of its time points gives the figures and the run that made them.
 
@@ -107,7 +107,7 @@ Each [[fault]] entry of signoff/step_attenuator.toml plants a patch from tests/f
 
 A fault that is not caught stays in signoff/pending as a listed miss with its measured figure.
 
-`make guard-rings` runs `python -m fleck.guard_ring` on the built layouts of the stage and the block. It is a layout check of the project's own, which signoff does not make. Each transistor gate, poly resistor body and MIM capacitor must lie inside a closed p+ tap ring whose net carries the VSS label of the top cell. `make test` runs it after signoff.
+`make guard-rings` runs `python -m fleck.checks.guard_ring` on the built layouts of the stage and the block. It is a layout check of the project's own, which signoff does not make. Each transistor gate, poly resistor body and MIM capacitor must lie inside a closed p+ tap ring whose net carries the VSS label of the top cell. `make test` runs it after signoff.
 
 ## 6 Requirements
 

@@ -35,7 +35,7 @@ The sparam run of three points still takes between 6 and 7 s of ngspice time for
 
 ## 4 Figures
 
-The figures of the old and new decks are listed below, each from the post script of its own run (`python3 -m fleck.post`). The old sparam runs took phase_spread_deg with the post script of commit eb6556b, which unwrapped the phase from 0.05 GHz, and the new ones with the wrapped difference at 2.45 GHz.
+The figures of the old and new decks are listed below, each from the post script of its own run (`python3 -m fleck.spice.post`). The old sparam runs took phase_spread_deg with the post script of commit eb6556b, which unwrapped the phase from 0.05 GHz, and the new ones with the wrapped difference at 2.45 GHz.
 
 | Figure | tt 27 C, old | tt 27 C, new | ff 85 C, old | ff 85 C, new | Unit |
 |---|---:|---:|---:|---:|---|

@@ -2,7 +2,7 @@
 
 ## 1 Bench
 
-The compression bench (benches/compression.sp, rendered from templates/compression.sp.j2) drives RFIN of the extracted block in the 0 dB state from a 50 ohm source at 2.45 GHz into a 50 ohm load. It steps the available power from -10 dBm to +10 dBm in 1 dB steps. Each power is a transient of its own from the operating point, with a largest step of 1/25 of a period, five settling cycles and ten measured cycles. The post script (`python3 -m fleck.post compression`) takes the gain at each power as the output fundamental over half the source fundamental, both from the last ten cycles, and interpolates the input power at which the gain has fallen 1 dB below that of -10 dBm. Where the gain does not fall by 1 dB within the sweep, it prints the top of the sweep, +10 dBm, which is then a lower bound of the compression point.
+The compression bench (benches/compression.sp, rendered from templates/compression.sp.j2) drives RFIN of the extracted block in the 0 dB state from a 50 ohm source at 2.45 GHz into a 50 ohm load. It steps the available power from -10 dBm to +10 dBm in 1 dB steps. Each power is a transient of its own from the operating point, with a largest step of 1/25 of a period, five settling cycles and ten measured cycles. The post script (`python3 -m fleck.spice.post compression`) takes the gain at each power as the output fundamental over half the source fundamental, both from the last ten cycles, and interpolates the input power at which the gain has fallen 1 dB below that of -10 dBm. Where the gain does not fall by 1 dB within the sweep, it prints the top of the sweep, +10 dBm, which is then a lower bound of the compression point.
 
 The figures of Section 2 come from that deck of 21 powers. The bench now runs six of them, at -10, 0, +4, +7, +9 and +10 dBm, and at tt 27 C its gains agree with those of the 21-point deck to the sixth decimal (Sparam and compression decks of the step attenuator, Sections 1 and 4).
 

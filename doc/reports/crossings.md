@@ -17,7 +17,7 @@ The locked corners pair slow transistors with high resistance and capacitance an
 
 ## 2 Figures
 
-The figures below come from `python -m fleck.crossings --netlist build/signoff/step_attenuator/netlists/step_attenuator.spice -o doc/reports/crossings.md --second-opinion ss_m40c sparam build/runs/crossings/signoff_ss_m40c/spec/sparam/ss_m40c --second-opinion ss_m40c supply build/runs/crossings/signoff_ss_m40c/spec/supply/ss_m40c --second-opinion ff_85c_1v62 sparam build/runs/crossings/signoff_ff_85c_1v62/spec/sparam/ff_85c_vdd_1.62 --second-opinion ff_85c_1v62 supply build/runs/crossings/signoff_ff_85c_1v62/spec/supply/ff_85c_vdd_1.62`, run on 2026-12-20. Each deck holds the bench's title line, the model lines of the crossing from the combined SKY130 library, the extracted block and the rest of the bench. Each bench runs in its own folder with one ngspice thread, and the figures are read by the post functions of the benches at 2.45 GHz. The 16 runs took 51 s with 2 ngspice processes at a time.
+The figures below come from `python -m fleck.studies.crossings --netlist build/signoff/step_attenuator/netlists/step_attenuator.spice -o doc/reports/crossings.md --second-opinion ss_m40c sparam build/runs/crossings/signoff_ss_m40c/spec/sparam/ss_m40c --second-opinion ss_m40c supply build/runs/crossings/signoff_ss_m40c/spec/supply/ss_m40c --second-opinion ff_85c_1v62 sparam build/runs/crossings/signoff_ff_85c_1v62/spec/sparam/ff_85c_vdd_1.62 --second-opinion ff_85c_1v62 supply build/runs/crossings/signoff_ff_85c_1v62/spec/supply/ff_85c_vdd_1.62`, run on 2026-12-20. Each deck holds the bench's title line, the model lines of the crossing from the combined SKY130 library, the extracted block and the rest of the bench. Each bench runs in its own folder with one ngspice thread, and the figures are read by the post functions of the benches at 2.45 GHz. The 16 runs took 51 s with 2 ngspice processes at a time.
 
 | Crossing | Step error (dB) | 0 dB loss (dB) | Return loss (dB) | Output return loss (dB) | Phase spread (deg) | scikit-rf delta (dB) | Static current (nA) | Rows failing |
 |---|---:|---:|---:|---:|---:|---:|---:|---|

@@ -94,4 +94,4 @@ The rebuilt bench runs about 14,800 time points in 12 transients, against 110,00
 
 ## 7 Not run
 
-The long transient of fleck.long_transient was not run again on the committed schematic. The free-running comparison on it is the reviewer's, at two corners and for 1 us. At reltol 1e-5 the figure drifts away from its converged value below a 1000th of a period (7.56 mV at a 3000th at ff 85 C against 6.03 mV), so the tightened run checks the tolerance at the bench's step and does not prove convergence at any step. No run was made on mismatch samples outside signoff's rows or on an extracted netlist, because the detector has no layout yet.
+The long transient of fleck.detector.long_transient was not run again on the committed schematic. The free-running comparison on it is the reviewer's, at two corners and for 1 us. At reltol 1e-5 the figure drifts away from its converged value below a 1000th of a period (7.56 mV at a 3000th at ff 85 C against 6.03 mV), so the tightened run checks the tolerance at the bench's step and does not prove convergence at any step. No run was made on mismatch samples outside signoff's rows or on an extracted netlist, because the detector has no layout yet.

@@ -18,11 +18,11 @@ The figures come from the commands below, run from the repository with the proje
 
 | Date | Command | Decks run |
 |---|---|---|
-| 2026-12-21 | `python -m fleck.long_transient --bench-post build/det_detect/spec/detect/tt_27c/post.log --quasistatic-pa 365.3` | ac, carrier_200, carrier_100, release, check_default_100, check_default_200, check_reltol_1e-4_100 |
-| 2026-12-21 | `python -m fleck.long_transient --bench-post build/det_detect/spec/detect/tt_27c/post.log --quasistatic-pa 365.3 --resume` | ac, held, held_preset |
-| 2026-12-21 | `python -m fleck.long_transient --bench-post build/det_detect/spec/detect/tt_27c/post.log --quasistatic-pa 365.3 --resume` | ac |
+| 2026-12-21 | `python -m fleck.detector.long_transient --bench-post build/det_detect/spec/detect/tt_27c/post.log --quasistatic-pa 365.3` | ac, carrier_200, carrier_100, release, check_default_100, check_default_200, check_reltol_1e-4_100 |
+| 2026-12-21 | `python -m fleck.detector.long_transient --bench-post build/det_detect/spec/detect/tt_27c/post.log --quasistatic-pa 365.3 --resume` | ac, held, held_preset |
+| 2026-12-21 | `python -m fleck.detector.long_transient --bench-post build/det_detect/spec/detect/tt_27c/post.log --quasistatic-pa 365.3 --resume` | ac |
 
-This page was written by `python -m fleck.long_transient --bench-post build/det_detect/spec/detect/tt_27c/post.log --quasistatic-pa 365.3 --resume --two-hold-post build/runs/long_transient_explore/bench_now/post.log`, which ran no deck. Each deck runs in its own folder with one ngspice thread, and two decks run at a time. The following table lists the decks and their run times, taken on a machine shared with other work.
+This page was written by `python -m fleck.detector.long_transient --bench-post build/det_detect/spec/detect/tt_27c/post.log --quasistatic-pa 365.3 --resume --two-hold-post build/runs/long_transient_explore/bench_now/post.log`, which ran no deck. Each deck runs in its own folder with one ngspice thread, and two decks run at a time. The following table lists the decks and their run times, taken on a machine shared with other work.
 
 | Deck | Content | Run time (s) |
 |---|---|---:|

@@ -13,7 +13,7 @@ The width search now starts at 160 um (series_width_min_um of the design input).
 
 ## 2 Capacitance breakdown
 
-The breakdown was made with `python -m fleck.capacitance NETLIST` on the netlist that `signoff extract` wrote for the stage. It gives the shunt capacitance of each RF node in the 0 dB state at tt 27 C and 2.45 GHz, Im(Y11 + Y12) / omega for IN, from two AC runs with the ports driven in turn. Each part is the drop of that figure when the part is removed from a copy of the netlist. The parts need not add up to the whole, because the shunt leg and part of the wiring are reached through series resistance. Each figure is the mean of two runs with OUT held 0.1 mV above and below IN, because the model splits the channel charge of M1 by the sign of that voltage.
+The breakdown was made with `python -m fleck.attenuator.capacitance NETLIST` on the netlist that `signoff extract` wrote for the stage. It gives the shunt capacitance of each RF node in the 0 dB state at tt 27 C and 2.45 GHz, Im(Y11 + Y12) / omega for IN, from two AC runs with the ports driven in turn. Each part is the drop of that figure when the part is removed from a copy of the netlist. The parts need not add up to the whole, because the shunt leg and part of the wiring are reached through series resistance. Each figure is the mean of two runs with OUT held 0.1 mV above and below IN, because the model splits the channel charge of M1 by the sign of that voltage.
 
 The following table gives the breakdown of node IN before (the stage of the first two-stage block) and after the changes. Node OUT differs by less than 4 fF in every part.
 
@@ -36,7 +36,7 @@ The hand calculation of tests/test_capacitance.py holds one entry to the kit's a
 
 ## 3 One extracted stage
 
-Each table below comes from `python -m fleck.stage_report RECORD --extract signoff/step_attenuator.toml`, which draws the stage from the record, extracts it with `signoff extract`, and runs it between 50 ohm ports at the nine locked corners. The return loss of a state is the worse of S11 and S22. The phase difference is the phase of S21 in the attenuating state less that in the 0 dB state.
+Each table below comes from `python -m fleck.attenuator.stage_report RECORD --extract signoff/step_attenuator.toml`, which draws the stage from the record, extracts it with `signoff extract`, and runs it between 50 ohm ports at the nine locked corners. The return loss of a state is the worse of S11 and S22. The phase difference is the phase of S21 in the attenuating state less that in the 0 dB state.
 
 Before, the stage of the first two-stage block (record of 6e8555d) gave the following figures.
 
@@ -103,7 +103,7 @@ The return loss gained 4.4 dB, the phase spread fell from 7.9 to 1.1 deg and the
 
 ## 5 The rival cell
 
-The rival cell puts a tracking switch M3, driven by VGB, in series with Rs. It was measured once on the improved extracted stage by `python -m fleck.stage_report designs/pi_stage.record.toml --extract signoff/step_attenuator.toml --pair --rival-m3 80 160 240`. That command adds M3 to the extracted netlist of the stage, with 10 fF of estimated wiring on each of its terminals, since M3 is not drawn. It also shortens the Rs segments so that Rs plus Ron3 at tt 27 C equals the record's Rs. A width of 40 um leaves no length for Rs. With `--pair`, two cascaded copies of each netlist run at the nine corners in the loop's deck. The following table compares the cells.
+The rival cell puts a tracking switch M3, driven by VGB, in series with Rs. It was measured once on the improved extracted stage by `python -m fleck.attenuator.stage_report designs/pi_stage.record.toml --extract signoff/step_attenuator.toml --pair --rival-m3 80 160 240`. That command adds M3 to the extracted netlist of the stage, with 10 fF of estimated wiring on each of its terminals, since M3 is not drawn. It also shortens the Rs segments so that Rs plus Ron3 at tt 27 C equals the record's Rs. A width of 40 um leaves no length for Rs. With `--pair`, two cascaded copies of each netlist run at the nine corners in the loop's deck. The following table compares the cells.
 
 | Cell | Ron3 at tt 27 C (ohm) | One stage: step spread (dB) | One stage: worst 0 dB return loss (dB) | Two stages: 8 dB step spread (dB) | Two stages: centred step error (dB) | Two stages: worst 0 dB loss (dB) | Two stages: worst return loss (dB) | Two stages: phase spread (deg) |
 |---|---|---|---|---|---|---|---|---|

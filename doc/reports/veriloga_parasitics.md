@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The Verilog-A model of the step attenuator (views/step_attenuator.va) holds two pi stages in cascade. Each stage carries the sized values of the design record (Rs, Rp, Ron1, Ron2, Coff1 and Coff2) and the parasitics of the extracted pi_stage at tt 27 C, which `python -m fleck.veriloga characterise` writes to views/pi_stage_parasitics.toml. The resistive parasitics are rswitch in series with M1, rarray in series with Rs, and rleg_in and rleg_out in series with Rp in the legs at IN and OUT. The node capacitances of both states and the series capacitance across the off M1 complete the model.
+The Verilog-A model of the step attenuator (views/step_attenuator.va) holds two pi stages in cascade. Each stage carries the sized values of the design record (Rs, Rp, Ron1, Ron2, Coff1 and Coff2) and the parasitics of the extracted pi_stage at tt 27 C, which `python -m fleck.views.veriloga characterise` writes to views/pi_stage_parasitics.toml. The resistive parasitics are rswitch in series with M1, rarray in series with Rs, and rleg_in and rleg_out in series with Rp in the legs at IN and OUT. The node capacitances of both states and the series capacitance across the off M1 complete the model.
 
 The capacitances were already taken from the Y parameters of the extracted stage at 2.45 GHz, while the resistances came from a DC deck. The resistances now come from the same Y parameters. The topology of the model and its parameters are unchanged.
 
@@ -56,7 +56,7 @@ Neither the extracted wiring capacitance nor the poly capacitance of Rp moves th
 
 ## 5 Comparison with the extracted block
 
-`python -m fleck.veriloga compare` runs the compiled model in the four states and compares it at 2.45 GHz with the sparam run of the extracted block at tt 27 C. The tolerances are 0.10 dB on each step, 0.15 dB on the 0 dB loss and 3 deg on each phase. The following table gives the figures of the model of bf2fe1b (DC resistances) and of the model of this change against the same extracted run.
+`python -m fleck.views.veriloga compare` runs the compiled model in the four states and compares it at 2.45 GHz with the sparam run of the extracted block at tt 27 C. The tolerances are 0.10 dB on each step, 0.15 dB on the 0 dB loss and 3 deg on each phase. The following table gives the figures of the model of bf2fe1b (DC resistances) and of the model of this change against the same extracted run.
 
 | Figure | Extracted block | Model before | Difference | Model after | Difference |
 |---|---:|---:|---:|---:|---:|
@@ -85,7 +85,7 @@ The figures of Sections 3 and 5 were made at commit 4ed9c2b with the commands be
 
 1. `make build PYTHON=$PWD/build/venv/bin/python`, then `make views PYTHON=$PWD/build/venv/bin/python`, which changed only views/pi_stage_parasitics.toml and views/step_attenuator.va.
 2. `PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/step_attenuator.toml sparam --corner tt_27c --samples 0 -j 1 --out build/va_sparam`.
-3. `build/venv/bin/python -m fleck.veriloga compare --model build/views/step_attenuator.osdi --extracted build/va_sparam/spec/sparam/tt_27c --runs build/runs/veriloga`, and the same with `--model` of the model before and `--listed-miss "step 01" --listed-miss "step 11"`.
+3. `build/venv/bin/python -m fleck.views.veriloga compare --model build/views/step_attenuator.osdi --extracted build/va_sparam/spec/sparam/tt_27c --runs build/runs/veriloga`, and the same with `--model` of the model before and `--listed-miss "step 01" --listed-miss "step 11"`.
 4. `make veriloga RUN_DIR=build/va_sparam PYTHON=$PWD/build/venv/bin/python`, which passed with no listed miss.
 5. `build/venv/bin/python -m pytest -q tests/test_veriloga.py`, which passed 190 tests.
 
