@@ -5,13 +5,13 @@
 import argparse
 import sys
 
-from fleck.design import load_block, load_design
-from fleck.errors import FleckError
-from fleck.spice.extract import stage_extractor
-from fleck.record import load_record, write_record
-from fleck.attenuator.render import render_benches, render_block, render_plot_deck, render_stage
+from fleck.attenuator.render import (render_benches, render_block, render_plot_deck, render_stage,
+                                     stage_extractor)
 from fleck.attenuator.size import size_pi_stage
 from fleck.attenuator.switch_table import load_switch_table
+from fleck.design import load_block, load_design
+from fleck.errors import FleckError
+from fleck.record import load_record, write_record
 
 
 def main(argv=None):

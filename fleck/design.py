@@ -53,29 +53,29 @@ def model_library(kit):
 # ------------------------------------------------------------------------------
 # Each rule returns the value to keep, or raises ValueError with the rule text.
 
-def _name(value):
+def name_rule(value):
     if not _NAME.match(value):
         raise ValueError("must be a name of letters, digits and underscores")
     return value
 
 
-def _kit_name(value):
+def kit_name_rule(value):
     if not _KIT_NAME.match(value):
         raise ValueError("must be a plain directory name under PDK_ROOT")
     return value
 
 
-def _any(value):
+def any_rule(value):
     return value
 
 
-def _positive(value):
+def positive_rule(value):
     if not value > 0:
         raise ValueError("must be positive")
     return value
 
 
-def _at_least(limit):
+def at_least_rule(limit):
     def rule(value):
         if not value >= limit:
             raise ValueError(f"must be at least {limit}")
@@ -83,7 +83,7 @@ def _at_least(limit):
     return rule
 
 
-def _rising_powers(value):
+def rising_powers_rule(value):
     if len(value) < 2:
         raise ValueError("must hold at least two powers")
     if not all(isinstance(power, int) and not isinstance(power, bool) for power in value):
@@ -93,27 +93,27 @@ def _rising_powers(value):
     return value
 
 
-def _shunt_ron_fraction(value):
+def shunt_ron_fraction_rule(value):
     if not 0 < value <= MAX_SHUNT_RON_FRACTION:
         raise ValueError(f"must satisfy 0 < x <= {MAX_SHUNT_RON_FRACTION}")
     return value
 
 
-def _step_fraction(value):
+def step_fraction_rule(value):
     if not 0 < value < 1:
         raise ValueError("must satisfy 0 < x < 1")
     return value
 
 
-def _kit_width(value):
+def kit_width_rule(value):
     try:
         return kit_width(value)
     except SizingError:
         raise ValueError(f"must be a kit width {KIT_WIDTHS_UM}") from None
 
 
-def _narrow_kit_width(value):
-    width = _kit_width(value)
+def narrow_kit_width_rule(value):
+    width = kit_width_rule(value)
     if not width < WIDEST_UM:
         raise ValueError(f"must be a kit width narrower than {WIDEST_UM}")
     return width
@@ -121,7 +121,7 @@ def _narrow_kit_width(value):
 
 # The inverter layout holds its contacts and gate pads for one contact row
 # of the generator, which these widths keep.
-def _inverter_width(value):
+def inverter_width_rule(value):
     if not MIN_INVERTER_WIDTH_UM <= value <= MAX_INVERTER_WIDTH_UM:
         raise ValueError(f"must lie from {MIN_INVERTER_WIDTH_UM} to {MAX_INVERTER_WIDTH_UM} um")
     return value
@@ -133,70 +133,70 @@ def _inverter_width(value):
 
 SCHEMA = {
     "design": {
-        "name":               (str,   _name),
-        "kit":                (str,   _kit_name),
-        "cell":               (str,   _name),
+        "name":               (str,   name_rule),
+        "kit":                (str,   kit_name_rule),
+        "cell":               (str,   name_rule),
     },
     "stage": {
-        "step_db":            (float, _positive),
-        "z0_ohm":             (float, _positive),
-        "frequency_ghz":      (float, _positive),
+        "step_db":            (float, positive_rule),
+        "z0_ohm":             (float, positive_rule),
+        "frequency_ghz":      (float, positive_rule),
     },
     "switch": {
-        "length_um":          (float, _at_least(MIN_GATE_LENGTH_UM)),
-        "series_width_min_um": (float, _positive),
-        "series_width_max_um": (float, _positive),
-        "series_finger_um":   (float, _at_least(MIN_FINGER_WIDTH_UM)),
-        "shunt_ron_fraction": (float, _shunt_ron_fraction),
-        "shunt_finger_um":    (float, _at_least(MIN_FINGER_WIDTH_UM)),
+        "length_um":          (float, at_least_rule(MIN_GATE_LENGTH_UM)),
+        "series_width_min_um": (float, positive_rule),
+        "series_width_max_um": (float, positive_rule),
+        "series_finger_um":   (float, at_least_rule(MIN_FINGER_WIDTH_UM)),
+        "shunt_ron_fraction": (float, shunt_ron_fraction_rule),
+        "shunt_finger_um":    (float, at_least_rule(MIN_FINGER_WIDTH_UM)),
     },
     "loop": {
-        "width_budget_db":    (float, _positive),
-        "centre_tol_db":      (float, _positive),
-        "match_db":           (float, _positive),
-        "max_iterations":     (int,   _at_least(1)),
-        "max_step_fraction":  (float, _step_fraction),
+        "width_budget_db":    (float, positive_rule),
+        "centre_tol_db":      (float, positive_rule),
+        "match_db":           (float, positive_rule),
+        "max_iterations":     (int,   at_least_rule(1)),
+        "max_step_fraction":  (float, step_fraction_rule),
     },
     "resistors": {
-        "series_width_um":    (float, _kit_width),
-        "series_count":       (int,   _at_least(1)),
-        "shunt_width_um":     (float, _narrow_kit_width),
-        "shunt_count":        (int,   _at_least(2)),
-        "gate_length_um":     (float, _at_least(MIN_GATE_RESISTOR_UM)),
-        "body_length_um":     (float, _at_least(MIN_BODY_RESISTOR_UM)),
+        "series_width_um":    (float, kit_width_rule),
+        "series_count":       (int,   at_least_rule(1)),
+        "shunt_width_um":     (float, narrow_kit_width_rule),
+        "shunt_count":        (int,   at_least_rule(2)),
+        "gate_length_um":     (float, at_least_rule(MIN_GATE_RESISTOR_UM)),
+        "body_length_um":     (float, at_least_rule(MIN_BODY_RESISTOR_UM)),
     },
 }
 
 
 BLOCK_SCHEMA = {
     "design": {
-        "name":               (str,   _name),
-        "kit":                (str,   _kit_name),
-        "cell":               (str,   _name),
+        "name":               (str,   name_rule),
+        "kit":                (str,   kit_name_rule),
+        "cell":               (str,   name_rule),
     },
     "block": {
-        "stage":              (str,   _name),
+        "stage":              (str,   name_rule),
     },
     "inverter": {
-        "length_um":          (float, _at_least(MIN_GATE_LENGTH_UM)),
-        "nfet_width_um":      (float, _inverter_width),
-        "pfet_width_um":      (float, _inverter_width),
+        "length_um":          (float, at_least_rule(MIN_GATE_LENGTH_UM)),
+        "nfet_width_um":      (float, inverter_width_rule),
+        "pfet_width_um":      (float, inverter_width_rule),
     },
     "bench": {
-        "z0_ohm":             (float, _positive),
-        "frequency_ghz":      (float, _positive),
-        "sweep_start_ghz":    (float, _positive),
-        "sweep_stop_ghz":     (float, _positive),
-        "sweep_points":       (int,   _at_least(2)),
-        "powers_dbm":         (list,  _rising_powers),
-        "settle_cycles":      (int,   _at_least(1)),
-        "measured_cycles":    (int,   _at_least(1)),
-        "steps_per_cycle":    (int,   _at_least(20)),
+        "z0_ohm":             (float, positive_rule),
+        "frequency_ghz":      (float, positive_rule),
+        "sweep_start_ghz":    (float, positive_rule),
+        "sweep_stop_ghz":     (float, positive_rule),
+        "sweep_points":       (int,   at_least_rule(2)),
+        "powers_dbm":         (list,  rising_powers_rule),
+        "settle_cycles":      (int,   at_least_rule(1)),
+        "measured_cycles":    (int,   at_least_rule(1)),
+        "steps_per_cycle":    (int,   at_least_rule(20)),
     },
     "plot": {
-        "sweep_start_ghz":    (float, _positive),
-        "sweep_stop_ghz":     (float, _positive),
-        "sweep_points":       (int,   _at_least(2)),
+        "sweep_start_ghz":    (float, positive_rule),
+        "sweep_stop_ghz":     (float, positive_rule),
+        "sweep_points":       (int,   at_least_rule(2)),
     },
 }
 
@@ -246,7 +246,7 @@ def spec_entries(path, seen=()):
     return entries
 
 
-def _read_tables(path, raw, schema):
+def read_tables(path, raw, schema):
     for table in raw:
         if table not in schema:
             raise DesignError(f"{path}: unknown table or key [{table}]")
@@ -278,7 +278,7 @@ def _read_tables(path, raw, schema):
     return design
 
 
-def _check_kit(path, design):
+def require_kit(path, design):
     try:
         model_library(design["design"]["kit"])
     except KitError as error:
@@ -287,7 +287,7 @@ def _check_kit(path, design):
 
 def load_design(path):
     path = Path(path)
-    design = _read_tables(path, read_toml(path, "design file"), SCHEMA)
+    design = read_tables(path, read_toml(path, "design file"), SCHEMA)
 
     # Whole fingers
     switch = design["switch"]
@@ -300,18 +300,18 @@ def load_design(path):
         raise DesignError(f"{path}: switch.series_width_min_um = {switch['series_width_min_um']!r} "
                           f"exceeds series_width_max_um = {switch['series_width_max_um']!r}")
 
-    _check_kit(path, design)
+    require_kit(path, design)
     return design
 
 
 def load_block(path):
     path = Path(path)
-    design = _read_tables(path, read_toml(path, "block design file"), BLOCK_SCHEMA)
+    design = read_tables(path, read_toml(path, "block design file"), BLOCK_SCHEMA)
 
     centre = design["bench"]["frequency_ghz"]
     for table in ("bench", "plot"):
         _check_sweep(path, table, design[table], centre)
-    _check_kit(path, design)
+    require_kit(path, design)
     return design
 
 

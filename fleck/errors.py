@@ -49,3 +49,7 @@ class MatchLimitError(SizingError):
 
 class SimulationError(FleckError):
     """ngspice is missing, failed, timed out or left a figure unprinted."""
+
+
+class BenchError(FleckError):
+    """A bench output that is missing, garbled or cannot give its figure."""

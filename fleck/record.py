@@ -44,7 +44,7 @@ def _value(value):
     raise DesignError(f"record value {value!r} has no TOML form here")
 
 
-def _table(name, values, lines):
+def table_lines(name, values, lines):
     scalars = {key: value for key, value in values.items() if not isinstance(value, dict)}
     if scalars or not values:
         lines.append(f"\n[{name}]\n")
@@ -53,7 +53,7 @@ def _table(name, values, lines):
             lines.append(f"{key.ljust(width)} = {_value(value)}\n")
     for key, value in values.items():
         if isinstance(value, dict):
-            _table(f"{name}.{key}", value, lines)
+            table_lines(f"{name}.{key}", value, lines)
 
 
 def dumps(record, command, source):
@@ -62,7 +62,7 @@ def dumps(record, command, source):
     for table, values in record.items():
         if not isinstance(values, dict):
             raise DesignError(f"record entry {table} must be a table")
-        _table(table, values, lines)
+        table_lines(table, values, lines)
     return "".join(lines)
 
 

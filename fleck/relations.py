@@ -1,5 +1,5 @@
 # ==============================================================================
-# relations.py    Matched-pi attenuator relations and ABCD networks
+# relations.py    Two-port ABCD networks and S-parameters
 # ==============================================================================
 
 import math
@@ -9,40 +9,9 @@ import numpy as np
 from fleck.errors import SizingError
 
 
-def _check_z0(z0):
+def check_z0(z0):
     if not (math.isfinite(z0) and z0 > 0):
         raise SizingError(f"reference impedance z0 = {z0} ohm must be positive")
-
-
-# ------------------------------------------------------------------------------
-# Matched pi
-# ------------------------------------------------------------------------------
-
-def transmission(step_db):
-    if not (math.isfinite(step_db) and step_db > 0):
-        raise SizingError(f"attenuation step {step_db} dB must be positive")
-    return 10.0 ** (-step_db / 20.0)
-
-
-def series_resistance(step_db, z0=50.0):
-    _check_z0(z0)
-    t = transmission(step_db)
-    return z0 * (1.0 - t * t) / (2.0 * t)
-
-
-def shunt_leg_resistance(step_db, z0=50.0):
-    """Rp + Ron2 of one shunt leg."""
-    _check_z0(z0)
-    t = transmission(step_db)
-    return z0 * (1.0 + t) / (1.0 - t)
-
-
-def through_loss_db(r_series, z0=50.0):
-    """Loss of a series resistance between two z0 ports."""
-    _check_z0(z0)
-    if not (math.isfinite(r_series) and r_series >= 0):
-        raise SizingError(f"series resistance {r_series} ohm must not be negative")
-    return 20.0 * math.log10(1.0 + r_series / (2.0 * z0))
 
 
 def parallel(*resistances):
@@ -104,7 +73,7 @@ def pi_abcd(z_series, z_shunt_in, z_shunt_out):
 # ------------------------------------------------------------------------------
 
 def abcd_to_s(abcd, z0=50.0):
-    _check_z0(z0)
+    check_z0(z0)
     abcd = np.asarray(abcd, dtype=complex)
     a, b = abcd[..., 0, 0], abcd[..., 0, 1]
     c, d = abcd[..., 1, 0], abcd[..., 1, 1]

@@ -9,9 +9,9 @@ from types import SimpleNamespace
 
 import pytest
 
+from fleck.attenuator.render import render_plot_deck
 from fleck.design import load_block
 from fleck.spice.ngspice import run_deck
-from fleck.attenuator.render import render_plot_deck
 
 ROOT           = Path(__file__).resolve().parents[1]
 CASES          = Path(__file__).parent / "cases"

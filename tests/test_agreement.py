@@ -12,11 +12,11 @@ import skrf
 from skrf.circuit import Circuit
 from skrf.media import DefinedGammaZ0
 
+from fleck.attenuator.pi import series_resistance, shunt_leg_resistance
 from fleck.errors import DesignError, SimulationError
-from fleck.spice.ngspice import run_deck
 from fleck.record import load_record
-from fleck.relations import (abcd_to_s, cascade, parallel, pi_abcd, series_resistance,
-                             shunt_leg_resistance)
+from fleck.relations import abcd_to_s, cascade, parallel, pi_abcd
+from fleck.spice.ngspice import run_deck
 
 RECORD       = Path(__file__).resolve().parent.parent / "designs" / "pi_stage.record.toml"
 LIMIT_DB     = 0.05

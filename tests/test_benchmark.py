@@ -6,15 +6,15 @@ import math
 
 import pytest
 
-from fleck.studies.benchmark import (BenchmarkError, PointResult, check_deck, check_extracted,
-                             count_analyses, grid_deck, grid_points, load_extracted,
-                             pick_point, point_result, point_values, stage_figures,
-                             worst_stage_corner)
-from fleck.spice.corners import locked_corners
-from fleck.design import load_design
 from fleck.attenuator.loop import corner_figures, lumped_sparams
-from fleck.relations import (abcd_to_s, parallel, pi_abcd, series_resistance,
-                             shunt_leg_resistance, through_loss_db)
+from fleck.attenuator.pi import series_resistance, shunt_leg_resistance, through_loss_db
+from fleck.design import load_design
+from fleck.relations import abcd_to_s, parallel, pi_abcd
+from fleck.spice.corners import locked_corners
+from fleck.studies.benchmark import (BenchmarkError, PointResult, check_deck, check_extracted,
+                                     count_analyses, grid_deck, grid_points, load_extracted,
+                                     pick_point, point_result, point_values, stage_figures,
+                                     worst_stage_corner)
 
 MATCH_DB  = 20.0
 RON_UM    = 763.82

@@ -6,9 +6,9 @@ from pathlib import Path
 
 import pytest
 
+from fleck.attenuator.render import render_benches, render_block, render_plot_deck
 from fleck.design import load_block
 from fleck.errors import DesignError, KitError
-from fleck.attenuator.render import render_benches, render_block, render_plot_deck
 
 BLOCK = Path(__file__).resolve().parent.parent / "designs" / "step_attenuator.toml"
 

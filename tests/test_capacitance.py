@@ -9,8 +9,9 @@ from pathlib import Path
 
 import pytest
 
-from fleck.attenuator.capacitance import (NodeBreakdown, breakdown, largest_part, leg_elements, main,
-                               parse_netlist, read_netlist, table, wiring_groups, wiring_sum_ff)
+from fleck.attenuator.capacitance import (NodeBreakdown, breakdown, largest_part, leg_elements,
+                                          main, parse_netlist, read_netlist, table, wiring_groups,
+                                          wiring_sum_ff)
 from fleck.errors import DesignError
 from fleck.record import load_record
 

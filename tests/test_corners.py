@@ -4,8 +4,8 @@
 
 import pytest
 
-from fleck.spice.corners import Corner, corner_by_name, header, locked_corners, model_lines
 from fleck.errors import DesignError, KitError, SimulationError
+from fleck.spice.corners import Corner, corner_by_name, header, locked_corners, model_lines
 from fleck.spice.session import CornerSessions, Session
 
 DIVIDER = """* divider

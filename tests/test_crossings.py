@@ -7,10 +7,10 @@ from dataclasses import replace
 
 import pytest
 
+from fleck.errors import DesignError, SimulationError
 from fleck.spice.corners import Corner, header, locked_corners
 from fleck.studies.crossings import (bench_figures, compare, corner_table, crossing_corners,
-                             crossing_deck, load_rows, measure, row_table, worst)
-from fleck.errors import DesignError, SimulationError
+                                     crossing_deck, load_rows, measure, row_table, worst)
 
 KIT     = "sky130A"
 NETLIST = ".subckt step_attenuator RFIN RFOUT B0 B1 VDD VSS\nR1 RFIN RFOUT 10\n.ends step_attenuator\n"

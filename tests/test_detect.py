@@ -7,8 +7,9 @@ import math
 import pytest
 
 from detect_log import OFFSET, held_log
-from fleck.spice.post import (CHECK_LIMIT, FAR_LIMIT, GATE_LIMIT, BenchError, detect_figures,
-                        noise_figures, sensitivity_dbm, settled_offset, worst_change)
+from fleck.errors import BenchError
+from fleck.spice.post import (CHECK_LIMIT, FAR_LIMIT, GATE_LIMIT, detect_figures, noise_figures,
+                              sensitivity_dbm, settled_offset, worst_change)
 
 
 # ------------------------------------------------------------------------------

@@ -9,10 +9,10 @@ import numpy as np
 import pytest
 
 from fleck.detector import size
-from fleck.spice.corners import corner_by_name, header, locked_corners
 from fleck.errors import DesignError, SizingError
-from fleck.spice.ngspice import run_deck
 from fleck.relations import abcd_to_s, cascade, series_abcd, shunt_abcd
+from fleck.spice.corners import corner_by_name, header, locked_corners
+from fleck.spice.ngspice import run_deck
 
 ROOT    = Path(__file__).parents[1]
 DESIGN  = ROOT / "designs" / "envelope_detector.toml"

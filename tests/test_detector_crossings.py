@@ -6,12 +6,12 @@ import copy
 
 import pytest
 
+from fleck.errors import DesignError, SimulationError
 from fleck.spice.corners import Corner, header
 from fleck.studies.crossings import crossing_deck
-from fleck.studies.detector_crossings import (bench_figures, compare, corner_table, detector_crossings,
-                                      failing, load_rows, measure, read_schematic, row_table,
-                                      signoff_command, worst)
-from fleck.errors import DesignError, SimulationError
+from fleck.studies.detector_crossings import (bench_figures, compare, corner_table,
+                                              detector_crossings, failing, load_rows, measure,
+                                              read_schematic, row_table, signoff_command, worst)
 from detect_log import held_log
 from fleck.spice.post import detect_figures
 

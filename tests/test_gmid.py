@@ -11,11 +11,12 @@ from dataclasses import replace
 import pytest
 
 from fleck.detector import gmid
-from fleck.spice.corners import corner_by_name, header, locked_corners
+from fleck.detector.gmid import (COLUMNS, DEVICES, FOLDER, GmidRow, GmidTable, LENGTHS_UM,
+                                 best_gm_id, cgg_at, density_at_vgs, density_for_gm_id, dumps,
+                                 gm_id_at, load_gmid_table, measure_gmid_tables, read_sweep,
+                                 table_name)
 from fleck.errors import DesignError, KitError, SimulationError
-from fleck.detector.gmid import (COLUMNS, DEVICES, FOLDER, LENGTHS_UM, GmidRow, GmidTable, best_gm_id,
-                        cgg_at, density_at_vgs, density_for_gm_id, dumps, gm_id_at, load_gmid_table,
-                        measure_gmid_tables, read_sweep, table_name)
+from fleck.spice.corners import corner_by_name, header, locked_corners
 from fleck.spice.ngspice import run_deck
 
 CORNERS = locked_corners()

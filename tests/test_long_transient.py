@@ -5,13 +5,13 @@
 import numpy as np
 import pytest
 
-from fleck.detector.long_transient import (EDGE_SLACK, HOLD_LINE, MIN_OFFSET_V, MIN_POINTS, PRESET_V,
-                                  SECONDS_NAME, TIGHT, carrier_control, deck,
-                                  exponential_response, extrapolated, finished, fit_drift,
-                                  halving_change,
-                                  held_current, held_deck, period_means, read_waveform,
-                                  step_response, whole_periods, zero_crossing)
-from fleck.spice.post import BenchError
+from fleck.detector.long_transient import (EDGE_SLACK, HOLD_LINE, MIN_OFFSET_V, MIN_POINTS,
+                                           PRESET_V, SECONDS_NAME, TIGHT, carrier_control, deck,
+                                           exponential_response, extrapolated, finished, fit_drift,
+                                           halving_change, held_current, held_deck, period_means,
+                                           read_waveform, step_response, whole_periods,
+                                           zero_crossing)
+from fleck.errors import BenchError
 
 PERIOD = 1 / 2.45e9
 TAU    = 6e-6

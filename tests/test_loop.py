@@ -7,19 +7,19 @@ import math
 import numpy as np
 import pytest
 
+from fleck.attenuator.loop import (LoopSettings, absorb, bounded_step, broyden_update,
+                                   centred_error, centred_worst_error, corner_figures, loop_errors,
+                                   lumped_jacobian, lumped_sparams, parameterise, worst_corner)
+from fleck.attenuator.pi import series_resistance, shunt_leg_resistance
+from fleck.attenuator.render import schematic_text
+from fleck.attenuator.size import (StageBench, check_lengths, closed_form, more_shunt_fingers,
+                                   require_match, size_pi_stage)
+from fleck.attenuator.switch_table import load_switch_table, ron_per_um
 from fleck.design import load_design
 from fleck.errors import (MatchLimitError, NonPositiveValueError, NotConvergedError,
                           SegmentTooShortError, SimulationError, SizingError)
-from fleck.attenuator.loop import (LoopSettings, absorb, bounded_step, broyden_update, centred_error,
-                        centred_worst_error, corner_figures, loop_errors, lumped_jacobian,
-                        lumped_sparams, parameterise, worst_corner)
-from fleck.relations import series_resistance, shunt_leg_resistance
-from fleck.attenuator.size import (StageBench, check_lengths, closed_form, more_shunt_fingers,
-                          require_match, size_pi_stage)
-from fleck.spice.corners import locked_corners
 from fleck.record import load_record
-from fleck.attenuator.render import schematic_text
-from fleck.attenuator.switch_table import load_switch_table, ron_per_um
+from fleck.spice.corners import locked_corners
 
 FREQUENCY = 2.45e9
 RON_UM    = 763.8

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from fleck.studies.mismatch import (MismatchError, Row, Sample, compare, figure_rows, main, read_run,
-                            sample_statistics)
+from fleck.studies.mismatch import (MismatchError, Row, Sample, compare, figure_rows, main,
+                                    read_run, sample_statistics)
 
 ROOT     = Path(__file__).resolve().parent.parent
 FIXTURES = Path(__file__).parent / "fixtures" / "mismatch"

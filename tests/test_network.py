@@ -14,18 +14,18 @@ import pytest
 import skrf
 from skrf.media import DefinedGammaZ0
 
-from fleck.spice.corners import Corner
-from fleck.errors import DesignError, KitError, SizingError
-from fleck.detector.network import (Case, Conditions, Parts, SegmentRuns, corner_factors, design_parts,
-                           dumps, input_reflection, load_impedance, load_network_design,
-                           lossless_amplitude, match_q, network_abcd, network_record,
-                           offchip_capacitance, read_attenuator, read_state_set, reflection,
-                           return_loss_table, rfdet_amplitude, search_rt,
-                           series_inductance, shunt_capacitance, significant, size_network,
-                           tolerance_pair, worst_case)
-from fleck.spice.post import BenchError, read_touchstone
+from fleck.detector.network import (Case, Conditions, Parts, SegmentRuns, corner_factors,
+                                    design_parts, dumps, input_reflection, load_impedance,
+                                    load_network_design, lossless_amplitude, match_q, network_abcd,
+                                    network_record, offchip_capacitance, read_attenuator,
+                                    read_state_set, reflection, return_loss_table, rfdet_amplitude,
+                                    search_rt, series_inductance, shunt_capacitance, significant,
+                                    size_network, tolerance_pair, worst_case)
+from fleck.errors import BenchError, DesignError, KitError, SizingError
 from fleck.relations import cascade, series_abcd, shunt_abcd
 from fleck.resistors import segment_resistance
+from fleck.spice.corners import Corner
+from fleck.touchstone import read_touchstone
 
 ROOT      = Path(__file__).resolve().parents[1]
 CASES     = Path(__file__).parent / "cases" / "network"

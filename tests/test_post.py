@@ -13,11 +13,13 @@ import numpy as np
 import pytest
 import skrf
 
-from fleck.spice.ngspice import run_deck
-from fleck.spice.post import (BenchError, compression_bench, compression_point, fundamental,
-                        phase_spread_deg, port_impedance, read_touchstone, read_waves,
-                        skrf_delta_db, sparam_bench, sparam_figures, supply_figures)
+from fleck.errors import BenchError
 from fleck.relations import abcd_to_s, cascade, pi_abcd, shunt_abcd
+from fleck.spice.ngspice import run_deck
+from fleck.spice.post import (compression_bench, compression_point, fundamental, phase_spread_deg,
+                              port_impedance, read_waves, skrf_delta_db, sparam_bench,
+                              sparam_figures, supply_figures)
+from fleck.touchstone import read_touchstone
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASE    = Path(__file__).parent / "cases" / "sparam" / "step_attenuator.spice"

@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from fleck.spice.post import BenchError
 from fleck.detector.quasistatic import POINTS, agree, quasistatic_average, read_sweep
+from fleck.errors import BenchError
 
 
 def exponential(bias, amplitude, slope=1 / 0.0336, current=10e-9):

@@ -8,9 +8,9 @@ from pathlib import Path
 import pytest
 
 from fleck.__main__ import main
+from fleck.attenuator.render import render_stage
 from fleck.errors import DesignError
 from fleck.record import dumps, load_record, write_record
-from fleck.attenuator.render import render_stage
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "designs" / "pi_stage.record.toml"

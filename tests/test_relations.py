@@ -8,10 +8,10 @@ import numpy as np
 import pytest
 import skrf
 
+from fleck.attenuator.pi import (series_resistance, shunt_leg_resistance, through_loss_db,
+                                 transmission)
 from fleck.errors import SizingError
-from fleck.relations import (abcd_to_s, cascade, parallel, pi_abcd, s21_db, series_abcd,
-                             series_resistance, shunt_abcd, shunt_leg_resistance,
-                             through_loss_db, transmission)
+from fleck.relations import abcd_to_s, cascade, parallel, pi_abcd, s21_db, series_abcd, shunt_abcd
 
 
 # ------------------------------------------------------------------------------

@@ -5,9 +5,9 @@
 import pytest
 
 from fleck.errors import SegmentTooShortError, SizingError
-from fleck.spice.ngspice import models_line, run_deck
 from fleck.resistors import (MIN_LENGTH_UM, ResistorArray, pick_parallel, pick_series_arm,
                              pick_shunt_arm, segment_resistance, solve_length)
+from fleck.spice.ngspice import models_line, run_deck
 
 
 # ------------------------------------------------------------------------------

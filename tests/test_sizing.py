@@ -6,13 +6,13 @@ from pathlib import Path
 
 import pytest
 
+from fleck.attenuator.pi import series_resistance, shunt_leg_resistance, through_loss_db
 from fleck.errors import SizingError
-from fleck.relations import (abcd_to_s, parallel, pi_abcd, s21_db, series_abcd,
-                             series_resistance, shunt_leg_resistance, through_loss_db)
 from fleck.record import load_record
+from fleck.relations import abcd_to_s, parallel, pi_abcd, s21_db, series_abcd
 import fleck.attenuator.size
 from fleck.attenuator.size import (attenuating_step_db, closed_form, series_fingers, shunt_fingers,
-                          size_pi_stage)
+                                   size_pi_stage)
 from fleck.attenuator.switch_table import load_switch_table, ron_per_um
 
 RECORD  = Path(__file__).resolve().parent.parent / "designs" / "pi_stage.record.toml"

@@ -6,10 +6,10 @@ import math
 
 import pytest
 
-from fleck.errors import SimulationError
 from fleck.attenuator.loop import CornerFigures
 from fleck.attenuator.stage_report import (pair_deck, pair_summary, spread, stage_figures, table,
-                                with_tracking_switch)
+                                           with_tracking_switch)
+from fleck.errors import SimulationError
 from fleck.spice.corners import locked_corners
 
 RECORD = {"rs":   {"device": "sky130_fd_pr__res_high_po_5p73", "width_um": 5.73,

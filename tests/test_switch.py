@@ -4,9 +4,10 @@
 
 import pytest
 
+from fleck.attenuator.switch import (corner_vth_shift, measure_ron_per_um, model_bin,
+                                     square_law_ron_per_um)
 from fleck.errors import KitError, SimulationError, SizingError
 from fleck.spice.ngspice import models_line, parse_figures, run_deck
-from fleck.attenuator.switch import corner_vth_shift, measure_ron_per_um, model_bin, square_law_ron_per_um
 
 
 # ------------------------------------------------------------------------------

@@ -9,14 +9,15 @@ from pathlib import Path
 import pytest
 
 from fleck.attenuator import switch_table
-from fleck.spice.corners import locked_corners
+from fleck.attenuator.switch import (evaluate_expression, measure_ron_per_um, model_bin,
+                                     square_law_ron_per_um)
+from fleck.attenuator.switch_table import (COLUMNS, FINGERS, FINGER_UM, LENGTH_UM, SwitchRow, TABLE,
+                                           coff_per_um, dumps, load_switch_table,
+                                           measure_switch_table, ron_per_um)
 from fleck.design import model_library
 from fleck.errors import DesignError, KitError, SimulationError
 from fleck.record import load_record
-from fleck.attenuator.switch import evaluate_expression, measure_ron_per_um, model_bin, square_law_ron_per_um
-from fleck.attenuator.switch_table import (COLUMNS, FINGER_UM, FINGERS, LENGTH_UM, TABLE, SwitchRow,
-                          coff_per_um, dumps, load_switch_table, measure_switch_table,
-                          ron_per_um)
+from fleck.spice.corners import locked_corners
 
 ROOT    = Path(__file__).resolve().parent.parent
 RECORD  = ROOT / "designs" / "pi_stage.record.toml"

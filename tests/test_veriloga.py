@@ -10,17 +10,17 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fleck.views import veriloga
-from fleck.spice.corners import corner_by_name, locked_corners
 from fleck.design import read_toml
-from fleck.errors import DesignError, SimulationError
-from fleck.spice.post import STATES, BenchError
+from fleck.errors import BenchError, DesignError, SimulationError
 from fleck.record import load_record
 from fleck.relations import abcd_to_s, cascade, parallel, pi_abcd, shunt_abcd
+from fleck.spice.corners import corner_by_name, locked_corners
+from fleck.spice.post import STATES
+from fleck.views import veriloga
 from fleck.views.veriloga import (ADMITTANCES, LOSS_TOL_DB, PHASE_TOL_DEG, STEP_TOL_DB, Sweep,
-                            band_figures, compile_model, differences, measure_band,
-                            model_networks, parasitics, parasitics_text,
-                            read_admittances, read_parasitics, render_text, worst)
+                                  band_figures, compile_model, differences, measure_band,
+                                  model_networks, parasitics, parasitics_text, read_admittances,
+                                  read_parasitics, render_text, worst)
 
 ROOT       = Path(__file__).resolve().parent.parent
 RECORD     = ROOT / "designs" / "pi_stage.record.toml"

@@ -9,8 +9,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from fleck.spice.corners import corner_by_name, header, locked_corners
 from fleck.errors import DesignError, FleckError
+from fleck.spice.corners import corner_by_name, header, locked_corners
 from fleck.spice.ngspice import run_deck
 
 KIT          = "sky130A"

@@ -9,11 +9,10 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from fleck.spice.corners import header
-from fleck.errors import (NonPositiveValueError, NotConvergedError, SimulationError,
-                          SizingError)
-from fleck.relations import abcd_to_s, cascade, pi_abcd
 from fleck.attenuator.switch import diffusion
+from fleck.errors import NonPositiveValueError, NotConvergedError, SimulationError, SizingError
+from fleck.relations import abcd_to_s, cascade, pi_abcd
+from fleck.spice.corners import header
 
 STATES      = ("00", "01", "10", "11")
 REFERENCE   = "tt_27c"

@@ -1,5 +1,5 @@
 # ==============================================================================
-# render.py    Schematic and layout script from a design record
+# render.py    Stage, block and bench views from a design record
 # ==============================================================================
 
 import math
@@ -8,17 +8,11 @@ from types import SimpleNamespace
 
 import jinja2
 
+from fleck.attenuator.switch import diffusion
 from fleck.errors import DesignError
 from fleck.record import write_atomic
-from fleck.attenuator.switch import diffusion
-
-TEMPLATES = Path(__file__).resolve().parents[2] / "templates"
-
-
-def environment():
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-                              undefined=jinja2.StrictUndefined,
-                              keep_trailing_newline=True)
+from fleck.render import environment
+from fleck.spice.extract import extractor
 
 
 def stage_context(record, record_name, gds_out):
@@ -75,6 +69,11 @@ def render_stage(record, record_name, schematic_path, layout_path, gds_out):
 # ------------------------------------------------------------------------------
 # Two-stage block
 # ------------------------------------------------------------------------------
+
+def stage_extractor(config, cell, kit, work):
+    """Function from a stage record to the netlist extracted from its layout."""
+    return extractor(config, cell, kit, work, render_stage)
+
 
 def block_context(design, design_name, stage_gds, gds_out):
     return {

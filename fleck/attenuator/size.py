@@ -5,17 +5,18 @@
 import math
 from pathlib import Path
 
-from fleck.spice.corners import locked_corners
-from fleck.errors import MatchLimitError, SegmentTooShortError, SimulationError, SizingError
-from fleck.attenuator.loop import (REFERENCE, STATES, LoopSettings, absorb, centred_error,
-                        centred_worst_error, corner_figures, expected_figures, loop_deck,
-                        lumped_jacobian, measure_commands, parameterise, s_parameters,
-                        share_commands, worst_corner)
-from fleck.relations import parallel, series_resistance, shunt_leg_resistance, through_loss_db
+from fleck.attenuator.loop import (LoopSettings, REFERENCE, STATES, absorb, centred_error,
+                                   centred_worst_error, corner_figures, expected_figures, loop_deck,
+                                   lumped_jacobian, measure_commands, parameterise, s_parameters,
+                                   share_commands, worst_corner)
+from fleck.attenuator.pi import series_resistance, shunt_leg_resistance, through_loss_db
 from fleck.attenuator.render import schematic_text
-from fleck.resistors import MIN_LENGTH_UM, exact_length, pick_series_arm, pick_shunt_arm
-from fleck.spice.session import CornerSessions, Session
 from fleck.attenuator.switch_table import ron_per_um
+from fleck.errors import MatchLimitError, SegmentTooShortError, SimulationError, SizingError
+from fleck.relations import parallel
+from fleck.resistors import MIN_LENGTH_UM, exact_length, pick_series_arm, pick_shunt_arm
+from fleck.spice.corners import locked_corners
+from fleck.spice.session import CornerSessions, Session
 
 GATE_DEVICE    = "sky130_fd_pr__res_xhigh_po_0p35"
 GATE_WIDTH_UM  = 0.35

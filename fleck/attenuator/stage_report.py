@@ -9,17 +9,16 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from fleck.spice.corners import header, locked_corners
-from fleck.errors import FleckError, SimulationError
-from fleck.spice.extract import stage_extractor
-from fleck.attenuator.loop import (PARAMETERS, centred_worst_error, corner_figures, expected_figures,
-                        loop_deck, s_parameters, sparameter_echoes)
-from fleck.attenuator.loop import STATES as CODES
-from fleck.spice.ngspice import run_deck
-from fleck.record import load_record
-from fleck.resistors import exact_length, segment_resistance
+from fleck.attenuator.loop import (PARAMETERS, STATES as CODES, centred_worst_error, corner_figures,
+                                   expected_figures, loop_deck, s_parameters, sparameter_echoes)
+from fleck.attenuator.render import stage_extractor
 from fleck.attenuator.switch import diffusion
 from fleck.attenuator.switch_table import load_switch_table, ron_per_um
+from fleck.errors import FleckError, SimulationError
+from fleck.record import load_record
+from fleck.resistors import exact_length, segment_resistance
+from fleck.spice.corners import header, locked_corners
+from fleck.spice.ngspice import run_deck
 
 STATES  = ("through", "attenuating")
 WORKERS = 2

@@ -3,18 +3,17 @@
 # ==============================================================================
 
 import argparse
-import csv
-import io
 import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from fleck.spice.corners import header, locked_corners
+from fleck.attenuator.switch import INNER_STRIP_UM
 from fleck.errors import DesignError, FleckError, SimulationError
 from fleck.record import write_atomic
+from fleck.spice.corners import header, locked_corners
 from fleck.spice.session import CornerSessions
-from fleck.attenuator.switch import INNER_STRIP_UM
+from fleck.tables import csv_rows, csv_text, table_number
 
 DEVICE           = "sky130_fd_pr__nfet_01v8"
 FINGER_UM        = 5.0
@@ -143,50 +142,16 @@ def measure_switch_table(run_root, kit="sky130A", corners=None):
 # ------------------------------------------------------------------------------
 
 def dumps(rows):
-    stream = io.StringIO()
-    writer = csv.writer(stream, lineterminator="\n")
-    writer.writerow(COLUMNS)
-    for row in rows:
-        writer.writerow([row.corner, row.process, f"{row.temp_c:g}", row.res, row.cap,
-                         row.fingers, f"{row.width_um:g}", f"{row.ron_ohm:.5g}",
-                         f"{row.ron_ohm_um:.5g}", f"{row.coff_ff:.5g}",
-                         f"{row.coff_ff_per_um:.5g}"])
-    return TITLE + stream.getvalue()
+    return TITLE + csv_text(COLUMNS, ([row.corner, row.process, f"{row.temp_c:g}", row.res,
+                                       row.cap, row.fingers, f"{row.width_um:g}",
+                                       f"{row.ron_ohm:.5g}", f"{row.ron_ohm_um:.5g}",
+                                       f"{row.coff_ff:.5g}", f"{row.coff_ff_per_um:.5g}"]
+                                      for row in rows))
 
 
 # ------------------------------------------------------------------------------
 # Reader
 # ------------------------------------------------------------------------------
-
-def table_number(text, where, column):
-    try:
-        value = float(text)
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise DesignError(f"{where}: {column} = {text!r} is not a number")
-    return value
-
-
-def csv_rows(path, text, required, what):
-    """(line number, where, fields) of each row under the column line of a CSV
-    table, whose lines starting with # are comments."""
-    lines = [(number, line) for number, line in enumerate(text.splitlines(), 1)
-             if line.strip() and not line.startswith("#")]
-    if not lines:
-        raise DesignError(f"{path}: {what} has no column line")
-    columns = next(csv.reader([lines[0][1]]))
-    missing = [column for column in required if column not in columns]
-    if missing:
-        raise DesignError(f"{path}: {what} misses column {', '.join(missing)}")
-    for number, line in lines[1:]:
-        where = f"{path} line {number}"
-        fields = next(csv.reader([line]))
-        if len(fields) != len(columns):
-            raise DesignError(f"{where}: {len(fields)} fields where the column line has "
-                              f"{len(columns)}")
-        yield number, where, dict(zip(columns, (field.strip() for field in fields)))
-
 
 def _row(fields, where):
     numbers = {}

@@ -4,8 +4,6 @@
 
 import argparse
 import bisect
-import csv
-import io
 import math
 import re
 import sys
@@ -13,11 +11,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from fleck.spice.corners import header, locked_corners
 from fleck.errors import DesignError, FleckError, SimulationError
-from fleck.spice.ngspice import run_deck
 from fleck.record import write_atomic
-from fleck.attenuator.switch_table import csv_rows, table_number
+from fleck.spice.corners import header, locked_corners
+from fleck.spice.ngspice import run_deck
+from fleck.tables import csv_rows, csv_text, table_number
 
 DEVICES     = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 WIDTH_UM    = 1.0
@@ -233,15 +231,13 @@ def measure_gmid_tables(run_root, kit="sky130A", corners=None, workers=WORKERS):
 # ------------------------------------------------------------------------------
 
 def dumps(key, rows, drain_v):
-    stream = io.StringIO()
-    writer = csv.writer(stream, lineterminator="\n")
-    writer.writerow(COLUMNS)
-    for row in rows:
-        writer.writerow([row.corner, f"{row.length_um:g}", f"{row.vgs_v:.3f}",
-                         f"{row.id_a_per_um:.5g}", f"{row.gm_s_per_um:.5g}",
-                         f"{row.gds_s_per_um:.5g}", f"{row.cgg_f_per_um:.5g}",
-                         f"{row.gm_id:.5g}", f"{row.gm_gds:.5g}", f"{row.ft_hz:.5g}"])
-    return title(key, drain_v) + stream.getvalue()
+    return title(key, drain_v) + csv_text(COLUMNS, ([row.corner, f"{row.length_um:g}",
+                                                     f"{row.vgs_v:.3f}", f"{row.id_a_per_um:.5g}",
+                                                     f"{row.gm_s_per_um:.5g}",
+                                                     f"{row.gds_s_per_um:.5g}",
+                                                     f"{row.cgg_f_per_um:.5g}", f"{row.gm_id:.5g}",
+                                                     f"{row.gm_gds:.5g}", f"{row.ft_hz:.5g}"]
+                                                    for row in rows))
 
 
 # ------------------------------------------------------------------------------

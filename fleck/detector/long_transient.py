@@ -18,15 +18,15 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from fleck.spice.corners import corner_by_name, header, locked_corners
 from fleck.design import read_toml
 from fleck.detector.size import context, network_values
-from fleck.errors import DesignError, FleckError, SimulationError
-from fleck.spice.ngspice import _ERROR as ERROR_LINE
-from fleck.spice.ngspice import DECK_NAME, LOG_NAME, SPICEINIT, run_deck
-from fleck.spice.post import DETECT_PHASES, BenchError, _lines, _one
+from fleck.errors import BenchError, DesignError, FleckError, SimulationError
 from fleck.record import write_atomic
-from fleck.attenuator.render import environment
+from fleck.render import environment
+from fleck.spice.corners import corner_by_name, header, locked_corners
+from fleck.spice.ngspice import DECK_NAME, ERROR_LINE, LOG_NAME, SPICEINIT, run_deck
+from fleck.spice.post import DETECT_PHASES, printed_value
+from fleck.touchstone import text_lines
 
 CORNER          = "tt_27c"
 STEPS_PER_CYCLE = (100, 200)          # coarse, then fine
@@ -147,7 +147,7 @@ def held_deck(path, offset_v=None):
     its relative includes made absolute. With an offset, the hold sits that
     far below the quiescent voltage instead of at it."""
     path = Path(path)
-    lines = _lines(path, "detect bench deck")
+    lines = text_lines(path, "detect bench deck")
     if ".control" not in (line.strip() for line in lines):
         raise BenchError(f"{path}: no .control line")
     if offset_v is not None and sum(line.strip() == HOLD_LINE for line in lines) != 1:
@@ -183,8 +183,8 @@ def held_current(log_text):
     """Rectified current of each step of the held bench, its extrapolations
     from the two coarser and the two finer steps, and the holding current
     without the carrier."""
-    base = _one(log_text, "ihold_base_a")
-    raw = {step: rectified_current(base, *(_one(log_text, f"ihold_{step}_{phase}_a")
+    base = printed_value(log_text, "ihold_base_a")
+    raw = {step: rectified_current(base, *(printed_value(log_text, f"ihold_{step}_{phase}_a")
                                            for phase in DETECT_PHASES))
            for step in DETECT_STEPS}
     return raw, extrapolated(raw["s1"], raw["s2"]), extrapolated(raw["s2"], raw["s3"]), base
@@ -360,7 +360,7 @@ def _timed(runner, text, folder):
 
 
 def _seconds(folder):
-    text = "\n".join(_lines(Path(folder) / SECONDS_NAME, "run time"))
+    text = "\n".join(text_lines(Path(folder) / SECONDS_NAME, "run time"))
     try:
         return float(text)
     except ValueError:
@@ -397,8 +397,8 @@ def run_all(args, circuit, values, kit, bench_mv, resume):
     if not (resume and finished(runs / "ac", text)):
         _timed(run_free, text, runs / "ac")
         ran.append("ac")
-    log = "\n".join(_lines(runs / "ac" / LOG_NAME, "log of the AC run"))
-    figures = {name: _one(log, name) for name in AC_FIGURES}
+    log = "\n".join(text_lines(runs / "ac" / LOG_NAME, "log of the AC run"))
+    figures = {name: printed_value(log, name) for name in AC_FIGURES}
     quiescent = figures["vout_q_v"]
     preset = quiescent - bench_mv * 1e-3
 
@@ -482,9 +482,9 @@ def analyse(runs, run, fit_start_s, bench_log):
     for steps in STEPS_PER_CYCLE:
         checks[("tight", steps)] = tuple(_drift(results[steps][key][:run["check_periods"]])
                                          for key in ("means", "gate"))
-    held = held_current("\n".join(_lines(runs / "held" / LOG_NAME, "log of the held bench")))
-    bench_held = held_current("\n".join(_lines(bench_log, "log of the detect bench")))
-    held_preset = held_current("\n".join(_lines(runs / "held_preset" / LOG_NAME,
+    held = held_current("\n".join(text_lines(runs / "held" / LOG_NAME, "log of the held bench")))
+    bench_held = held_current("\n".join(text_lines(bench_log, "log of the detect bench")))
+    held_preset = held_current("\n".join(text_lines(runs / "held_preset" / LOG_NAME,
                                                 "log of the held bench at the preset")))
     crossing = zero_crossing(held[3] + held[2], held_preset[3] + held_preset[2],
                              quiescent - preset)
@@ -939,26 +939,26 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        bench_mv = _one("\n".join(_lines(args.bench_post, "detect bench post log")), "dv_out_mv")
+        bench_mv = printed_value("\n".join(text_lines(args.bench_post, "detect bench post log")), "dv_out_mv")
         if not bench_mv > 0:
             raise BenchError(f"dv_out_mv = {bench_mv} must be positive")
         circuit, values, kit = bench_circuit(args.record, args.network)
         run = run_all(args, circuit, values, kit, bench_mv, args.resume)
         stamp = Path(args.runs) / COMMAND_NAME
         if run["ran"]:
-            history = _lines(stamp, "commands") if stamp.is_file() else []
+            history = text_lines(stamp, "commands") if stamp.is_file() else []
             write_atomic(stamp, "\n".join(history + [
                 "\t".join([datetime.date.today().isoformat(),
                            shlex.join(["python", "-m", "fleck.detector.long_transient", *argv]),
                            " ".join(run["ran"])])]) + "\n")
-        commands = [line.split("\t") for line in _lines(stamp, "commands")]
+        commands = [line.split("\t") for line in text_lines(stamp, "commands")]
         if not commands or any(len(fields) != 3 for fields in commands):
             raise BenchError(f"{stamp}: garbled, each line must hold a date, a command and decks")
         analysis = analyse(args.runs, run, args.fit_start_us * 1e-6,
                            Path(args.bench_deck).with_name("run.log"))
         two_hold = None
         if args.two_hold_post:
-            two_hold = _one("\n".join(_lines(args.two_hold_post, "detect bench post log")),
+            two_hold = printed_value("\n".join(text_lines(args.two_hold_post, "detect bench post log")),
                             "dv_out_mv")
         info = {"commands": commands, "bench_mv": bench_mv, "two_hold_mv": two_hold,
                 "command": shlex.join(["python", "-m", "fleck.detector.long_transient", *argv]),

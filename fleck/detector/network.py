@@ -11,15 +11,16 @@ from pathlib import Path
 
 import numpy as np
 
-from fleck.spice.corners import corner_by_name, header, locked_corners
-from fleck.design import (_at_least, _check_kit, _kit_name, _kit_width, _name, _positive,
-                          _read_tables, _step_fraction, read_toml)
-from fleck.errors import DesignError, FleckError, SizingError
-from fleck.spice.post import FREQ_TOL_HZ, STATES, BenchError, read_touchstone
-from fleck.record import RULE, _table, write_atomic
+from fleck.design import (at_least_rule, kit_name_rule, kit_width_rule, name_rule, positive_rule,
+                          read_tables, read_toml, require_kit, step_fraction_rule)
+from fleck.errors import BenchError, DesignError, FleckError, SizingError
+from fleck.record import RULE, table_lines, write_atomic
 from fleck.relations import cascade, series_abcd, shunt_abcd
 from fleck.resistors import pick_parallel
+from fleck.spice.corners import corner_by_name, header, locked_corners
+from fleck.spice.post import FREQ_TOL_HZ, STATES
 from fleck.spice.session import CornerSessions
+from fleck.touchstone import read_touchstone
 
 DETECTOR_LIMITS  = Path(__file__).resolve().parents[2] / "signoff" / "envelope_detector.limits.toml"
 REFERENCE_CORNER = "tt_27c"
@@ -183,35 +184,35 @@ def _not_negative(value):
 
 SCHEMA = {
     "design": {
-        "name":                 (str,   _name),
-        "kit":                  (str,   _kit_name),
-        "cell":                 (str,   _name),
+        "name":                 (str,   name_rule),
+        "kit":                  (str,   kit_name_rule),
+        "cell":                 (str,   name_rule),
     },
     "network": {
-        "z0_ohm":               (float, _positive),
-        "frequency_ghz":        (float, _positive),
-        "band_start_ghz":       (float, _positive),
-        "band_stop_ghz":        (float, _positive),
-        "band_step_mhz":        (float, _positive),
-        "return_loss_db":       (float, _positive),
-        "inductor_q":           (float, _positive),
-        "capacitor_q":          (float, _positive),
-        "tolerance":            (float, _step_fraction),
+        "z0_ohm":               (float, positive_rule),
+        "frequency_ghz":        (float, positive_rule),
+        "band_start_ghz":       (float, positive_rule),
+        "band_stop_ghz":        (float, positive_rule),
+        "band_step_mhz":        (float, positive_rule),
+        "return_loss_db":       (float, positive_rule),
+        "inductor_q":           (float, positive_rule),
+        "capacitor_q":          (float, positive_rule),
+        "tolerance":            (float, step_fraction_rule),
         "drive_dbm":            (float, lambda value: value),
     },
     "detector": {
         "input_capacitance_ff": (float, _not_negative),
     },
     "rt": {
-        "width_um":             (float, _kit_width),
-        "count":                (int,   _at_least(1)),
-        "estimate_ohm":         (float, _positive),
+        "width_um":             (float, kit_width_rule),
+        "count":                (int,   at_least_rule(1)),
+        "estimate_ohm":         (float, positive_rule),
     },
     "search": {
-        "start_ohm":            (float, _positive),
-        "stop_ohm":             (float, _positive),
-        "step_ohm":             (float, _positive),
-        "max_passes":           (int,   _at_least(1)),
+        "start_ohm":            (float, positive_rule),
+        "stop_ohm":             (float, positive_rule),
+        "step_ohm":             (float, positive_rule),
+        "max_passes":           (int,   at_least_rule(1)),
     },
 }
 
@@ -224,7 +225,7 @@ def _whole(count, where):
 
 def load_network_design(path, check_kit=True):
     path = Path(path)
-    design = _read_tables(path, read_toml(path, "design file"), SCHEMA)
+    design = read_tables(path, read_toml(path, "design file"), SCHEMA)
     network, search, rt = design["network"], design["search"], design["rt"]
     z0 = network["z0_ohm"]
 
@@ -252,7 +253,7 @@ def load_network_design(path, check_kit=True):
                           f"({search['start_ohm']!r} to {search['stop_ohm']!r} ohm)")
 
     if check_kit:
-        _check_kit(path, design)
+        require_kit(path, design)
     return design
 
 
@@ -669,7 +670,7 @@ def network_record(design, sized, touchstone_root):
 def dumps(record, source):
     lines = [HEADER.format(name=record["design"]["name"], source=source)]
     for table, values in record.items():
-        _table(table, values, lines)
+        table_lines(table, values, lines)
     return "".join(lines)
 
 

@@ -14,11 +14,11 @@ from pathlib import Path
 
 import numpy as np
 
-from fleck.spice.corners import corner_by_name, header, locked_corners
 from fleck.design import read_toml
-from fleck.errors import FleckError
+from fleck.errors import BenchError, FleckError
+from fleck.spice.corners import corner_by_name, header, locked_corners
 from fleck.spice.ngspice import run_deck
-from fleck.spice.post import BenchError, _one, _read_log, detect_figures
+from fleck.spice.post import detect_figures, printed_value, read_log
 
 NFET    = "sky130_fd_pr__nfet_01v8"
 POINTS  = 201          # sweep points across the gate swing
@@ -64,9 +64,9 @@ def read_sweep(path):
 
 
 def second_opinion(log_path, record_path, run_dir, corner_name="tt_27c"):
-    log = _read_log(Path(log_path))
+    log = read_log(Path(log_path))
     _, detail = detect_figures(log)
-    bias, drain, amplitude = _one(log, "vgate_q_v"), detail["vout_q_v"], detail["gate_v"]
+    bias, drain, amplitude = printed_value(log, "vgate_q_v"), detail["vout_q_v"], detail["gate_v"]
     record = read_toml(record_path, "design record")
     device = record["input"]
     corner = corner_by_name(locked_corners(), corner_name)

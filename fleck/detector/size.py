@@ -17,16 +17,17 @@ from types import SimpleNamespace
 import jinja2
 import numpy as np
 
-from fleck.spice.corners import corner_by_name, header, locked_corners
-from fleck.design import (_any, _at_least, _check_kit, _kit_name, _name, _positive, _read_tables,
-                          read_toml)
-from fleck.errors import DesignError, FleckError, SizingError
+from fleck.design import (any_rule, at_least_rule, kit_name_rule, name_rule, positive_rule,
+                          read_tables, read_toml, require_kit)
 from fleck.detector.gmid import density_for_gm_id, gm_id_at, load_gmid_table
-from fleck.spice.ngspice import run_deck
-from fleck.spice.post import CHECK_LIMIT, read_touchstone
+from fleck.errors import DesignError, FleckError, SizingError
 from fleck.record import write_atomic, write_record
 from fleck.relations import cascade, series_abcd, shunt_abcd
-from fleck.attenuator.render import environment
+from fleck.render import environment
+from fleck.spice.corners import corner_by_name, header, locked_corners
+from fleck.spice.ngspice import run_deck
+from fleck.spice.post import CHECK_LIMIT
+from fleck.touchstone import read_touchstone
 
 TYPICAL   = "tt_27c"
 FAST_HOT  = "ff_85c"
@@ -56,24 +57,24 @@ def _below_one(value):
     return value
 
 
-F = (float, _positive)
+F = (float, positive_rule)
 
 SCHEMA = {
-    "design":   {"name": (str, _name), "kit": (str, _kit_name), "cell": (str, _name)},
+    "design":   {"name": (str, name_rule), "kit": (str, kit_name_rule), "cell": (str, name_rule)},
     "bias":     {"ibias_na": F, "vdd_v": F},
-    "input":    {"length_um": (float, _at_least(MIN_DETECTOR_LENGTH_UM)), "gm_id_min": F,
+    "input":    {"length_um": (float, at_least_rule(MIN_DETECTOR_LENGTH_UM)), "gm_id_min": F,
                  "gm_id_margin": F},
-    "mirror":   {"length_um": (float, _at_least(MIN_DETECTOR_LENGTH_UM)), "width_um": F,
-                 "branch_units": (int, _at_least(1))},
+    "mirror":   {"length_um": (float, at_least_rule(MIN_DETECTOR_LENGTH_UM)), "width_um": F,
+                 "branch_units": (int, at_least_rule(1))},
     "offset":   {"limit_mv": F, "sigmas": F, "avt_nfet_mv_um": F, "avt_pfet_mv_um": F},
-    "output":   {"device": (str, _name), "devices": (int, _at_least(1)), "length_step_um": F,
+    "output":   {"device": (str, name_rule), "devices": (int, at_least_rule(1)), "length_step_um": F,
                  "reference_um": F, "conversion_mv": F, "margin": F, "own_capacitance_ff": F,
                  "bandwidth_khz": F},
     "coupling": {"divider_min": (float, _below_one)},
-    "gate":     {"device": (str, _name), "length_um": F},
-    "bench":    {"available_dbm": (float, _any), "frequency_ghz": F, "load_ff": F,
-                 "flat_hz": F, "stop_hz": F, "settle_cycles": (int, _at_least(1)),
-                 "steps_per_cycle": (int, _at_least(50)), "reltol": (float, _below_one),
+    "gate":     {"device": (str, name_rule), "length_um": F},
+    "bench":    {"available_dbm": (float, any_rule), "frequency_ghz": F, "load_ff": F,
+                 "flat_hz": F, "stop_hz": F, "settle_cycles": (int, at_least_rule(1)),
+                 "steps_per_cycle": (int, at_least_rule(50)), "reltol": (float, _below_one),
                  "vntol_v": F, "abstol_a": F, "chgtol_c": F, "noise_start_hz": F,
                  "noise_stop_hz": F},
 }
@@ -82,8 +83,8 @@ SCHEMA = {
 def load_design(path):
     """Mirrors and branches keep L of 0.5 um or more (Section 5.2)."""
     path = Path(path)
-    design = _read_tables(path, read_toml(path, "design input"), SCHEMA)
-    _check_kit(path, design)
+    design = read_tables(path, read_toml(path, "design input"), SCHEMA)
+    require_kit(path, design)
     return design
 
 

@@ -1,5 +1,5 @@
 # ==============================================================================
-# extract.py    Layout and Magic extraction of a sized stage
+# extract.py    Layout and Magic extraction of a rendered cell
 # ==============================================================================
 
 import shutil
@@ -8,7 +8,6 @@ from pathlib import Path
 
 from fleck.design import kit_root
 from fleck.errors import FleckError
-from fleck.attenuator.render import render_stage
 
 MAGIC_HANG_S   = 900
 EXTRACT_HANG_S = 900
@@ -18,7 +17,7 @@ class ExtractionError(FleckError):
     """Magic or the sign-off extraction failed on a sized stage."""
 
 
-def _run(command, cwd, log, hang_s, what):
+def run_tool(command, cwd, log, hang_s, what):
     if shutil.which(command[0]) is None:
         raise ExtractionError(f"{command[0]} is not on PATH, so the {what} cannot run")
     try:
@@ -32,8 +31,9 @@ def _run(command, cwd, log, hang_s, what):
     return result
 
 
-def stage_extractor(config, cell, kit, work):
-    """Function from a design record to the netlist that Magic extracts from its layout."""
+def extractor(config, cell, kit, work, render):
+    """Function from a design record to the netlist that Magic extracts from its layout.
+    render(record, name, schematic, layout script, GDS path) writes the cell's views."""
     magicrc = kit_root(kit) / "libs.tech" / "magic" / f"{kit}.magicrc"
     if not magicrc.is_file():
         raise ExtractionError(f"kit {kit} has no Magic start-up file {magicrc}")
@@ -44,19 +44,19 @@ def stage_extractor(config, cell, kit, work):
             shutil.rmtree(folder)
         cells, layout, gds = folder / "cells", folder / "layout", folder / "gds"
         gds.mkdir(parents=True)
-        render_stage(record, f"the {cell} record of pass {tag}", cells / f"{cell}.spice",
+        render(record, f"the {cell} record of pass {tag}", cells / f"{cell}.spice",
                      layout / f"{cell}.tcl", f"../gds/{cell}.gds")
 
         # Layout
         log = layout / f"{cell}.magic.log"
-        _run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), f"{cell}.tcl"],
+        run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), f"{cell}.tcl"],
              layout, log, MAGIC_HANG_S, "layout script")
         if f"{cell} layout written" not in log.read_text() or not (gds / f"{cell}.gds").is_file():
             raise ExtractionError(f"Magic wrote no layout of {cell} (log {log})")
 
         # Extraction with the project's sign-off settings
         log = folder / "extract.log"
-        result = _run(["signoff", "extract", str(config), cell,
+        result = run_tool(["signoff", "extract", str(config), cell,
                        "-D", f"gds={gds}", "-D", f"cells={cells}",
                        "--out", str(folder / "signoff"), "--to", str(folder / "extracted")],
                       Path.cwd(), log, EXTRACT_HANG_S, "extraction")

@@ -16,9 +16,10 @@ DECK_NAME = "deck.spice"
 LOG_NAME  = "deck.log"
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted", re.IGNORECASE)
+
 _FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*?)\s*$")
 _VALUE  = re.compile(r"(\S+)(?:\s+[A-Za-z_]\w*\s*=\s*\S+)*\Z")
-_ERROR  = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted", re.IGNORECASE)
 
 
 # ------------------------------------------------------------------------------
@@ -97,7 +98,7 @@ def run_deck(deck_text, run_dir, timeout_s=120, expect=(), figures=True):
 
     # Failures
     for line in output.splitlines():
-        if _ERROR.search(line):
+        if ERROR_LINE.search(line):
             raise SimulationError(f"ngspice reported: {line.strip()} (log {log})")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with status {result.returncode} (log {log})")

@@ -11,89 +11,24 @@ from pathlib import Path
 
 import numpy as np
 
-from fleck.errors import FleckError
+from fleck.errors import BenchError, FleckError
+from fleck.touchstone import numbers, read_touchstone, text_lines
 
 STATES      = ("00", "01", "10", "11")
 STEPS_DB    = {"01": 4.0, "10": 4.0, "11": 8.0}
 FREQ_TOL_HZ = 1.0e3
 
 
-class BenchError(FleckError):
-    """A bench output that is missing, garbled or cannot give its figure."""
-
-
 # ------------------------------------------------------------------------------
 # Readers
 # ------------------------------------------------------------------------------
 
-def _numbers(line, count, where):
-    fields = line.split()
-    if len(fields) != count:
-        raise BenchError(f"{where}: {len(fields)} fields where {count} are expected")
-    try:
-        values = [float(field) for field in fields]
-    except ValueError:
-        raise BenchError(f"{where}: a field is not a number") from None
-    if not all(math.isfinite(value) for value in values):
-        raise BenchError(f"{where}: a field is not finite")
-    return values
-
-
-def _lines(path, what):
-    path = Path(path)
-    try:
-        return path.read_text().splitlines()
-    except FileNotFoundError:
-        raise BenchError(f"{path}: {what} not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"{path}: {what} cannot be read ({error})") from None
-
-
-def read_touchstone(path):
-    """Frequencies and S matrices of a two-port Touchstone file in RI format."""
-    option = None
-    rows = []
-    for number, line in enumerate(_lines(path, "Touchstone file"), 1):
-        text = line.split("!", 1)[0].strip()
-        if not text:
-            continue
-        where = f"{path}:{number}"
-        if text.startswith("#"):
-            if option is not None:
-                raise BenchError(f"{where}: a second option line")
-            option = text[1:].upper().split()
-            if option[:3] != ["HZ", "S", "RI"] or len(option) != 5 or option[3] != "R":
-                raise BenchError(f"{where}: option line '{text}' is not '# Hz S RI R <z0>'")
-            try:
-                z0 = float(option[4])
-            except ValueError:
-                raise BenchError(f"{where}: reference impedance '{option[4]}' is not a number") from None
-            continue
-        if option is None:
-            raise BenchError(f"{where}: data before the option line")
-        rows.append(_numbers(text, 9, where))
-    if option is None:
-        raise BenchError(f"{path}: no option line")
-    if not rows:
-        raise BenchError(f"{path}: no data")
-
-    data = np.array(rows)
-    freq = data[:, 0]
-    if np.any(np.diff(freq) <= 0):
-        raise BenchError(f"{path}: frequencies do not rise")
-    pairs = data[:, 1::2] + 1j * data[:, 2::2]
-    # Touchstone order of a two-port: S11 S21 S12 S22
-    s = np.empty((len(freq), 2, 2), dtype=complex)
-    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = pairs.T
-    return freq, s, z0
-
-
 def read_ports(path):
     """Frequencies and complex V(1), V(2), I(VP1), I(VP2) written by wrdata."""
     rows = []
-    for number, line in enumerate(_lines(path, "port data"), 1):
+    for number, line in enumerate(text_lines(path, "port data"), 1):
         if line.strip():
-            rows.append(_numbers(line, 12, f"{path}:{number}"))
+            rows.append(numbers(line, 12, f"{path}:{number}"))
     if not rows:
         raise BenchError(f"{path}: no data")
     data = np.array(rows)
@@ -258,9 +193,9 @@ def supply_figures(log_text):
 def read_waves(path):
     """Time and the two voltages written by wrdata on a uniform grid."""
     rows = []
-    for number, line in enumerate(_lines(path, "transient data"), 1):
+    for number, line in enumerate(text_lines(path, "transient data"), 1):
         if line.strip():
-            rows.append(_numbers(line, 4, f"{path}:{number}"))
+            rows.append(numbers(line, 4, f"{path}:{number}"))
     if len(rows) < 2:
         raise BenchError(f"{path}: too few points")
     data = np.array(rows)
@@ -320,7 +255,7 @@ def compression_bench(folder, frequency, cycles=10, log_name="run.log"):
     expected = [f"compression_{k:02d}.txt" for k in range(len(files))]
     if [f.name for f in files] != expected:
         raise BenchError(f"{folder}: the power points are not numbered 00 to {len(files) - 1:02d}")
-    powers = available_powers("\n".join(_lines(folder / log_name, "bench log")))
+    powers = available_powers("\n".join(text_lines(folder / log_name, "bench log")))
     if sorted(powers) != list(range(len(files))):
         raise BenchError(f"{folder}: the log gives available powers for points "
                          f"{sorted(powers)}, not for the {len(files)} files")
@@ -347,7 +282,7 @@ GATE_LIMIT    = 0.10      # gate correction, against the rectified current
 FAR_LIMIT     = 0.25      # net current at the second hold, against the first
 
 
-def _one(log_text, name):
+def printed_value(log_text, name):
     """A value that a deck printed once as "name = value"."""
     found = [line.split("=", 1)[1].strip() for line in log_text.splitlines()
              if "=" in line and line.split("=", 1)[0].strip() == name]
@@ -366,8 +301,8 @@ def held_current(log_text, hold, run, gm):
     """Net holding current of one hold and run: the mean of the carrier at 0
     and 180 degrees, with the gate's offset below its bias times gm added,
     and that correction."""
-    current = sum(_one(log_text, f"ihold_{hold}_{run}_{phase}_a") for phase in DETECT_PHASES) / 2
-    offset = sum(_one(log_text, f"dgate_{hold}_{run}_{phase}_v") for phase in DETECT_PHASES) / 2
+    current = sum(printed_value(log_text, f"ihold_{hold}_{run}_{phase}_a") for phase in DETECT_PHASES) / 2
+    offset = sum(printed_value(log_text, f"dgate_{hold}_{run}_{phase}_v") for phase in DETECT_PHASES) / 2
     return current + gm * offset, gm * offset
 
 
@@ -400,14 +335,14 @@ def detect_figures(log_text, runs=DETECT_RUNS, limit=CHECK_LIMIT, gate_limit=GAT
     voltage and the second hold. The first run gives the figure, and each
     other run (the step halved, reltol tightened) must stay within the limit
     of it."""
-    rout = _one(log_text, "rout_ohm")
+    rout = printed_value(log_text, "rout_ohm")
     if not rout > 0:
         raise BenchError(f"rout_ohm = {rout} must be positive")
-    offset = _one(log_text, "hold2_offset_v")
+    offset = printed_value(log_text, "hold2_offset_v")
     if not offset > 0:
         raise BenchError(f"hold2_offset_v = {offset} must be positive")
-    base = {hold: _one(log_text, f"hold{hold}_base_a") for hold in (1, 2)}
-    gm = {hold: _one(log_text, f"hold{hold}_gm_s") for hold in (1, 2)}
+    base = {hold: printed_value(log_text, f"hold{hold}_base_a") for hold in (1, 2)}
+    gm = {hold: printed_value(log_text, f"hold{hold}_gm_s") for hold in (1, 2)}
     for hold, value in gm.items():
         if not value > 0:
             raise BenchError(f"hold{hold}_gm_s = {value} must be positive")
@@ -433,13 +368,13 @@ def detect_figures(log_text, runs=DETECT_RUNS, limit=CHECK_LIMIT, gate_limit=GAT
                          f"{100 * limit:g}% ({1e3 * settled[worst]:.5g} mV against "
                          f"{1e3 * settled[runs[0]]:.5g} mV)")
 
-    gate = sum(_one(log_text, f"gate_{phase}_v") for phase in DETECT_PHASES) / 2
+    gate = sum(printed_value(log_text, f"gate_{phase}_v") for phase in DETECT_PHASES) / 2
     first = runs[0]
     figures = {"dv_out_mv": settled[first] * 1e3}
     return figures, {"rectified_a": rectified[first], "settled_v": settled, "change": change,
                      "worst_run": worst, "rout_ohm": rout, "gate_v": gate,
                      "gate_correction_a": corrections[first], "second_a": far[first],
-                     "vout_q_v": _one(log_text, "vout_q_v"),
+                     "vout_q_v": printed_value(log_text, "vout_q_v"),
                      "small_signal_mv": rectified[first] * rout * 1e3}
 
 
@@ -455,7 +390,7 @@ def noise_figures(log_text, available_dbm):
     """Sensitivity from the conversion of the noise bench's first run, which
     the detect bench checks at the same corner, and the integrated noise."""
     figures, detail = detect_figures(log_text, runs=DETECT_RUNS[:1])
-    noise = _one(log_text, "vn_rms_v")
+    noise = printed_value(log_text, "vn_rms_v")
     detail["vn_rms_v"] = noise
     return {"mds_dbm": sensitivity_dbm(available_dbm, figures["dv_out_mv"] * 1e-3, noise),
             "vn_rms_uv": noise * 1e6}, detail
@@ -493,7 +428,7 @@ def main(argv=None):
                 print("the gain does not fall by 1 dB within the sweep: input_p1db_dbm is the top "
                       "of the sweep, a lower bound")
         elif args.bench in ("detect", "noise"):
-            log = _read_log(Path(args.dir) / "run.log")
+            log = read_log(Path(args.dir) / "run.log")
             if args.bench == "detect":
                 figures, detail = detect_figures(log)
             else:
@@ -510,7 +445,7 @@ def main(argv=None):
                 print(f"largest move of the figure: {100 * detail['change']:.3f}% in run "
                       f"{detail['worst_run']}")
         else:
-            figures, _ = supply_figures(_read_log(Path(args.dir) / "run.log"))
+            figures, _ = supply_figures(read_log(Path(args.dir) / "run.log"))
     except FleckError as error:
         print(f"fleck.spice.post: error: {error}", file=sys.stderr)
         return 1
@@ -519,8 +454,8 @@ def main(argv=None):
     return 0
 
 
-def _read_log(path):
-    return "\n".join(_lines(path, "bench log"))
+def read_log(path):
+    return "\n".join(text_lines(path, "bench log"))
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from fleck.errors import SimulationError
-from fleck.spice.ngspice import _ERROR, DECK_NAME, LOG_NAME, SPICEINIT, parse_figures
+from fleck.spice.ngspice import DECK_NAME, ERROR_LINE, LOG_NAME, SPICEINIT, parse_figures
 
 SENTINEL   = "fleck_done"
 HANG_S     = 600
@@ -87,7 +87,7 @@ class Session:
 
         text = "".join(output)
         for line in output:
-            if _ERROR.search(line) or "no such vector" in line or "unknown command" in line.lower():
+            if ERROR_LINE.search(line) or "no such vector" in line or "unknown command" in line.lower():
                 self._fail(f"ngspice reported: {line.strip()}")
         figures = parse_figures(text, self.run_dir / LOG_NAME)
         missing = [name for name in expect if name not in figures]

@@ -15,21 +15,20 @@ from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
 
-from fleck.spice.corners import locked_corners
+from fleck.attenuator.loop import (REFERENCE, STATES, corner_figures, expected_figures, loop_deck,
+                                   measure_commands, parameterise, s_parameters, sparameter_echoes,
+                                   worst_corner)
+from fleck.attenuator.render import schematic_text, stage_extractor
+from fleck.attenuator.size import (SWITCH_DEVICE, check_lengths, closed_form, series_fingers,
+                                   size_pi_stage, stage_record)
+from fleck.attenuator.switch_table import load_switch_table, ron_per_um
 from fleck.design import load_design
 from fleck.errors import FleckError
-from fleck.spice.extract import stage_extractor
-from fleck.attenuator.loop import (REFERENCE, STATES, corner_figures, expected_figures, loop_deck,
-                        measure_commands, parameterise, s_parameters, sparameter_echoes,
-                        worst_corner)
-from fleck.spice.ngspice import LOG_NAME, run_deck
 from fleck.record import write_atomic
-from fleck.attenuator.render import schematic_text
 from fleck.resistors import exact_length, pick_series_arm, pick_shunt_arm
+from fleck.spice.corners import locked_corners
+from fleck.spice.ngspice import LOG_NAME, run_deck
 from fleck.spice.session import Session
-from fleck.attenuator.size import (SWITCH_DEVICE, check_lengths, closed_form, series_fingers, stage_record,
-                          size_pi_stage)
-from fleck.attenuator.switch_table import load_switch_table, ron_per_um
 
 SERIES_WIDTHS_UM = (120.0, 160.0, 200.0)
 SHUNT_WIDTHS_UM  = (50.0, 60.0, 70.0)

@@ -14,11 +14,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from fleck.spice.corners import LIMITS, corner_by_name, header, locked_corners
 from fleck.design import load_block, read_toml
-from fleck.errors import DesignError, FleckError, SimulationError
+from fleck.errors import BenchError, DesignError, FleckError, SimulationError
+from fleck.spice.corners import LIMITS, corner_by_name, header, locked_corners
 from fleck.spice.ngspice import LOG_NAME, run_deck
-from fleck.spice.post import BenchError, sparam_bench, supply_figures
+from fleck.spice.post import sparam_bench, supply_figures
 
 CELL        = "step_attenuator"
 CONFIG      = "signoff/step_attenuator.toml"

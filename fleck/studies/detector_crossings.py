@@ -14,13 +14,13 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from fleck.spice.corners import corner_by_name, locked_corners
-from fleck.studies.crossings import crossing_corners, crossing_deck, read_bench
 from fleck.design import read_toml
 from fleck.detector.size import load_design
-from fleck.errors import DesignError, FleckError, SimulationError
+from fleck.errors import BenchError, DesignError, FleckError, SimulationError
+from fleck.spice.corners import corner_by_name, locked_corners
 from fleck.spice.ngspice import LOG_NAME, run_deck
-from fleck.spice.post import CHECK_LIMIT, FAR_LIMIT, BenchError, _one, detect_figures
+from fleck.spice.post import CHECK_LIMIT, FAR_LIMIT, detect_figures, printed_value
+from fleck.studies.crossings import crossing_corners, crossing_deck, read_bench
 
 ROOT        = Path(__file__).resolve().parents[2]
 CELL        = "envelope_detector"
@@ -99,7 +99,7 @@ def run_bench(deck_text, folder, timeout_s=TIMEOUT_S):
 
 def bias_figures(log_text):
     """Supply current, level of OUT and offset as the bias bench prints them."""
-    return {name: _one(log_text, name) for name in FIGURES["bias"]}
+    return {name: printed_value(log_text, name) for name in FIGURES["bias"]}
 
 
 def conversion_figures(log_text):

@@ -16,8 +16,9 @@ from matplotlib.figure import Figure
 
 from fleck.design import read_toml, spec_entries
 from fleck.errors import DesignError, FleckError
-from fleck.spice.post import STATES, STEPS_DB, db, read_touchstone
 from fleck.record import write_atomic
+from fleck.spice.post import STATES, STEPS_DB, db
+from fleck.touchstone import read_touchstone
 
 TABLE_HEADER  = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]

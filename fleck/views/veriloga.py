@@ -12,16 +12,18 @@ from pathlib import Path
 
 import jinja2
 
-from fleck.attenuator.capacitance import RF_NODES, leg_elements, netlist_text, read_netlist, shunt_capacitance
-from fleck.spice.corners import corner_by_name, header, locked_corners
+from fleck.attenuator.capacitance import (RF_NODES, leg_elements, netlist_text, read_netlist,
+                                          shunt_capacitance)
+from fleck.attenuator.switch_table import coff_per_um, load_switch_table, ron_per_um
 from fleck.design import load_block, read_toml
-from fleck.errors import DesignError, FleckError, SimulationError
-from fleck.spice.ngspice import LOG_NAME, parse_figures, run_deck
-from fleck.spice.post import STATES, BenchError, read_touchstone, sparam_figures
+from fleck.errors import BenchError, DesignError, FleckError, SimulationError
 from fleck.record import RULE, load_record, write_atomic
 from fleck.relations import parallel
-from fleck.attenuator.render import environment
-from fleck.attenuator.switch_table import coff_per_um, load_switch_table, ron_per_um
+from fleck.render import environment
+from fleck.spice.corners import corner_by_name, header, locked_corners
+from fleck.spice.ngspice import LOG_NAME, parse_figures, run_deck
+from fleck.spice.post import STATES, sparam_figures
+from fleck.touchstone import read_touchstone
 
 ROOT         = Path(__file__).resolve().parents[2]
 DESIGN       = ROOT / "designs" / "step_attenuator.toml"

@@ -1,0 +1,2 @@
+# Test input of tests/test_packages.py: case allowed
+from fleck.spice.post import _one

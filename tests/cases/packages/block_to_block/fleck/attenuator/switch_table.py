@@ -1,0 +1,3 @@
+# Test input of tests/test_packages.py: case block_to_block
+def csv_rows(text):
+    return text

@@ -1,0 +1,3 @@
+# Test input of tests/test_packages.py: case garbled
+def read(path:
+    return path

@@ -1,0 +1,3 @@
+# Test input of tests/test_packages.py: case private_of_top
+def _positive(value):
+    return value

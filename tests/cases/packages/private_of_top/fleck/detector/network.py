@@ -1,0 +1,2 @@
+# Test input of tests/test_packages.py: case private_of_top
+from fleck.design import _positive

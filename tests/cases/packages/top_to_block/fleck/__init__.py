@@ -1,0 +1,1 @@
+# Test input of tests/test_packages.py: case top_to_block

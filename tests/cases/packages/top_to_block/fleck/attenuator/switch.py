@@ -1,0 +1,3 @@
+# Test input of tests/test_packages.py: case top_to_block
+def diffusion(width):
+    return width

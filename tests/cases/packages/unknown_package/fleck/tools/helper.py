@@ -1,0 +1,2 @@
+# Test input of tests/test_packages.py: case unknown_package
+from fleck import design
