@@ -17,7 +17,8 @@ by gm/ID from a 10 nA bias.
 
 Design review of the first release plan records the faults of this plan in three rounds. The table below
 holds the eleven of the first round, Section 4 the three cases that opened the second, and Section 5 the
-third round with the review of the later change of the pi stage. Each fault is
+third round with the review of the later change of the pi stage. Sections 6 to 10 hold the later rounds
+and reviews, the last of them the finding on the division of the package. Each fault is
 shown with a worked case from small ngspice runs on the combined SKY130 library or from lumped ABCD models.
 The plan was changed for each finding, and no limit of the specification was revised.
 
@@ -476,8 +477,8 @@ row gates nothing, so this miss is written here and not on the pending list.
 
 The fourth round of Design review of the first release plan planned the fine stage, the reflective load and
 the attenuator of 0 to 11 dB, and budgeted CI for all five blocks. Two of its findings bear on the plan as a
-whole and are listed below. Findings 26 and 27 belong to the fine stage and to the package, and are taken up
-with those parts.
+whole and are listed below. Finding 26 belongs to the fine stage and is taken up with it. Finding 27 belongs
+to the package and is listed in Section 10.
 
 .. list-table::
    :header-rows: 1
@@ -573,3 +574,36 @@ first, and linear to 0.3% over 3 mV) and the limits right. Four faults were repo
    0.1% of its settled value after 8 periods, which holds for the network alone. It now says so.
 
 This is covered by the checks of every detect run, by tests/test_detect.py and by the conversion rows.
+
+10 Fifth round: finding 27
+==========================
+
+The package was divided by block (Fleck architecture, Section 8). The plan's first rule let a block package
+import only from itself and from fleck/spice/, which the blocks cannot keep, and the finding below records
+the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 26 24 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix adopted in the plan
+     - Covered by
+   * - 27 The package rule forbade the imports that blocks share
+     - Low
+     - The detector's input network uses the two-port relations and the resistor picker of the attenuator,
+       the gm/ID tables use the writer and reader of the switch table, and the reflective load will need
+       both. Under the first rule each block would keep its own copy. Before the division four modules also
+       imported private names of others (the extraction's run helper, ngspice's error pattern, and two log
+       readers of the post script), and the detector's sizing imported the private value rules of the
+       design reader.
+     - The two-port relations, resistor picking, the device tables, the Touchstone reader, the template
+       environment and the design and record readers stay in fleck/ itself. A block package imports from
+       itself, from fleck/ and from fleck/spice/, fleck/views/ and fleck/studies/ may import every block
+       package, and what two packages share is a public name of the lower one.
+     - Covered by tests/test_packages.py, which reads the imports of every module of fleck/ from its syntax
+       tree and fails on an import of a private name across packages, by a name, an alias, a relative import
+       or an attribute of an imported module, and on an import that the rule above does not allow. Its
+       cases in tests/cases/packages/ plant each of these once.

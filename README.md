@@ -119,7 +119,7 @@ The folders are listed below.
 
 | Folder     | Contents |
 |------------|----------|
-| fleck/     | The Python package: relations, characterisation, sizing, writers |
+| fleck/     | The Python package, divided by block as the second table shows |
 | templates/ | Jinja2 templates of netlists, benches and Magic Tcl |
 | designs/   | Design inputs, the design records that Fleck writes, and the switch tables (designs/tables/) |
 | cells/     | Schematic netlists of each cell, rendered by Fleck |
@@ -128,5 +128,19 @@ The folders are listed below.
 | views/     | The hand-over views of the block: xschem symbol and testbench, LEF abstract and Verilog-A model |
 | doc/       | The design review table and short reports |
 | tests/     | pytest cases, with the project's own inputs in cases/, files copied or cut from sign-off runs in fixtures/ and the patches of the planted faults in faults/ |
+
+The package is divided by block, so that a block's sizing is found in one folder and the simulation plumbing in another. Its packages are listed below.
+
+| Package           | Contents |
+|-------------------|----------|
+| fleck/            | Design inputs (design.py), records (record.py), the template environment (render.py), errors, the command line (`fleck size`, `fleck render` and the block's renderers), and what several blocks share: the two-port relations (relations.py), resistor picking (resistors.py), the device tables (tables.py) and the Touchstone reader (touchstone.py) |
+| fleck/spice/      | ngspice runs and kept sessions, corner headers, the layout and extraction run of a rendered cell, and the bench post scripts (`python3 -m fleck.spice.post`) |
+| fleck/attenuator/ | Matched-pi relations, switch model and tables, sizing and absorption loop, the stage's and block's views, capacitance breakdown and stage report |
+| fleck/detector/   | gm/ID tables, input network, detector sizing, the quasi-static second opinion and the long transient |
+| fleck/views/      | xschem symbol, Verilog-A model and datasheet writers |
+| fleck/studies/    | Crossings, mismatch statistics and the loop benchmark |
+| fleck/checks/     | The guard ring check of the project's own |
+
+A block package imports from itself, from fleck/ and from fleck/spice/. fleck/views/ and fleck/studies/ may import every block package, and no module imports a private name of another package. tests/test_packages.py holds the imports to these rules.
 
 No layout, waveform or extraction output is committed. The tests that need them make them once per pytest session. The capacitance tests read the GDS and the extracted netlist of the stage, which a session fixture asks of make as `make build/gds/pi_stage.gds build/extracted/pi_stage.spice`. After `make build` make has nothing to do, and in a clean tree it sizes and draws the stage first. The tests of the sparam post script and of the Verilog-A comparison read one run of the sparam bench, rendered from templates/sparam.sp.j2 with 60 points from 50 MHz to 3 GHz, on the stand-in cell of tests/cases/sparam/. That cell holds two switched pi sections of ideal switches, resistors and capacitors, so its run needs no kit models, and the tests derive its S-parameters from its element values.
