@@ -1,16 +1,18 @@
 # ==============================================================================
-# test_long_transient.py    Arithmetic of the free-running detect transient
+# test_long_transient.py    Arithmetic and report of the free-running transient
 # ==============================================================================
+
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from fleck.detector.long_transient import (EDGE_SLACK, HOLD_LINE, MIN_OFFSET_V, MIN_POINTS,
-                                           PRESET_V, SECONDS_NAME, TIGHT, carrier_control, deck,
-                                           exponential_response, extrapolated, finished, fit_drift,
-                                           halving_change, held_current, held_deck, period_means,
-                                           read_waveform, step_response, whole_periods,
-                                           zero_crossing)
+from fleck.detector.long_transient import (EDGE_SLACK, FIT_START_S, HOLD_LINE, MIN_OFFSET_V,
+                                           MIN_POINTS, PRESET_V, SECONDS_NAME, TIGHT, analyse,
+                                           carrier_control, deck, exponential_response,
+                                           extrapolated, finished, fit_drift, halving_change,
+                                           held_current, held_deck, period_means, read_waveform,
+                                           report, step_response, whole_periods, zero_crossing)
 from fleck.errors import BenchError
 
 PERIOD = 1 / 2.45e9
@@ -331,3 +333,117 @@ def test_finished_run_is_reused_only_with_the_same_deck(tmp_path):
     assert finished(folder, "* deck\n")
     with pytest.raises(BenchError, match="another deck"):
         finished(folder, "* changed deck\n")
+
+
+# ------------------------------------------------------------------------------
+# Report from fixed runs
+# ------------------------------------------------------------------------------
+# Synthetic run folders, each read by analyse and written out by report. The
+# expected pages in tests/cases/long_transient come from the generator there.
+
+REPORT_CASES = Path(__file__).parent / "cases" / "long_transient"
+QUIESCENT_V  = 0.817756
+BENCH_MV     = 9.230
+COMMAND      = ("python -m fleck.detector.long_transient --bench-post "
+                "build/det_detect/spec/detect/tt_27c/post.log --quasistatic-pa 365.3")
+DECKS_RUN    = ("ac carrier_200 carrier_100 release check_default_100 check_default_200 "
+                "check_reltol_1e-4_100")
+AC_VALUES    = {"vout_q_v": QUIESCENT_V, "rout_flat_ohm": 25.535e6, "cout_flat_f": 238.5e-15,
+                "cout_high_f": 106.9e-15, "ihold_preset_a": 359.02e-12, "vnb_q_v": 0.551229,
+                "vnb_preset_v": 0.550000, "id_input_a": 11.61e-9, "gm_input_s": 0.307e-6}
+RUN_SECONDS  = {"ac": 1.2, "release": 49.7, "carrier_100": 827.3, "carrier_200": 1585.0,
+                "check_default_100": 35.1, "check_default_200": 70.6,
+                "check_reltol_1e-4_100": 42.8, "held": 219.4, "held_preset": 223.0}
+
+# Rectified current of each held step in pA, and the holding current without
+# the carrier
+HELD_RUNS = {"held":        ((352.15, 357.45, 360.38), 0.11),
+             "held_preset": ((341.36, 346.70, 349.36), -359.02),
+             "bench":       ((929.89, 645.86, 503.65), 0.11)}
+
+# period, periods, release end, slow pole of s(t), bench window, second hold
+REPORT_RUNS = {"two_holds": (10e-9, 80, 40e-6, 8e-6, (8, 10), 9.104),
+               "one_hold":  (5e-9, 90, 39.9e-6, 12e-6, (12, 20), None)}
+
+
+def response(times, slow_s):
+    fast = 0.15 * np.exp(-times / 0.8e-6)
+    slow = 0.85 * np.exp(-times / slow_s)
+    return 1 - fast - slow, fast / 0.8e-6 + slow / slow_s
+
+
+def write_held(path, name):
+    rectified, base = HELD_RUNS[name]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(held_log(base * 1e-12, tuple((current + base + 35.0, current + base - 35.0)
+                                                 for current in rectified)) + "\n")
+
+
+def write_carrier(folder, period, periods, samples, out, gate, bias):
+    folder.mkdir(parents=True)
+    times = period / samples * np.arange(periods * samples + 1)
+    ripple = np.sin(2 * np.pi * times / period)
+    write_columns(folder / "carrier.txt", times, out(times) + 1e-6 * ripple, times,
+                  gate(times) + 2e-3 * ripple, times, bias(times))
+
+
+def write_runs(folder, case):
+    """Run folders of one case, and the run and command line facts that go
+    with them."""
+    period, periods, release_end, slow_s, window, two_hold = REPORT_RUNS[case]
+    preset = QUIESCENT_V - BENCH_MV * 1e-3
+
+    # Release without the carrier
+    times = np.linspace(0, release_end, 4001)
+    (folder / "release").mkdir(parents=True)
+    write_columns(folder / "release" / "release.txt", times,
+                  preset + BENCH_MV * 1e-3 * response(times, slow_s)[0])
+
+    # Carrier runs, b falling and the gate's offset shrinking with the step
+    for steps, settled in ((100, 0.1281e-3), (200, 0.1014e-3)):
+        def out(t, settled=settled):
+            value, slope = response(t, slow_s)
+            return preset + settled * value + 20e-12 * slope + 0.3e-6 * np.sin(t / 37e-9)
+
+        def bias(t):
+            return 0.551229 + 0.66e-6 * (1 - np.exp(-t / 0.2e-6))
+
+        def gate(t, steps=steps):
+            return bias(t) - 0.13e-6 * (1 + 20 / steps) - 25e-6 * np.exp(-t / 60e-9)
+
+        write_carrier(folder / f"carrier_{steps}", period, periods, steps // 5, out, gate, bias)
+
+    # Tolerance checks, drifting linearly
+    for name, rate in (("default_100", -0.56e-3), ("default_200", -0.40e-3),
+                       ("reltol_1e-4_100", -0.0074e-3)):
+        write_carrier(folder / f"check_{name}", period, 30, 20,
+                      lambda t, rate=rate: preset + rate * t / (19 * period),
+                      lambda t, rate=rate: 0.551229 - 0.6 * rate * t / (19 * period),
+                      lambda t: 0.551229 + 0 * t)
+
+    # Held bench
+    for name in ("held", "held_preset"):
+        write_held(folder / name / "deck.log", name)
+    write_held(folder / "bench" / "run.log", "bench")
+
+    run = {"figures": dict(AC_VALUES), "quiescent_v": QUIESCENT_V, "preset_v": preset,
+           "period_s": period, "periods": periods, "check_periods": 30,
+           "seconds": dict(RUN_SECONDS), "amplitude_v": 6.3245553e-3,
+           "ran": ["ac"] if two_hold is None else [], "bench_window": window}
+    commands = [["2026-12-21", COMMAND, DECKS_RUN],
+                ["2026-12-21", f"{COMMAND} --resume", "ac held held_preset"]]
+    info = {"commands": commands, "bench_mv": BENCH_MV, "two_hold_mv": two_hold,
+            "command": f"{COMMAND} --resume", "ran": run["ran"], "quasistatic_pa": 365.3}
+    return info, run, folder / "bench" / "run.log"
+
+
+def written_report(folder, case):
+    info, run, bench_log = write_runs(folder, case)
+    return report(info, run, analyse(folder, run, FIT_START_S, bench_log))
+
+
+@pytest.mark.parametrize("case", sorted(REPORT_RUNS))
+def test_report_of_fixed_runs_is_unchanged(tmp_path, case):
+    header, expected = (REPORT_CASES / f"{case}.md").read_text().split("\n", 1)
+    assert header.startswith("<!-- Generated by tests/cases/long_transient/generate.py")
+    assert written_report(tmp_path, case) == expected
