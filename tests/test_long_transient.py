@@ -9,10 +9,11 @@ import pytest
 
 from fleck.detector.long_transient import (EDGE_SLACK, FIT_START_S, HOLD_LINE, MIN_OFFSET_V,
                                            MIN_POINTS, PRESET_V, SECONDS_NAME, TIGHT, analyse,
-                                           carrier_control, deck, exponential_response,
-                                           extrapolated, finished, fit_drift, halving_change,
-                                           held_current, held_deck, period_means, read_waveform,
-                                           report, step_response, whole_periods, zero_crossing)
+                                           carrier_control, command_history, deck,
+                                           exponential_response, extrapolated, finished,
+                                           fit_drift, gate_offsets, halving_change, held_current,
+                                           held_deck, period_means, read_waveform, report,
+                                           step_response, whole_periods, zero_crossing)
 from fleck.errors import BenchError
 
 PERIOD = 1 / 2.45e9
@@ -333,6 +334,54 @@ def test_finished_run_is_reused_only_with_the_same_deck(tmp_path):
     assert finished(folder, "* deck\n")
     with pytest.raises(BenchError, match="another deck"):
         finished(folder, "* changed deck\n")
+
+
+def test_command_history_grows_only_when_a_deck_ran(tmp_path):
+    stamp = tmp_path / "commands.txt"
+    first = command_history(stamp, "python -m fleck.detector.long_transient", ["ac", "release"])
+    assert [fields[1:] for fields in first] == [["python -m fleck.detector.long_transient",
+                                                 "ac release"]]
+    assert command_history(stamp, "python -m fleck.detector.long_transient --resume", []) == first
+    assert len(command_history(stamp, "the same again", ["held"])) == 2
+
+
+def test_missing_or_garbled_command_history_fails(tmp_path):
+    with pytest.raises(BenchError, match="commands not found"):
+        command_history(tmp_path / "absent.txt", "command", [])
+    stamp = tmp_path / "commands.txt"
+    stamp.write_text("2026-12-21\tcommand without its decks\n")
+    with pytest.raises(BenchError, match="garbled"):
+        command_history(stamp, "command", [])
+    stamp.write_text("")
+    with pytest.raises(BenchError, match="garbled"):
+        command_history(stamp, "command", [])
+
+
+# ------------------------------------------------------------------------------
+# Gate in the held bench's window
+# ------------------------------------------------------------------------------
+
+def gate_runs(fine_gate):
+    bias = np.full(len(fine_gate), 0.55)
+    return {100: {"gate": bias - 3e-6, "bias": bias},
+            200: {"gate": bias + np.asarray(fine_gate), "bias": bias}}
+
+
+def test_gate_offset_over_a_window_ending_at_the_last_period():
+    offsets, gate_return = gate_offsets({"bench_window": (2, 4)},
+                                        gate_runs([-9e-6, -2e-6, -1e-6, -3e-6]))
+    assert offsets[100] == pytest.approx(-3e-6)
+    assert offsets[200] == pytest.approx(-2e-6)
+    assert gate_return == 4
+    with pytest.raises(BenchError, match="short of the bench's window to period 5"):
+        gate_offsets({"bench_window": (2, 5)}, gate_runs([-9e-6, -2e-6, -1e-6, -3e-6]))
+
+
+@pytest.mark.parametrize("fine_gate, expected", [
+    ([-9e-6, -1.01e-6, -0.99e-6, 0.0], 2), ([-9e-6, 0.0, -0.99e-6, 1.01e-6], 4),
+    ([0.5e-6, -0.5e-6, 0.0, 0.0], 0)])
+def test_gate_returns_after_its_last_period_away_from_nb(fine_gate, expected):
+    assert gate_offsets({"bench_window": (0, 4)}, gate_runs(fine_gate))[1] == expected
 
 
 # ------------------------------------------------------------------------------

@@ -440,56 +440,52 @@ def _drift(means):
     return means[-1] - means[CHECK_FROM]
 
 
-def analyse(runs, run, fit_start_s, bench_log):
-    runs = Path(runs)
+def _log_text(path, what):
+    return "\n".join(text_lines(path, what))
+
+
+def carrier_fit(runs, run, steps, measured, tau, fit_start_s):
+    """Period means of one carrier run and the fits of the drift of OUT."""
     period, quiescent, preset = run["period_s"], run["quiescent_v"], run["preset_v"]
-    figures = run["figures"]
-    tau = figures["rout_flat_ohm"] * figures["cout_flat_f"]
+    times, (out, gate, bias) = read_waveform(runs / f"carrier_{steps}" / "carrier.txt", 3)
+    if not abs(out[0] - preset) <= PRESET_V:
+        raise BenchError(f"carrier run at a {steps}th of a period starts at {out[0]:.7f} V, "
+                         f"not at the preset {preset:.7f} V")
+    means = period_means(times, out, period, run["periods"])
+    gate_means = period_means(times, gate, period, run["periods"])
+    bias_means = period_means(times, bias, period, run["periods"])
+    centres = period * (np.arange(run["periods"]) + 0.5)
+    fits = {"release": fit_drift(centres, means - preset, measured, fit_start_s),
+            "exponential": fit_drift(centres, means - preset,
+                                     exponential_response(centres, tau), fit_start_s)}
+    windows = {start: quiescent - preset - fit_drift(centres, means - preset, measured,
+                                                      start)[0]
+               for start in WINDOW_STARTS_S if start < centres[-1]}
+    return {"means": means, "gate": gate_means,
+            "bias": bias_means, "bias_start_v": bias[0], "centres": centres,
+            "fits": fits, "windows": windows,
+            "change_v": {name: quiescent - preset - fit[0] for name, fit in fits.items()}}
 
-    times, (out,) = read_waveform(runs / "release" / "release.txt", 1)
-    measured = step_response(times, out, quiescent, preset)
 
-    results = {}
-    for steps in STEPS_PER_CYCLE:
-        times, (out, gate, bias) = read_waveform(runs / f"carrier_{steps}" / "carrier.txt", 3)
-        if not abs(out[0] - preset) <= PRESET_V:
-            raise BenchError(f"carrier run at a {steps}th of a period starts at {out[0]:.7f} V, "
-                             f"not at the preset {preset:.7f} V")
-        means = period_means(times, out, period, run["periods"])
-        gate_means = period_means(times, gate, period, run["periods"])
-        bias_means = period_means(times, bias, period, run["periods"])
-        centres = period * (np.arange(run["periods"]) + 0.5)
-        fits = {"release": fit_drift(centres, means - preset, measured, fit_start_s),
-                "exponential": fit_drift(centres, means - preset,
-                                         exponential_response(centres, tau), fit_start_s)}
-        windows = {start: quiescent - preset - fit_drift(centres, means - preset, measured,
-                                                          start)[0]
-                   for start in WINDOW_STARTS_S if start < centres[-1]}
-        results[steps] = {"means": means, "gate": gate_means,
-                          "bias": bias_means, "bias_start_v": bias[0], "centres": centres,
-                          "fits": fits, "windows": windows,
-                          "change_v": {name: quiescent - preset - fit[0]
-                                       for name, fit in fits.items()}}
-
-    coarse, fine = (results[steps]["change_v"]["release"] for steps in STEPS_PER_CYCLE)
-    change = halving_change(coarse, fine)
+def tolerance_drifts(runs, run, results):
+    """Drift of OUT and of the gate in each tolerance check and, as the
+    tightest set, over the same periods of the long runs."""
     checks = {}
     for name, steps in CHECKS:
         times, (out, gate, _) = read_waveform(runs / f"check_{name}_{steps}" / "carrier.txt", 3)
-        checks[(name, steps)] = tuple(_drift(period_means(times, wave, period,
+        checks[(name, steps)] = tuple(_drift(period_means(times, wave, run["period_s"],
                                                           run["check_periods"]))
                                       for wave in (out, gate))
     for steps in STEPS_PER_CYCLE:
         checks[("tight", steps)] = tuple(_drift(results[steps][key][:run["check_periods"]])
                                          for key in ("means", "gate"))
-    held = held_current("\n".join(text_lines(runs / "held" / LOG_NAME, "log of the held bench")))
-    bench_held = held_current("\n".join(text_lines(bench_log, "log of the detect bench")))
-    held_preset = held_current("\n".join(text_lines(runs / "held_preset" / LOG_NAME,
-                                                "log of the held bench at the preset")))
-    crossing = zero_crossing(held[3] + held[2], held_preset[3] + held_preset[2],
-                             quiescent - preset)
+    return checks
 
-    # Gate below its bias in the periods that the held bench averages
+
+def gate_offsets(run, results):
+    """Mean of the gate less NB over the periods that the held bench
+    averages, in each run, and the period from which the finer run stays
+    within GATE_RETURN_V of NB."""
     first, last = run["bench_window"]
     fine_run = results[max(STEPS_PER_CYCLE)]
     if not last <= len(fine_run["gate"]):
@@ -498,9 +494,37 @@ def analyse(runs, run, fit_start_s, bench_log):
     offsets = {steps: float(np.mean(results[steps]["gate"][first:last]
                                     - results[steps]["bias"][first:last]))
                for steps in STEPS_PER_CYCLE}
-    gate_offset = offsets[max(STEPS_PER_CYCLE)]
     away = np.abs(fine_run["gate"] - fine_run["bias"]) > GATE_RETURN_V
     gate_return = int(len(away) - np.argmax(away[::-1])) if away.any() else 0
+    return offsets, gate_return
+
+
+def analyse(runs, run, fit_start_s, bench_log):
+    runs = Path(runs)
+    quiescent, preset = run["quiescent_v"], run["preset_v"]
+    figures = run["figures"]
+    tau = figures["rout_flat_ohm"] * figures["cout_flat_f"]
+
+    # Fits of the carrier runs
+    times, (out,) = read_waveform(runs / "release" / "release.txt", 1)
+    measured = step_response(times, out, quiescent, preset)
+    results = {steps: carrier_fit(runs, run, steps, measured, tau, fit_start_s)
+               for steps in STEPS_PER_CYCLE}
+    coarse, fine = (results[steps]["change_v"]["release"] for steps in STEPS_PER_CYCLE)
+    change = halving_change(coarse, fine)
+    checks = tolerance_drifts(runs, run, results)
+
+    # Held bench at both holds
+    held = held_current(_log_text(runs / "held" / LOG_NAME, "log of the held bench"))
+    bench_held = held_current(_log_text(bench_log, "log of the detect bench"))
+    held_preset = held_current(_log_text(runs / "held_preset" / LOG_NAME,
+                                         "log of the held bench at the preset"))
+    crossing = zero_crossing(held[3] + held[2], held_preset[3] + held_preset[2],
+                             quiescent - preset)
+
+    # Gate below its bias in the periods that the held bench averages
+    offsets, gate_return = gate_offsets(run, results)
+    gate_offset = offsets[max(STEPS_PER_CYCLE)]
     shortfall = -figures["gm_input_s"] * gate_offset
     settled_gate = zero_crossing(held[3] + held[2] + shortfall,
                                  held_preset[3] + held_preset[2] + shortfall, quiescent - preset)
@@ -521,47 +545,48 @@ def _mv(volts, digits=3):
     return f"{volts * 1e3:.{digits}f}"
 
 
-def report(info, run, analysis):
-    figures, seconds = run["figures"], run["seconds"]
-    rout, cflat, chigh = figures["rout_flat_ohm"], figures["cout_flat_f"], figures["cout_high_f"]
-    quiescent, preset, period = run["quiescent_v"], run["preset_v"], run["period_s"]
-    times, response, slope = analysis["response"]
+class Page:
+    """Inputs of the report and the figures that more than one of its
+    sections quotes."""
+
+    def __init__(self, info, run, analysis):
+        self.info, self.run, self.analysis = info, run, analysis
+        self.figures, self.seconds = run["figures"], run["seconds"]
+        self.rout = self.figures["rout_flat_ohm"]
+        self.period = run["period_s"]
+        self.times, self.response, self.slope = analysis["response"]
+        self.results = analysis["results"]
+        self.coarse_result, self.fine_result = (self.results[steps]
+                                                for steps in STEPS_PER_CYCLE)
+        self.linear = analysis["linear_v"]
+        self.bench = info["bench_mv"] * 1e-3
+        self.offset = run["quiescent_v"] - run["preset_v"]
+        self.chord = self.offset / self.figures["ihold_preset_a"]
+        _, _, self.held_fine, _ = analysis["held"]
+        _, _, self.preset_fine, self.preset_base = analysis["held_preset"]
+        self.quasistatic = info["quasistatic_pa"] * 1e-12
+
+    def at(self, t_s):
+        return float(np.interp(t_s, self.times, self.response))
+
+    def against(self, volts):
+        return f"{100 * (volts / self.linear - 1):+.2f}%"
+
+    def windows(self):
+        """Fit window starts that both runs hold, with the settled change of each."""
+        coarser, finer = self.coarse_result["windows"], self.fine_result["windows"]
+        return [(start, coarser[start], finer[start]) for start in WINDOW_STARTS_S
+                if start in coarser and start in finer]
+
+
+# Section 1
+def run_design(page):
+    info, run, seconds, times, response = (page.info, page.run, page.seconds, page.times,
+                                           page.response)
     coarse_steps, fine_steps = STEPS_PER_CYCLE
-    results = analysis["results"]
-    linear, fine = analysis["linear_v"], analysis["fine_v"]
-    bench = info["bench_mv"] * 1e-3
-    offset = quiescent - preset
-    chord = offset / figures["ihold_preset_a"]
-    _, _, held_fine, _ = analysis["held"]
-    _, _, bench_fine, _ = analysis["bench_held"]
-    _, _, preset_fine, preset_base = analysis["held_preset"]
-    crossing = analysis["crossing_v"]
-    nb_drop = figures["vnb_q_v"] - figures["vnb_preset_v"]
-    quasistatic = info["quasistatic_pa"] * 1e-12
-    total = sum(seconds.values())
-    carrier_s = sum(seconds[f"carrier_{steps}"] for steps in STEPS_PER_CYCLE)
-
-    def at(t_s):
-        return float(np.interp(t_s, times, response))
-
-    def against(volts):
-        return f"{100 * (volts / linear - 1):+.2f}%"
-
-    tail = [(t, 1 - at(t)) for t in (20e-6, 40e-6)]
     settle_s = float(times[np.argmax(response >= 0.99)]) if np.any(response >= 0.99) else times[-1]
     per_step = seconds[f"carrier_{fine_steps}"] / (run["periods"] * fine_steps)
-    late_tau = (tail[1][0] - tail[0][0]) / math.log(tail[0][1] / tail[1][1])
-    fine_result = results[fine_steps]
-    _, kick, _ = fine_result["fits"]["release"]
-    first, last = run["bench_window"]
-    window_values = [extrapolated(results[coarse_steps]["windows"][start],
-                                  fine_result["windows"][start])
-                     for start in WINDOW_STARTS_S
-                     if start in results[coarse_steps]["windows"]
-                     and start in fine_result["windows"]]
-    window_values.append(analysis["square_v"])
-
-    lines = [
+    return [
         "# Detect bench conversion from a long transient",
         "",
         "## 1 Design of the run",
@@ -582,11 +607,11 @@ def report(info, run, analysis):
            else "."),
         "",
         f"OUT settles to within 1% of its change in about {settle_s * 1e6:.0f} us (Section 3), "
-        f"which is {settle_s / period:,.0f} carrier periods. At the {fine_steps} steps per "
+        f"which is {settle_s / page.period:,.0f} carrier periods. At the {fine_steps} steps per "
         f"period of the finer run below, and at its measured rate of "
         f"{per_step * 1e3:.1f} ms per step, a transient from the quiescent point would take "
-        f"about {settle_s / period * fine_steps * per_step / 3600:.0f} h. Instead, each carrier "
-        "run starts with OUT at the "
+        f"about {settle_s / page.period * fine_steps * per_step / 3600:.0f} h. Instead, each "
+        "carrier run starts with OUT at the "
         "voltage where the detect bench predicts that it settles, set by an .ic line. The "
         "operating point is solved with OUT held there, so REF, IBIAS, NB and the gate start "
         "where they sit with OUT at that voltage. OUT is released at t = 0 as the carrier "
@@ -609,6 +634,12 @@ def report(info, run, analysis):
         "bench does, to twice the finer less the coarser. The runs tighten the Newton "
         "tolerances of ngspice, for the reason given in Section 4.",
         "",
+    ]
+
+
+# Section 2
+def command_table(page):
+    lines = [
         "## 2 Runs",
         "",
         "The figures come from the commands below, run from the repository with the project's "
@@ -619,10 +650,16 @@ def report(info, run, analysis):
         "| Date | Command | Decks run |",
         "|---|---|---|",
     ]
-    for date, command, decks in info["commands"]:
+    for date, command, decks in page.info["commands"]:
         lines.append(f"| {date} | `{command}` | {decks.replace(' ', ', ')} |")
-    lines += [
-        "",
+    return lines + [""]
+
+
+def deck_table(page):
+    info, run, seconds, period = page.info, page.run, page.seconds, page.period
+    total = sum(seconds.values())
+    carrier_s = sum(seconds[f"carrier_{steps}"] for steps in STEPS_PER_CYCLE)
+    lines = [
         f"This page was written by `{info['command']}`"
         + (", the last command above." if info["ran"] else ", which ran no deck.")
         + " Each deck runs in its own folder with one ngspice thread, and two decks run at a time. "
@@ -644,7 +681,7 @@ def report(info, run, analysis):
         lines.append(f"| check_{name}_{steps} | carrier, {run['check_periods']} periods at "
                      f"T/{steps}, {TOLERANCE_NAMES[name]} | "
                      f"{seconds[f'check_{name}_{steps}']:.0f} |")
-    lines += [
+    return lines + [
         f"| held | the deck of the detect bench's run at tt 27 C, with the tolerances of the "
         f"long runs | "
         f"{seconds['held']:.0f} |",
@@ -657,17 +694,33 @@ def report(info, run, analysis):
         f"The two carrier runs took {carrier_s / 60:.1f} min of ngspice time, against the 40 min "
         f"that the run was planned for, and the other decks {(total - carrier_s) / 60:.1f} min.",
         "",
+    ]
+
+
+# Section 3
+def output_node(page):
+    figures, run = page.figures, page.run
+    return [
         "## 3 Output node",
         "",
-        f"OUT sits at {quiescent:.6f} V without the carrier. The preset is {preset:.6f} V, "
-        f"{info['bench_mv']:.3f} mV below it, which is the detect bench's dv_out_mv. The AC "
-        f"run gives {rout / 1e6:.3f} Mohm at {FLAT_HZ:g} Hz. The capacitance of OUT, "
-        f"Im(Y)/omega, is {cflat * 1e15:.1f} fF at {FLAT_HZ:g} Hz and {chigh * 1e15:.1f} fF at "
+        f"OUT sits at {run['quiescent_v']:.6f} V without the carrier. The preset is "
+        f"{run['preset_v']:.6f} V, "
+        f"{page.info['bench_mv']:.3f} mV below it, which is the detect bench's dv_out_mv. The AC "
+        f"run gives {page.rout / 1e6:.3f} Mohm at {FLAT_HZ:g} Hz. The capacitance of OUT, "
+        f"Im(Y)/omega, is {figures['cout_flat_f'] * 1e15:.1f} fF at {FLAT_HZ:g} Hz and "
+        f"{figures['cout_high_f'] * 1e15:.1f} fF at "
         f"{HIGH_HZ / 1e6:g} MHz, as expected where the capacitance of the RO string and of "
         "the nodes behind it (IBIAS, REF) counts in full only at low frequency. OUT is "
         "therefore not a single pole. The low-frequency product R C is "
-        f"{analysis['tau_s'] * 1e6:.2f} us.",
+        f"{page.analysis['tau_s'] * 1e6:.2f} us.",
         "",
+    ]
+
+
+def release_table(page):
+    tail = [(t, 1 - page.at(t)) for t in (20e-6, 40e-6)]
+    late_tau = (tail[1][0] - tail[0][0]) / math.log(tail[0][1] / tail[1][1])
+    lines = [
         "The following table gives the release's s(t) against a single exponential with that "
         "time constant.",
         "",
@@ -675,36 +728,47 @@ def report(info, run, analysis):
         "|---:|---:|---:|",
     ]
     for t_us in (0.1, 0.3, 0.5, 1.0, 2.0, 5.0, 10.0, 20.0, 40.0):
-        if t_us * 1e-6 <= times[-1]:
-            lines.append(f"| {t_us:g} | {at(t_us * 1e-6):.4f} | "
-                         f"{1 - math.exp(-t_us * 1e-6 / analysis['tau_s']):.4f} |")
-    lines += [
+        if t_us * 1e-6 <= page.times[-1]:
+            lines.append(f"| {t_us:g} | {page.at(t_us * 1e-6):.4f} | "
+                         f"{1 - math.exp(-t_us * 1e-6 / page.analysis['tau_s']):.4f} |")
+    return lines + [
         "",
         "Early on s(t) rises faster than the exponential, and late it settles more slowly, with "
         f"{late_tau * 1e6:.1f} us between 20 and 40 us. The fit therefore uses the measured "
         "s(t), and a fit to the exponential is given only for comparison.",
         "",
+    ]
+
+
+def chord_resistance(page):
+    return [
         f"With OUT held at the preset and no carrier, the hold draws "
-        f"{figures['ihold_preset_a'] * 1e12:.2f} pA from OUT. The chord resistance of OUT "
-        f"between its quiescent voltage and the preset is therefore {chord / 1e6:.3f} Mohm, "
-        f"{100 * (chord / rout - 1):+.2f}% from the small-signal value. A current at OUT moves "
-        "it by that chord resistance, not by the small-signal one.",
+        f"{page.figures['ihold_preset_a'] * 1e12:.2f} pA from OUT. The chord resistance of OUT "
+        f"between its quiescent voltage and the preset is therefore {page.chord / 1e6:.3f} Mohm, "
+        f"{100 * (page.chord / page.rout - 1):+.2f}% from the small-signal value. A current at "
+        "OUT moves it by that chord resistance, not by the small-signal one.",
         "",
+    ]
+
+
+# Section 4
+def tolerance_table(page):
+    lines = [
         "## 4 Newton tolerances",
         "",
         "At the ngspice defaults (reltol 1e-3, vntol 1 uV), a carrier run with OUT free drifts "
         "by far more than the conversion explains. The tolerance checks run the carrier for "
-        f"{run['check_periods']} periods from the same preset. The following table gives the "
-        f"change of the period means of OUT and of the gate G1 from period {CHECK_FROM} to the "
-        "last, with the same periods of the two long runs as the tightest set.",
+        f"{page.run['check_periods']} periods from the same preset. The following table gives "
+        f"the change of the period means of OUT and of the gate G1 from period {CHECK_FROM} to "
+        "the last, with the same periods of the two long runs as the tightest set.",
         "",
         "| Tolerances | Step | Drift of OUT (mV) | Drift of G1 (mV) |",
         "|---|---|---:|---:|",
     ]
     for name, steps in CHECKS + tuple(("tight", steps) for steps in STEPS_PER_CYCLE):
-        out, gate = analysis["checks"][(name, steps)]
+        out, gate = page.analysis["checks"][(name, steps)]
         lines.append(f"| {TOLERANCE_NAMES[name]} | T/{steps} | {_mv(out, 4)} | {_mv(gate, 4)} |")
-    lines += [
+    return lines + [
         "",
         "At the defaults the gate's mean rises and OUT falls, and halving the step does not "
         "halve either drift. The gate is a high-impedance node, fed through RB1 from NB, where a "
@@ -715,6 +779,12 @@ def report(info, run, analysis):
         "of them, reltol 3e-6 cut the step at irregular times, and 1e-6 stopped at the start "
         "with a timestep too small.",
         "",
+    ]
+
+
+def held_tolerance_table(page):
+    _, _, bench_fine, _ = page.analysis["bench_held"]
+    lines = [
         "The detect bench itself runs at the defaults. The deck of its run at tt 27 C was run "
         "again with the tolerances above, and the following table compares the rectified "
         "current of each step, the mean holding current at 0 and 180 degrees less the current "
@@ -725,17 +795,24 @@ def report(info, run, analysis):
         "|---|---:|---:|---:|---:|---:|",
     ]
     for name, (raw, coarse, finer, _) in (("ngspice defaults (the bench's run)",
-                                           analysis["bench_held"]),
-                                          (TIGHT, analysis["held"])):
+                                           page.analysis["bench_held"]),
+                                          (TIGHT, page.analysis["held"])):
         lines.append(f"| {name} | " + " | ".join(f"{raw[step] * 1e12:.2f}" for step in DETECT_STEPS)
                      + f" | {coarse * 1e12:.2f} | {finer * 1e12:.2f} |")
-    lines += [
+    return lines + [
         "",
         "With the tighter tolerances each step reads much closer to the extrapolation, and the "
-        f"extrapolated current moves by {100 * (held_fine / bench_fine - 1):+.2f}%. The bench's "
-        "step error at the defaults is thus mostly the tolerance error, which happened to go "
-        "as the step in the held runs.",
+        f"extrapolated current moves by {100 * (page.held_fine / bench_fine - 1):+.2f}%. The "
+        "bench's step error at the defaults is thus mostly the tolerance error, which happened "
+        "to go as the step in the held runs.",
         "",
+    ]
+
+
+# Section 5
+def fit_table(page):
+    analysis, preset = page.analysis, page.run["preset_v"]
+    lines = [
         "## 5 Settled change",
         "",
         "The following table gives the fit of each run. The drift is the change of the period "
@@ -747,21 +824,29 @@ def report(info, run, analysis):
         "|---|---:|---:|---:|---:|---:|",
     ]
     for steps in STEPS_PER_CYCLE:
-        result = results[steps]
+        result = page.results[steps]
         b, _, residual = result["fits"]["release"]
         lines.append(f"| T/{steps} | {_mv(result['means'][-1] - preset, 4)} | {_mv(b, 4)} | "
                      f"{residual * 1e6:.2f} | {_mv(result['change_v']['release'], 4)} | "
                      f"{_mv(result['change_v']['exponential'], 4)} |")
-    lines += [
+    return lines + [
         "",
         f"Halving the step moves the settled change by {100 * analysis['halving']:.2f}%, within "
         f"the bench's limit of {100 * HALVING_LIMIT:g}%. Twice the finer less the coarser gives "
-        f"{_mv(linear, 4)} mV. That extrapolation assumes that the step error of the settled "
-        "change goes as the step, and that OUT responds linearly over the fraction of a "
+        f"{_mv(page.linear, 4)} mV. That extrapolation assumes that the step error of the "
+        "settled change goes as the step, and that OUT responds linearly over the fraction of a "
         "millivolt that it moves during the runs. If the error went as the square of the step, "
         "as the trapezoidal rule gives on smooth waveforms, the extrapolation would be "
         f"{_mv(analysis['square_v'], 4)} mV.",
         "",
+    ]
+
+
+def window_table(page):
+    coarse_steps, fine_steps = STEPS_PER_CYCLE
+    fine_result = page.fine_result
+    _, kick, _ = fine_result["fits"]["release"]
+    lines = [
         "The start of the fit window moves the result as the following table shows. An early "
         "start takes in more of the gate's return to its bias, which s'(t) describes only "
         "roughly.",
@@ -769,21 +854,26 @@ def report(info, run, analysis):
         f"| Window from (us) | T/{coarse_steps} (mV) | T/{fine_steps} (mV) | Extrapolated (mV) |",
         "|---:|---:|---:|---:|",
     ]
-    for start in WINDOW_STARTS_S:
-        if start in results[coarse_steps]["windows"] and start in fine_result["windows"]:
-            coarser = results[coarse_steps]["windows"][start]
-            finer = fine_result["windows"][start]
-            lines.append(f"| {start * 1e6:g} | {_mv(coarser, 4)} | {_mv(finer, 4)} | "
-                         f"{_mv(extrapolated(coarser, finer), 4)} |")
-    lines += [
+    for start, coarser, finer in page.windows():
+        lines.append(f"| {start * 1e6:g} | {_mv(coarser, 4)} | {_mv(finer, 4)} | "
+                     f"{_mv(extrapolated(coarser, finer), 4)} |")
+    return lines + [
         "",
         f"In the run at T/{fine_steps}, the fit leaves c = {kick * 1e12:.1f} mV ns, which is "
-        f"{kick * np.interp(FIT_START_S, times, slope) * 1e6:.1f} uV "
+        f"{kick * np.interp(FIT_START_S, page.times, page.slope) * 1e6:.1f} uV "
         f"at {FIT_START_S * 1e6:g} us. Over the last period the gate's mean lies "
         f"{(fine_result['gate'][-1] - fine_result['bias'][-1]) * 1e6:.2f} uV from NB's, and NB "
         f"lies {(fine_result['bias'][-1] - fine_result['bias_start_v']) * 1e6:.2f} uV from its "
         "value at t = 0.",
         "",
+    ]
+
+
+# Section 6
+def preset_bias(page):
+    figures = page.figures
+    nb_drop = figures["vnb_q_v"] - figures["vnb_preset_v"]
+    return [
         "## 6 Held bench at the preset",
         "",
         "The bench's run takes the rectified current with OUT at its quiescent voltage. With "
@@ -798,6 +888,13 @@ def report(info, run, analysis):
         "therefore run a second time with its hold at the preset, again with the tighter "
         "tolerances and at all three steps.",
         "",
+    ]
+
+
+def held_table(page):
+    analysis, held_fine, preset_fine, preset_base = (page.analysis, page.held_fine,
+                                                     page.preset_fine, page.preset_base)
+    return [
         "The following table gives the two held runs, extrapolated from the two finer steps. "
         "The net holding current is the holding current with the carrier, positive where OUT, "
         "released, would fall below the hold.",
@@ -807,14 +904,21 @@ def report(info, run, analysis):
         "|---|---:|---:|---:|",
         f"| quiescent voltage | {analysis['held'][3] * 1e12:.2f} | {held_fine * 1e12:.2f} | "
         f"{(analysis['held'][3] + held_fine) * 1e12:.2f} |",
-        f"| preset, {_mv(offset, 4)} mV below | {preset_base * 1e12:.2f} | "
+        f"| preset, {_mv(page.offset, 4)} mV below | {preset_base * 1e12:.2f} | "
         f"{preset_fine * 1e12:.2f} | {(preset_base + preset_fine) * 1e12:.2f} |",
         "",
         f"At the preset the carrier adds {100 * (1 - preset_fine / held_fine):.1f}% less current "
         "than at the quiescent voltage. Taken as linear between the two holds, the net "
-        f"holding current falls to zero {_mv(crossing, 4)} mV below the quiescent voltage, "
-        "which is where OUT settles in the held view.",
+        f"holding current falls to zero {_mv(analysis['crossing_v'], 4)} mV below the quiescent "
+        "voltage, which is where OUT settles in the held view.",
         "",
+    ]
+
+
+def gate_offset(page):
+    analysis = page.analysis
+    first, last = page.run["bench_window"]
+    return [
         f"The held bench averages periods {first} to {last} after the carrier starts. Over "
         "those periods the mean of the gate lies "
         + " and ".join(f"{-analysis['gate_offsets_v'][steps] * 1e6:.2f} uV (T/{steps})"
@@ -822,15 +926,26 @@ def report(info, run, analysis):
         + " below NB, and in the finer run it stays within "
         f"{GATE_RETURN_V * 1e6:g} uV of NB only from "
         f"period {analysis['gate_return']} "
-        f"({analysis['gate_return'] * period * 1e6:.2f} us) on. An offset that does not move with "
-        "the step belongs to the circuit, not to the integration. A likely cause is the charge "
-        "that the gate's nonlinear capacitance takes from the gate node when the carrier "
-        "starts, which RB1 returns from NB, but these runs do not separate it. At the gm of M1 "
-        "it takes "
+        f"({analysis['gate_return'] * page.period * 1e6:.2f} us) on. An offset that does not "
+        "move with the step belongs to the circuit, not to the integration. A likely cause is "
+        "the charge that the gate's nonlinear capacitance takes from the gate node when the "
+        "carrier starts, which RB1 returns from NB, but these runs do not separate it. At the "
+        "gm of M1 it takes "
         f"{analysis['shortfall_a'] * 1e12:.1f} pA off the current that the held bench reads. "
         "With that current added at both holds, an estimate that neglects the small change of "
         f"gm between them, the zero crossing moves to {_mv(analysis['crossing_gate_v'], 4)} mV.",
         "",
+    ]
+
+
+# Section 7
+def comparison_table(page):
+    info, analysis, rout, against = page.info, page.analysis, page.rout, page.against
+    _, fine_steps = STEPS_PER_CYCLE
+    fine, square, bench = analysis["fine_v"], analysis["square_v"], page.bench
+    crossing, gate_crossing = analysis["crossing_v"], analysis["crossing_gate_v"]
+    quasistatic, held_fine = page.quasistatic, page.held_fine
+    return [
         "## 7 Comparison",
         "",
         "The following table compares the long transient with the detect bench, the held "
@@ -840,36 +955,46 @@ def report(info, run, analysis):
         "",
         "| Source | Change of OUT (mV) | Against the long transient |",
         "|---|---:|---:|",
-        f"| Long transient, extrapolated | {_mv(linear)} | |",
+        f"| Long transient, extrapolated | {_mv(page.linear)} | |",
         f"| Long transient, T/{fine_steps} | {_mv(fine)} | {against(fine)} |",
         f"| Long transient, extrapolated for an error as the square of the step | "
-        f"{_mv(analysis['square_v'])} | {against(analysis['square_v'])} |",
+        f"{_mv(square)} | {against(square)} |",
         f"| Detect bench, one hold, dv_out_mv ({bench / rout * 1e12:.1f} pA) | {_mv(bench)} | "
         f"{against(bench)} |",
         *([f"| Detect bench, two holds, dv_out_mv | {info['two_hold_mv']:.3f} | "
-            f"{against(info['two_hold_mv'] * 1e-3)} |"] if info["two_hold_mv"] else []),
+           f"{against(info['two_hold_mv'] * 1e-3)} |"] if info["two_hold_mv"] else []),
         f"| Quasi-static average ({info['quasistatic_pa']:.1f} pA) | {_mv(quasistatic * rout)} | "
         f"{against(quasistatic * rout)} |",
         f"| Held bench at the quiescent voltage, tighter tolerances ({held_fine * 1e12:.1f} pA) | "
         f"{_mv(held_fine * rout)} | {against(held_fine * rout)} |",
         f"| Held bench at both holds, zero crossing | {_mv(crossing)} | {against(crossing)} |",
-        f"| The same with the gate's offset added (estimate) | {_mv(analysis['crossing_gate_v'])} "
-        f"| {against(analysis['crossing_gate_v'])} |",
+        f"| The same with the gate's offset added (estimate) | {_mv(gate_crossing)} "
+        f"| {against(gate_crossing)} |",
         "",
+    ]
+
+
+def comparison_summary(page):
+    info, analysis, against = page.info, page.analysis, page.against
+    linear, bench, quasistatic = page.linear, page.bench, page.quasistatic * page.rout
+    held_fine, shortfall = page.held_fine, analysis["shortfall_a"]
+    window_values = [extrapolated(coarser, finer) for _, coarser, finer in page.windows()]
+    window_values.append(analysis["square_v"])
+    return [
         f"The long transient gives {_mv(linear)} mV. The detect bench's {_mv(bench)} mV lies "
-        f"{against(bench)} from it and the quasi-static {_mv(quasistatic * rout)} mV "
-        f"{against(quasistatic * rout)}. Both have the sense of the long transient and lie "
-        f"within {100 * max(abs(bench / linear - 1), abs(quasistatic * rout / linear - 1)):.1f}% "
+        f"{against(bench)} from it and the quasi-static {_mv(quasistatic)} mV "
+        f"{against(quasistatic)}. Both have the sense of the long transient and lie "
+        f"within {100 * max(abs(bench / linear - 1), abs(quasistatic / linear - 1)):.1f}% "
         "of it, far inside the factor of 2 that a second opinion must catch. The runs above "
         "separate three effects that the bench's one-hold figure leaves out: the fall of the "
         "rectified current as OUT settles "
-        f"({100 * (1 - preset_fine / held_fine):.1f}%), the chord resistance of OUT "
-        f"({100 * (chord / rout - 1):+.2f}% against the small-signal value), and the gate's "
-        f"offset in the bench's window ({analysis['shortfall_a'] * 1e12:.1f} pA, "
-        f"{100 * analysis['shortfall_a'] / held_fine:.1f}%). They partly cancel. The held "
-        f"estimate that takes all three lies {against(analysis['crossing_gate_v'])} from the long "
-        "transient, and these runs do not explain the rest. The spread of the long transient "
-        f"over its fit windows and its two extrapolations is "
+        f"({100 * (1 - page.preset_fine / held_fine):.1f}%), the chord resistance of OUT "
+        f"({100 * (page.chord / page.rout - 1):+.2f}% against the small-signal value), and the "
+        f"gate's offset in the bench's window ({shortfall * 1e12:.1f} pA, "
+        f"{100 * shortfall / held_fine:.1f}%). They partly cancel. The held "
+        f"estimate that takes all three lies {against(analysis['crossing_gate_v'])} from the "
+        "long transient, and these runs do not explain the rest. The spread of the long "
+        f"transient over its fit windows and its two extrapolations is "
         f"{_mv(max(window_values) - min(window_values))} mV.",
         "",
         *([f"The bench with its second hold was run once at tt 27 C outside the commands of "
@@ -879,6 +1004,12 @@ def report(info, run, analysis):
            "transient. Its two holds take the first two effects into account but not the "
            "gate's offset in its window, which lowers the current at both holds.", ""]
           if info["two_hold_mv"] else []),
+    ]
+
+
+# Sections 8 and 9
+def assumptions(page):
+    return [
         "## 8 Assumptions",
         "",
         "The result rests on the following assumptions:",
@@ -887,7 +1018,7 @@ def report(info, run, analysis):
         "describes the drift. An effect of the carrier on another slow node (NB, IBIAS) that "
         "does not pass through OUT would take another shape.",
         "2. OUT responds linearly between the preset and the settled voltage, which lie "
-        f"{_mv(abs(bench - linear))} mV apart.",
+        f"{_mv(abs(page.bench - page.linear))} mV apart.",
         "3. The gate's return to its bias and the charge that the carrier's start leaves on OUT "
         f"follow s'(t) from {FIT_START_S * 1e6:g} us on. Section 5 gives the effect of the "
         "window's start.",
@@ -895,6 +1026,11 @@ def report(info, run, analysis):
         "held current. Section 5 also gives the figure for an error that goes as its square.",
         "5. The tolerances of Section 4 leave no drift that matters.",
         "",
+    ]
+
+
+def not_run(page):
+    return [
         "## 9 Not run",
         "",
         "The carrier runs were not continued to full settling, and the carrier ran only at 0 "
@@ -906,15 +1042,24 @@ def report(info, run, analysis):
         "the linear extrapolation in the step with a third step.",
         "",
     ]
-    return "\n".join(lines)
+
+
+SECTIONS = (run_design, command_table, deck_table, output_node, release_table,
+            chord_resistance, tolerance_table, held_tolerance_table, fit_table, window_table,
+            preset_bias, held_table, gate_offset, comparison_table, comparison_summary,
+            assumptions, not_run)
+
+
+def report(info, run, analysis):
+    page = Page(info, run, analysis)
+    return "\n".join(line for section in SECTIONS for line in section(page))
 
 
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+def arguments():
     parser = argparse.ArgumentParser(prog="python -m fleck.detector.long_transient",
                                      description="Detect bench conversion with OUT free")
     parser.add_argument("--record", default="designs/envelope_detector.record.toml")
@@ -936,34 +1081,42 @@ def main(argv=None):
     parser.add_argument("--resume", action="store_true",
                         help="run only the decks that have not finished in the run folders")
     parser.add_argument("-o", "--report", default="doc/reports/detect_long_transient.md")
-    args = parser.parse_args(argv)
+    return parser
+
+
+def bench_change_mv(path):
+    return printed_value(_log_text(path, "detect bench post log"), "dv_out_mv")
+
+
+def command_history(stamp, command, ran):
+    """Commands that made the run folders, with this one added when it ran a deck."""
+    if ran:
+        history = text_lines(stamp, "commands") if stamp.is_file() else []
+        write_atomic(stamp, "\n".join(history + [
+            "\t".join([datetime.date.today().isoformat(), command, " ".join(ran)])]) + "\n")
+    commands = [line.split("\t") for line in text_lines(stamp, "commands")]
+    if not commands or any(len(fields) != 3 for fields in commands):
+        raise BenchError(f"{stamp}: garbled, each line must hold a date, a command and decks")
+    return commands
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    args = arguments().parse_args(argv)
+    command = shlex.join(["python", "-m", "fleck.detector.long_transient", *argv])
 
     try:
-        bench_mv = printed_value("\n".join(text_lines(args.bench_post, "detect bench post log")), "dv_out_mv")
+        bench_mv = bench_change_mv(args.bench_post)
         if not bench_mv > 0:
             raise BenchError(f"dv_out_mv = {bench_mv} must be positive")
         circuit, values, kit = bench_circuit(args.record, args.network)
         run = run_all(args, circuit, values, kit, bench_mv, args.resume)
-        stamp = Path(args.runs) / COMMAND_NAME
-        if run["ran"]:
-            history = text_lines(stamp, "commands") if stamp.is_file() else []
-            write_atomic(stamp, "\n".join(history + [
-                "\t".join([datetime.date.today().isoformat(),
-                           shlex.join(["python", "-m", "fleck.detector.long_transient", *argv]),
-                           " ".join(run["ran"])])]) + "\n")
-        commands = [line.split("\t") for line in text_lines(stamp, "commands")]
-        if not commands or any(len(fields) != 3 for fields in commands):
-            raise BenchError(f"{stamp}: garbled, each line must hold a date, a command and decks")
+        commands = command_history(Path(args.runs) / COMMAND_NAME, command, run["ran"])
         analysis = analyse(args.runs, run, args.fit_start_us * 1e-6,
                            Path(args.bench_deck).with_name("run.log"))
-        two_hold = None
-        if args.two_hold_post:
-            two_hold = printed_value("\n".join(text_lines(args.two_hold_post, "detect bench post log")),
-                            "dv_out_mv")
+        two_hold = bench_change_mv(args.two_hold_post) if args.two_hold_post else None
         info = {"commands": commands, "bench_mv": bench_mv, "two_hold_mv": two_hold,
-                "command": shlex.join(["python", "-m", "fleck.detector.long_transient", *argv]),
-                "ran": run["ran"],
-                "quasistatic_pa": args.quasistatic_pa}
+                "command": command, "ran": run["ran"], "quasistatic_pa": args.quasistatic_pa}
         write_atomic(args.report, report(info, run, analysis))
     except FleckError as error:
         print(f"fleck.detector.long_transient: error: {error}", file=sys.stderr)
