@@ -45,7 +45,7 @@ The step attenuator (cells/step_attenuator.spice) contains two copies of the siz
 | supply | .op in all four states | idd_max_na |
 | compression | transients of the 0 dB state at -10, 0, +4, +7, +9 and +10 dBm available | input_p1db_dbm |
 
-The sparam bench sweeps only the band of the detector's input network, and phase_spread_deg is the largest difference of the S21 phase at 2.45 GHz between any two states, taken within -180 to 180 deg. The compression bench takes its small-signal gain at -10 dBm and places the other powers where the gain starts to fall, closely from +7 dBm. It interpolates the 1 dB point linearly between the powers on either side, and prints +10 dBm, the top of its sweep, when the gain does not fall by 1 dB within it, which makes the figure a lower bound. `python -m fleck.studies.crossings` runs the sparam and supply benches on the extracted block at the crossing corners outside the locked table (slow and fast transistors with the opposite passives, and fast at 85 C with VDD = 1.62 V) and writes doc/reports/crossings.md.
+The sparam bench sweeps only the band of the detector's input network, and phase_spread_deg is the largest difference of the S21 phase at 2.45 GHz between any two states, taken within -180 to 180 deg. The compression bench takes its small-signal gain at -10 dBm and places the other powers where the gain starts to fall, closely from +7 dBm. It interpolates the 1 dB point linearly between the powers on either side, and prints +10 dBm, the top of its sweep, when the gain does not fall by 1 dB within it, which makes the figure a lower bound. `python -m fleck.studies.crossings step_attenuator --netlist NETLIST` runs the sparam and supply benches on the extracted block at the crossing corners outside the locked table (slow and fast transistors with the opposite passives, and fast at 85 C with VDD = 1.62 V) and writes doc/reports/crossings.md.
 
 Each sparam run writes a Touchstone file of each state (sparam_00.s2p to sparam_11.s2p) in its run folder. The post script `python3 -m fleck.spice.post` reads these files and prints the figures at 2.45 GHz. It also rebuilds each state from the Z-parameters of the AC runs with scikit-rf and prints the largest difference of |S21| and |S11| as skrf_delta_db. The post scripts need Fleck's Python environment first on PATH, which `make test` arranges. A missing or garbled output file fails the bench.
 
@@ -81,7 +81,7 @@ The detector's benches are rendered with its schematic, and each drives RFDET th
 
 The detect bench holds OUT with a 1 ohm source at its quiescent voltage and averages the holding current over the ninth period of the carrier, with the carrier at 0 and at 180 degrees, whose mean cancels the linear feedthrough of the input device. It runs at a fixed step of a 100th of a period with reltol 1e-4, vntol 1e-9, abstol 1e-13 and chgtol 1e-18, all set in the deck. The average is taken by the trapezoidal rule (`meas tran ... integ`), because ngspice's `meas avg` reads several percent off at these steps. After eight periods the gate's mean still lies a few microvolts below its bias, because RB1 returns the charge that the gate capacitance takes at the carrier's start over about 300 periods, so that offset times gm of the input device is added to the held current. Holding OUT also holds the input device's bias, which follows OUT through the node that the output string shares with the diode stack, so OUT is held a second time at the change that the first hold and the AC resistance of OUT predict, and the figure is where the net holding current with the carrier falls to zero between the two holds. The whole measurement runs again with the step halved and again with reltol ten times tighter, and the post script fails when either moves the figure by more than 2%. The noise bench repeats only the first run. `make quasistatic` compares the rectified current at tt 27 C with the quasi-static average of a DC sweep of the input device at the same bias, within 20%. The detect bench and its comparison with the long transient are described in Detect bench at a fraction of its time points.
 
-`python -m fleck.studies.detector_crossings` runs the bias and detect benches on the schematic at the crossing corners outside the locked table and writes doc/reports/detector_crossings.md.
+`python -m fleck.studies.crossings envelope_detector` runs the bias and detect benches on the schematic at the crossing corners outside the locked table and writes doc/reports/detector_crossings.md.
 
 In the detector, the input device M1 takes RF from RFDET through the MIM capacitor CC. Its replica M2 gives REF. A PMOS mirror feeds both branches, and strings of two long poly devices return OUT and REF to the top of the diode stack that IBIAS feeds. The detector has no layout yet, so signoff/envelope_detector.toml holds its rows on the schematic. The rows that need a layout stay on the pending list. The stretch row sensitivity (at most -45 dBm) is missed on the schematic at tt 85 C, ff 27 C and ff 85 C. Detect bench at a fraction of its time points gives the figures and the run that made them.
 
