@@ -17,7 +17,7 @@ The locked corners pair slow transistors with high resistance and capacitance an
 
 ## 2 Figures
 
-The figures below come from `python -m fleck.studies.detector_crossings -o doc/reports/detector_crossings.md --second-opinion ss_m40c bias build/runs/detector_crossings/signoff_ss_m40c/spec/bias/ss_m40c --second-opinion ss_m40c detect build/runs/detector_crossings/signoff_ss_m40c/spec/detect/ss_m40c --second-opinion ff_85c_1v62 bias build/runs/detector_crossings/signoff_ff_85c_1v62/spec/bias/ff_85c_vdd_1.62 --second-opinion ff_85c_1v62 detect build/runs/detector_crossings/signoff_ff_85c_1v62/spec/detect/ff_85c_vdd_1.62`, run on 2026-12-21. Each deck holds the bench's title line, the model lines of the crossing from the combined SKY130 library, the schematic of the detector and the rest of the bench. Each bench runs in its own folder with one ngspice thread. The bias figures are the values that the bias bench prints, and the detect figures come from the post arithmetic of the detect bench. The rectified current is that of OUT held at its quiescent level, and the conversion is the change of OUT at which the net holding current with the carrier falls to zero between the two holds of the bench. The post arithmetic fails a run whose conversion moves by more than 2% when the step is halved or reltol tightened tenfold, or whose net current at the second hold exceeds 25% of that at the first. The gate amplitude is the mean of the two carrier phases at the bench's step. The {runs} runs took 40 s with 2 ngspice processes at a time.
+The figures below come from `python -m fleck.studies.crossings envelope_detector -o doc/reports/detector_crossings.md --second-opinion ss_m40c bias build/runs/detector_crossings/signoff_ss_m40c/spec/bias/ss_m40c --second-opinion ss_m40c detect build/runs/detector_crossings/signoff_ss_m40c/spec/detect/ss_m40c --second-opinion ff_85c_1v62 bias build/runs/detector_crossings/signoff_ff_85c_1v62/spec/bias/ff_85c_vdd_1.62 --second-opinion ff_85c_1v62 detect build/runs/detector_crossings/signoff_ff_85c_1v62/spec/detect/ff_85c_vdd_1.62`, run on 2026-12-21 at commit 734cf77. Each deck holds the bench's title line, the model lines of the crossing from the combined SKY130 library, the schematic of the detector and the rest of the bench. Each bench runs in its own folder with one ngspice thread. The bias figures are the values that the bias bench prints, and the detect figures come from the post arithmetic of the detect bench. The rectified current is that of OUT held at its quiescent level, and the conversion is the change of OUT at which the net holding current with the carrier falls to zero between the two holds of the bench. The post arithmetic fails a run whose conversion moves by more than 2% when the step is halved or reltol tightened tenfold, or whose net current at the second hold exceeds 25% of that at the first. The gate amplitude is the mean of the two carrier phases at the bench's step. The 16 runs took 35 s with 2 ngspice processes at a time.
 
 | Crossing | Supply current (nA) | OUT level (V) | Nominal offset (mV) | Conversion (mV) | Rectified current (pA) | Largest move of the checks (%) | Gate amplitude (mV) | Rows failing |
 |---|---:|---:|---:|---:|---:|---:|---:|---|
