@@ -17,7 +17,7 @@ The locked corners pair slow transistors with high resistance and capacitance an
 
 ## 2 Figures
 
-The figures below come from `python -m fleck.studies.crossings --netlist build/signoff/step_attenuator/netlists/step_attenuator.spice -o doc/reports/crossings.md --second-opinion ss_m40c sparam build/runs/crossings/signoff_ss_m40c/spec/sparam/ss_m40c --second-opinion ss_m40c supply build/runs/crossings/signoff_ss_m40c/spec/supply/ss_m40c --second-opinion ff_85c_1v62 sparam build/runs/crossings/signoff_ff_85c_1v62/spec/sparam/ff_85c_vdd_1.62 --second-opinion ff_85c_1v62 supply build/runs/crossings/signoff_ff_85c_1v62/spec/supply/ff_85c_vdd_1.62`, run on 2026-12-20. Each deck holds the bench's title line, the model lines of the crossing from the combined SKY130 library, the extracted block and the rest of the bench. Each bench runs in its own folder with one ngspice thread, and the figures are read by the post functions of the benches at 2.45 GHz. The 16 runs took 51 s with 2 ngspice processes at a time.
+The figures below come from `python -m fleck.studies.crossings step_attenuator --netlist build/extracted/step_attenuator.spice -o doc/reports/crossings.md --second-opinion ss_m40c sparam build/runs/crossings/signoff_ss_m40c/spec/sparam/ss_m40c --second-opinion ss_m40c supply build/runs/crossings/signoff_ss_m40c/spec/supply/ss_m40c --second-opinion ff_85c_1v62 sparam build/runs/crossings/signoff_ff_85c_1v62/spec/sparam/ff_85c_vdd_1.62 --second-opinion ff_85c_1v62 supply build/runs/crossings/signoff_ff_85c_1v62/spec/supply/ff_85c_vdd_1.62`, run on 2026-12-21 at commit 19fd14e. Each deck holds the bench's title line, the model lines of the crossing from the combined SKY130 library, the extracted block and the rest of the bench. Each bench runs in its own folder with one ngspice thread, and the figures are read by the post functions of the benches at 2.45 GHz. The 16 runs took 41 s with 2 ngspice processes at a time.
 
 | Crossing | Step error (dB) | 0 dB loss (dB) | Return loss (dB) | Output return loss (dB) | Phase spread (deg) | scikit-rf delta (dB) | Static current (nA) | Rows failing |
 |---|---:|---:|---:|---:|---:|---:|---:|---|
@@ -65,12 +65,12 @@ The figures are compared below, and must agree within 0.01 in their units. They 
 | ss_m40c | phase_spread_deg | 0.0363857 | 0.0357098 | 6.8e-04 | yes |
 | ss_m40c | skrf_delta_db | 1.63637e-06 | 2.10525e-06 | 4.7e-07 | yes |
 | ss_m40c | idd_max_na | 0.00471249 | 0.00471249 | 0.0e+00 | yes |
-| ff_85c_1v62 | step_error_db | 0.253726 | 0.253726 | 0.0e+00 | yes |
-| ff_85c_1v62 | insertion_loss_db | 1.30751 | 1.30751 | 0.0e+00 | yes |
-| ff_85c_1v62 | return_loss_db | 15.9766 | 15.9766 | 0.0e+00 | yes |
-| ff_85c_1v62 | output_return_loss_db | 16.0249 | 16.0249 | 0.0e+00 | yes |
-| ff_85c_1v62 | phase_spread_deg | 1.14808 | 1.14808 | 0.0e+00 | yes |
-| ff_85c_1v62 | skrf_delta_db | 1.3059e-06 | 1.30692e-06 | 1.0e-09 | yes |
+| ff_85c_1v62 | step_error_db | 0.253726 | 0.253725 | 9.3e-07 | yes |
+| ff_85c_1v62 | insertion_loss_db | 1.30751 | 1.3075 | 1.5e-05 | yes |
+| ff_85c_1v62 | return_loss_db | 15.9766 | 15.9765 | 6.1e-05 | yes |
+| ff_85c_1v62 | output_return_loss_db | 16.0249 | 16.0248 | 9.3e-05 | yes |
+| ff_85c_1v62 | phase_spread_deg | 1.14808 | 1.14862 | 5.4e-04 | yes |
+| ff_85c_1v62 | skrf_delta_db | 1.3059e-06 | 2.80606e-06 | 1.5e-06 | yes |
 | ff_85c_1v62 | idd_max_na | 0.0150177 | 0.0150177 | 0.0e+00 | yes |
 
 ## 5 Not run
