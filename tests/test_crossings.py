@@ -225,7 +225,8 @@ def test_unknown_bench_fails(tmp_path):
 
 @pytest.mark.parametrize("figures, message", [
     ({"idd_na": 24.0, "vout_dc_v": 1.0}, "no figure offset_mv"),
-    ({"idd_na": 24.0, "vout_dc_v": float("inf"), "offset_mv": 0.0}, "vout_dc_v = inf is not finite"),
+    ({"idd_na": 24.0, "vout_dc_v": float("inf"), "offset_mv": 0.0},
+     "vout_dc_v = inf is not finite"),
 ])
 def test_reader_without_a_finite_figure_fails(tmp_path, figures, message):
     block = replace(ENVELOPE_DETECTOR, readers={"bias": lambda *_: figures})
@@ -330,8 +331,10 @@ def test_runner_keeps_a_failed_run_as_a_failure(tmp_path, monkeypatch, detector_
     assert {(timeout, figures) for _, timeout, figures, _ in calls} == {(1800, False)}
     assert results[FIRST]["bias"]["idd_na"] == 24.1226
     assert set(results[SECOND]) == {"bias"}
-    assert list(failures) == [(SECOND, "detect")] and "ngspice reported" in failures[SECOND, "detect"]
-    assert [r.name for r in failing(load_rows(ENVELOPE_DETECTOR), results)[SECOND]] == ["conversion"]
+    assert list(failures) == [(SECOND, "detect")]
+    assert "ngspice reported" in failures[SECOND, "detect"]
+    rows = load_rows(ENVELOPE_DETECTOR)
+    assert [r.name for r in failing(rows, results)[SECOND]] == ["conversion"]
     assert not stale.exists()
 
 
@@ -596,8 +599,8 @@ def test_bad_second_opinion_fails_before_the_runs(tmp_path, monkeypatch, capsys,
     monkeypatch.setattr(crossings, "run_deck", fake_runs([]))
     report_path = tmp_path / "report.md"
     report_path.write_text("kept\n")
-    code = crossings.main(["envelope_detector", "-o", str(report_path), "--design", DESIGN, "--runs",
-                           str(tmp_path / "runs"), "--second-opinion", *opinion,
+    code = crossings.main(["envelope_detector", "-o", str(report_path), "--design", DESIGN,
+                           "--runs", str(tmp_path / "runs"), "--second-opinion", *opinion,
                            str(tmp_path / "absent")])
     assert code == 2 and message in capsys.readouterr().err
     assert report_path.read_text() == "kept\n"
@@ -611,10 +614,10 @@ def test_command_line_writes_the_report(tmp_path, monkeypatch, capsys, detector_
     opinion.mkdir()
     (opinion / "run.log").write_text(BIAS_LOG)
     report_path = tmp_path / "doc" / "report.md"
-    code = crossings.main(["envelope_detector", "-o", str(report_path), "--design", DESIGN, "--schematic",
-                           str(schematic), "--benches", str(benches), "--runs",
-                           str(tmp_path / "runs"), "--second-opinion", "ss_m40c", "bias",
-                           str(opinion)])
+    code = crossings.main(["envelope_detector", "-o", str(report_path), "--design", DESIGN,
+                           "--schematic", str(schematic), "--benches", str(benches),
+                           "--runs", str(tmp_path / "runs"),
+                           "--second-opinion", "ss_m40c", "bias", str(opinion)])
     output = capsys.readouterr()
     assert code == 0, output.err
     text = report_path.read_text()
@@ -626,9 +629,9 @@ def test_command_line_writes_the_report(tmp_path, monkeypatch, capsys, detector_
 def test_command_line_fails_on_a_failed_run(tmp_path, monkeypatch, capsys, detector_inputs):
     schematic, benches = detector_inputs
     monkeypatch.setattr(crossings, "run_deck", fake_runs([], ("ff_high_85c", "bias")))
-    code = crossings.main(["envelope_detector", "-o", str(tmp_path / "report.md"), "--design", DESIGN,
-                           "--schematic", str(schematic), "--benches", str(benches),
-                           "--runs", str(tmp_path / "runs")])
+    code = crossings.main(["envelope_detector", "-o", str(tmp_path / "report.md"),
+                           "--design", DESIGN, "--schematic", str(schematic),
+                           "--benches", str(benches), "--runs", str(tmp_path / "runs")])
     assert code == 1
     err = capsys.readouterr().err
     assert "ff_high_85c bias: ngspice reported" in err and "a binding row fails" in err
