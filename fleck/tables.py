@@ -4,9 +4,9 @@
 
 import csv
 import io
-import math
 
 from fleck.errors import DesignError
+from fleck.text import NOT_NUMBER, finite_number
 
 
 def csv_text(columns, rows):
@@ -19,13 +19,7 @@ def csv_text(columns, rows):
 
 
 def table_number(text, where, column):
-    try:
-        value = float(text)
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise DesignError(f"{where}: {column} = {text!r} is not a number")
-    return value
+    return finite_number(text, DesignError, f"{where}: {column} = {text!r}", not_finite=NOT_NUMBER)
 
 
 def csv_rows(path, text, required, what):

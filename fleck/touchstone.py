@@ -2,35 +2,21 @@
 # touchstone.py    Touchstone files and numeric lines of bench output
 # ==============================================================================
 
-import math
-from pathlib import Path
-
 import numpy as np
 
 from fleck.errors import BenchError
+from fleck.text import finite_numbers, read_text
 
 
 def numbers(line, count, where):
     fields = line.split()
     if len(fields) != count:
         raise BenchError(f"{where}: {len(fields)} fields where {count} are expected")
-    try:
-        values = [float(field) for field in fields]
-    except ValueError:
-        raise BenchError(f"{where}: a field is not a number") from None
-    if not all(math.isfinite(value) for value in values):
-        raise BenchError(f"{where}: a field is not finite")
-    return values
+    return finite_numbers(fields, BenchError, f"{where}: a field")
 
 
 def text_lines(path, what):
-    path = Path(path)
-    try:
-        return path.read_text().splitlines()
-    except FileNotFoundError:
-        raise BenchError(f"{path}: {what} not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"{path}: {what} cannot be read ({error})") from None
+    return read_text(path, what, BenchError).splitlines()
 
 
 def read_touchstone(path):

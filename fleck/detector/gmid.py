@@ -16,6 +16,7 @@ from fleck.record import write_atomic
 from fleck.spice.corners import header, locked_corners
 from fleck.spice.ngspice import run_deck
 from fleck.tables import csv_rows, csv_text, table_number
+from fleck.text import finite_numbers
 
 DEVICES     = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 WIDTH_UM    = 1.0
@@ -163,12 +164,8 @@ def read_sweep(path, corner):
         if len(fields) != len(names):
             raise SimulationError(f"{path} line {number + 2}: {len(fields)} fields where the "
                                   f"name line has {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise SimulationError(f"{path} line {number + 2}: a value does not parse") from None
-        if not all(math.isfinite(value) for value in values):
-            raise SimulationError(f"{path} line {number + 2}: a value is not finite")
+        values = finite_numbers(fields, SimulationError, f"{path} line {number + 2}: a value",
+                                not_number="does not parse")
         if abs(values[0] - number * VGS_STEP_V) > GRID_SLACK:
             raise SimulationError(f"{path} line {number + 2}: sweep at {values[0]} V, "
                                   f"not {number * VGS_STEP_V:.3f} V")

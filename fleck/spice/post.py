@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from fleck.errors import BenchError, FleckError
+from fleck.text import finite_number
 from fleck.touchstone import numbers, read_touchstone, text_lines
 
 STATES      = ("00", "01", "10", "11")
@@ -165,12 +166,7 @@ def log_values(log_text, name):
             continue
         index, text = match.groups()
         label = f"{prefix}{index}{suffix}"
-        try:
-            value = float(text)
-        except ValueError:
-            raise BenchError(f"{label} = {text} is not a number") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{label} = {text} is not finite")
+        value = finite_number(text, BenchError, f"{label} = {text}")
         if index in values:
             raise BenchError(f"{label} is printed twice")
         values[index] = value
@@ -288,13 +284,7 @@ def printed_value(log_text, name):
              if "=" in line and line.split("=", 1)[0].strip() == name]
     if len(found) != 1:
         raise BenchError(f"{name} is printed {len(found)} times, not once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise BenchError(f"{name} = {found[0]} is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{name} = {found[0]} is not finite")
-    return value
+    return finite_number(found[0], BenchError, f"{name} = {found[0]}")
 
 
 def held_current(log_text, hold, run, gm):

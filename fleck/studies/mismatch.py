@@ -5,7 +5,6 @@
 import argparse
 import csv
 import datetime
-import math
 import re
 import statistics
 import sys
@@ -15,6 +14,7 @@ from pathlib import Path
 from fleck.design import spec_entries
 from fleck.errors import DesignError, FleckError
 from fleck.record import write_atomic
+from fleck.text import finite_number
 
 FIGURE       = "sparam.step_error_db"
 VALUES       = Path("spec") / "values.csv"
@@ -92,13 +92,7 @@ class SampleRun:
 
 
 def _value(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MismatchError(f"{where}: value {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise MismatchError(f"{where}: value {text!r} is not finite")
-    return value
+    return finite_number(text, MismatchError, f"{where}: value {text!r}")
 
 
 def _read_values(path, row, nominal_row):

@@ -18,6 +18,7 @@ from fleck.design import read_toml, spec_entries
 from fleck.errors import DesignError, FleckError
 from fleck.record import write_atomic
 from fleck.spice.post import STATES, STEPS_DB, db
+from fleck.text import finite_number, read_text
 from fleck.touchstone import read_touchstone
 
 TABLE_HEADER  = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -73,13 +74,7 @@ def figure_text(value):
 
 
 def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise DatasheetError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise DatasheetError(f"{where}: {text!r} is not finite")
-    return value
+    return finite_number(text, DatasheetError, f"{where}: {text!r}")
 
 
 def _close(first, second, tolerance):
@@ -87,13 +82,7 @@ def _close(first, second, tolerance):
 
 
 def _read(path, what):
-    path = Path(path)
-    try:
-        return path.read_text()
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: {what} not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{path}: {what} cannot be read ({error})") from None
+    return read_text(path, what, DatasheetError)
 
 
 # ------------------------------------------------------------------------------
