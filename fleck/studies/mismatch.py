@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import argparse
-import csv
 import datetime
 import re
 import statistics
@@ -14,13 +13,12 @@ from pathlib import Path
 from fleck.design import spec_entries
 from fleck.errors import DesignError, FleckError
 from fleck.record import write_atomic
+from fleck.run_values import SAMPLE_WHERE, value_lines
 from fleck.text import finite_number
 
 FIGURE       = "sparam.step_error_db"
 VALUES       = Path("spec") / "values.csv"
 DECK         = "run.sp"
-HEADER       = ["row", "where", "value", "unit", "netlist"]
-SAMPLE_WHERE = re.compile(r"(\S+) sample (\d+)")
 SEED_LINE    = re.compile(r"^\.option\s+seed\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 TITLE_LINE   = re.compile(r"\* run at (.+)")
 NETLISTS     = {"layout": "extracted block", "schematic": "schematic"}
@@ -96,19 +94,8 @@ def _value(text, where):
 
 
 def _read_values(path, row, nominal_row):
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MismatchError(f"{path}: values file not found") from None
-    lines = list(csv.reader(text.splitlines()))
-    if not lines or lines[0] != HEADER:
-        raise MismatchError(f"{path}: the first line is not {','.join(HEADER)}")
-
     sampled, nominal = {}, {}
-    for number, fields in enumerate(lines[1:], 2):
-        where = f"{path}:{number}"
-        if len(fields) != len(HEADER):
-            raise MismatchError(f"{where}: {len(fields)} fields where {len(HEADER)} are due")
+    for where, fields in value_lines(path, MismatchError):
         name, place, value, unit, netlist = fields
         if name not in (row.name, nominal_row.name):
             continue

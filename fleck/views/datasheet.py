@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import argparse
-import csv
 import io
 import math
 import re
@@ -17,16 +16,15 @@ from matplotlib.figure import Figure
 from fleck.design import read_toml, spec_entries
 from fleck.errors import DesignError, FleckError
 from fleck.record import write_atomic
+from fleck.run_values import SAMPLE_WHERE, value_lines
 from fleck.spice.post import STATES, STEPS_DB, db
 from fleck.text import finite_number, read_text
 from fleck.touchstone import read_touchstone
 
 TABLE_HEADER  = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SHEET_HEADER  = ["Row", "Parameter", "Limit", "Worst", "Unit", "Statistic", "Where", "Status"]
 LIMIT_TEXT    = re.compile(r"(at most|at least) (\S+)")
 STATISTIC     = re.compile(r"worst of (\d+) (corners|samples)|single figure")
-SAMPLE_WHERE  = re.compile(r"(\S+) sample (\d+)")
 TITLE_LINE    = re.compile(r"!\s*Title:\s*\*?\s*run at (.+)", re.IGNORECASE)
 PLOT_CORNER   = ("tt", "27 c")
 COMPRESSION   = "input_p1db"
@@ -235,16 +233,8 @@ class Value:
 
 def read_values(path):
     """Values of signoff's spec/values.csv by row name, in the order of the rows."""
-    lines = list(csv.reader(_read(path, "values file").splitlines()))
-    if not lines or lines[0] != VALUES_HEADER:
-        raise DatasheetError(f"{path}: the first line is not {','.join(VALUES_HEADER)}")
-
     values = {}
-    for number, fields in enumerate(lines[1:], 2):
-        where = f"{path}:{number}"
-        if len(fields) != len(VALUES_HEADER):
-            raise DatasheetError(f"{where}: {len(fields)} fields where "
-                                 f"{len(VALUES_HEADER)} are due")
+    for where, fields in value_lines(path, DatasheetError):
         name, place, value, unit, netlist = fields
         if not name or not place:
             raise DatasheetError(f"{where}: no row name or place")
