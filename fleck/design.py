@@ -131,12 +131,14 @@ def inverter_width_rule(value):
 # Design file layout
 # ------------------------------------------------------------------------------
 
+DESIGN_TABLE = {
+    "name":                   (str,   name_rule),
+    "kit":                    (str,   kit_name_rule),
+    "cell":                   (str,   name_rule),
+}
+
 SCHEMA = {
-    "design": {
-        "name":               (str,   name_rule),
-        "kit":                (str,   kit_name_rule),
-        "cell":               (str,   name_rule),
-    },
+    "design":                 DESIGN_TABLE,
     "stage": {
         "step_db":            (float, positive_rule),
         "z0_ohm":             (float, positive_rule),
@@ -169,11 +171,7 @@ SCHEMA = {
 
 
 BLOCK_SCHEMA = {
-    "design": {
-        "name":               (str,   name_rule),
-        "kit":                (str,   kit_name_rule),
-        "cell":               (str,   name_rule),
-    },
+    "design":                 DESIGN_TABLE,
     "block": {
         "stage":              (str,   name_rule),
     },

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fleck.design import (at_least_rule, kit_name_rule, kit_width_rule, name_rule, positive_rule,
+from fleck.design import (DESIGN_TABLE, any_rule, at_least_rule, kit_width_rule, positive_rule,
                           read_tables, read_toml, require_kit, step_fraction_rule)
 from fleck.errors import BenchError, DesignError, FleckError, SizingError
 from fleck.record import RULE, table_lines, write_atomic
@@ -183,11 +183,7 @@ def _not_negative(value):
 
 
 SCHEMA = {
-    "design": {
-        "name":                 (str,   name_rule),
-        "kit":                  (str,   kit_name_rule),
-        "cell":                 (str,   name_rule),
-    },
+    "design":                   DESIGN_TABLE,
     "network": {
         "z0_ohm":               (float, positive_rule),
         "frequency_ghz":        (float, positive_rule),
@@ -198,7 +194,7 @@ SCHEMA = {
         "inductor_q":           (float, positive_rule),
         "capacitor_q":          (float, positive_rule),
         "tolerance":            (float, step_fraction_rule),
-        "drive_dbm":            (float, lambda value: value),
+        "drive_dbm":            (float, any_rule),
     },
     "detector": {
         "input_capacitance_ff": (float, _not_negative),

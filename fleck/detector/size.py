@@ -17,7 +17,7 @@ from types import SimpleNamespace
 import jinja2
 import numpy as np
 
-from fleck.design import (any_rule, at_least_rule, kit_name_rule, name_rule, positive_rule,
+from fleck.design import (DESIGN_TABLE, any_rule, at_least_rule, name_rule, positive_rule,
                           read_tables, read_toml, require_kit)
 from fleck.detector.gmid import density_for_gm_id, gm_id_at, load_gmid_table
 from fleck.errors import DesignError, FleckError, SizingError
@@ -60,7 +60,7 @@ def _below_one(value):
 F = (float, positive_rule)
 
 SCHEMA = {
-    "design":   {"name": (str, name_rule), "kit": (str, kit_name_rule), "cell": (str, name_rule)},
+    "design":   DESIGN_TABLE,
     "bias":     {"ibias_na": F, "vdd_v": F},
     "input":    {"length_um": (float, at_least_rule(MIN_DETECTOR_LENGTH_UM)), "gm_id_min": F,
                  "gm_id_margin": F},
