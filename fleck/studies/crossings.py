@@ -23,6 +23,7 @@ from fleck.spice.corners import corner_by_name, header, locked_corners
 from fleck.spice.ngspice import LOG_NAME, run_deck
 from fleck.spice.post import (CHECK_LIMIT, FAR_LIMIT, detect_figures, printed_value,
                               sparam_bench, supply_figures)
+from fleck.text import read_text
 
 ROOT           = Path(__file__).resolve().parents[2]
 LOW_VDD        = 1.62
@@ -284,20 +285,10 @@ def signoff_command(block, corner, locked):
 # Decks
 # ------------------------------------------------------------------------------
 
-def _read(path, what):
-    path = Path(path)
-    try:
-        return path.read_text()
-    except FileNotFoundError:
-        raise DesignError(f"{path}: {what} not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DesignError(f"{path}: {what} cannot be read ({error})") from None
-
-
 def read_netlist(block, path):
     """The block's subcircuit, extracted or schematic, without an .end line."""
     what = block.netlist
-    text = _read(path, what)
+    text = read_text(path, what, DesignError)
     if not re.search(rf"^\.subckt\s+{block.cell}\s", text, re.MULTILINE | re.IGNORECASE):
         raise DesignError(f"{path}: no .subckt {block.cell} in the {what}")
     if not re.search(r"^\.ends\b", text, re.MULTILINE | re.IGNORECASE):
@@ -308,7 +299,7 @@ def read_netlist(block, path):
 
 
 def read_bench(path):
-    text = _read(path, "bench deck")
+    text = read_text(path, "bench deck", DesignError)
     lines = text.splitlines()
     if not lines or not lines[0].strip():
         raise DesignError(f"{path}: the bench deck has no title line")

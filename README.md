@@ -133,7 +133,7 @@ The package is divided by block, so that a block's sizing is found in one folder
 
 | Package           | Contents |
 |-------------------|----------|
-| fleck/            | Design inputs (design.py), records (record.py), the template environment (render.py), errors, the command line (`fleck size`, `fleck render` and the block's renderers), and what several blocks share: the two-port relations (relations.py), resistor picking (resistors.py), the device tables (tables.py) and the Touchstone reader (touchstone.py) |
+| fleck/            | Design inputs (design.py), records (record.py), the template environment (render.py), errors, the command line (`fleck size`, `fleck render` and the block's renderers), and what several blocks share: the two-port relations (relations.py), resistor picking (resistors.py), the device tables (tables.py), the Touchstone reader (touchstone.py), the readers of numbers and text files (text.py) and the reader of a sign-off run's values file (run_values.py) |
 | fleck/spice/      | ngspice runs and kept sessions, corner headers, the layout and extraction run of a rendered cell, and the bench post scripts (`python3 -m fleck.spice.post`) |
 | fleck/attenuator/ | Matched-pi relations, switch model and tables, sizing and absorption loop, the stage's and block's views, capacitance breakdown and stage report |
 | fleck/detector/   | gm/ID tables, input network, detector sizing, the quasi-static second opinion and the long transient |
