@@ -4,7 +4,7 @@
 
 CI must end within 60 minutes on a machine of two cores, with every block in it (Fleck architecture, Section 9). Section 9 gives each part of a CI run a share of 5100 CPU s, of which the parts built so far hold 3500: pytest 600, the build 600, the step attenuator's sign-off with its faults 900 and the envelope detector's 1400. The fine stage (700), the reflective load (400) and the attenuator of 0 to 11 dB (500) are not built yet. A part's CPU time is the user and system time of its processes and all their children, and on two cores its wall time is about half of it.
 
-`.ci/run` prints the wall and CPU time of its installation, of `make build` and of the whole of `make test`, and `make test` prints them for pytest, each `signoff run` and each check of the project's own. This page gives those figures for two runs and compares each part with its share, and Section 6 gives a third run, made after a planted fault changed.
+`.ci/run` prints the wall and CPU time of its installation, of `make build` and of the whole of `make test`, and `make test` prints them for pytest, each `signoff run` and each check of the project's own. This page gives those figures for two runs and compares each part with its share. Section 6 gives a third run, made after a planted fault changed, and Section 7 a fourth, made after the package was divided.
 
 ## 2 Runs
 
@@ -84,6 +84,22 @@ The short_rs_layout patch now draws its short in the block's top cell over the f
 
 The step attenuator's sign-off is 41 CPU s (5%) over its share. The fault short_rs_layout_step now draws, extracts and runs the sparam bench at the nine corners, about 75 s of wall time from its build to its last run, where before it stopped at the extraction. Its faults group took 154 s of wall time against 140 s at 026864c, and its spec group 340 s against 326 s. The whole run is 22 minutes of the 60 and 2318 CPU s of the 5100.
 
-## 7 Not run
+## 7 Run after the package was divided
+
+The package was divided by block, the two crossings modules became one, and tests of the package rule, the shared readers, the crossings and the long transient's report were added, 110 cases in all against the 1103 of b4d1181. No circuit, bench or sizing changed. A run of CI at commit a9d4e75, made in the same way as those of Section 2, exited 0 with pytest passing 1213 cases. Its sign-off reports are the same, item by item and figure by figure, as those of the same kind of run at b4d1181, the commit before the division. The following table gives its parts.
+
+| Part | Wall (s) | CPU (s) | Share (CPU s) |
+|---|---:|---:|---:|
+| Installation (venv and pip) | 61.2 | 59.8 | part of the whole |
+| Build (`make build`) | 280.7 | 457.9 | 600 |
+| pytest | 245.0 | 356.9 | 600 |
+| `signoff run signoff/envelope_detector.toml` | 176.2 | 345.8 | 1400 |
+| `signoff run signoff/step_attenuator.toml` | 461.5 | 870.7 | 900 |
+| Guard rings, Verilog-A, quasi-static and datasheet checks | 3.4 | 3.7 | part of the whole |
+| Whole of `.ci/run` | 1228.1 | 2094.9 | 5100 |
+
+Each part is within its share. The step attenuator's sign-off is 29 CPU s (3%) under its share, where it was 41 CPU s over in the run of Section 6 with the same benches, which shows how far its figure moves from run to run. The whole run is 21 minutes of the 60.
+
+## 8 Not run
 
 Repeated runs on this machine moved the CPU time of one bench by up to 20% when other work shared it, and the CPU time of the detector's sign-off by 65% between the two runs above. The step attenuator's sign-off took 895 CPU s in the run at b5a6fe4, with one compression power more. No run was made on a machine that has two cores alone. The time of installing apt packages is not in the figures, because the machine had them.
