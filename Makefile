@@ -33,7 +33,7 @@ PYTHON_BIN = $(shell $(PYTHON) -c 'import os, sys; print(os.path.dirname(sys.exe
 
 .PHONY: all build views redraw test pytest signoff guard-rings veriloga quasistatic datasheet datasheet-check \
         pending clean \
-        loop-benchmark mc300
+        loop-benchmark mc300 mc300-detector
 .SECONDARY:
 
 all: views
@@ -216,6 +216,28 @@ mc300:
 	PATH="$(PYTHON_BIN):$$PATH" signoff sim $(CONFIG) sparam --samples 30 -j 1 --out build/mc30
 	$(PYTHON) -m fleck.studies.mismatch build/mc300 --samples 300 --first 30 --against build/mc30 \
 	    --config $(CONFIG) -o doc/reports/mismatch_300.md
+
+# Supply current, offset and conversion of the detector's schematic on 300
+# fixed-seed mismatch samples at tt 27 C, with the bias and detect benches,
+# against the same samples of the detector before its resizing. The values
+# files and the record of that run are kept in doc/reports/ beside the
+# report, because the old schematic is not built any more.
+
+DETECTOR_CONFIG = signoff/$(DETECTOR).toml
+DETECTOR_MC     = build/mc300_detector
+DETECTOR_BEFORE = doc/reports/detector_mismatch_300/before
+MC_JOBS        ?= 2
+
+mc300-detector:
+	PATH="$(PYTHON_BIN):$$PATH" signoff sim $(DETECTOR_CONFIG) bias --samples 300 -j $(MC_JOBS) \
+	    --out $(DETECTOR_MC)/bias
+	PATH="$(PYTHON_BIN):$$PATH" signoff sim $(DETECTOR_CONFIG) detect --samples 300 -j $(MC_JOBS) \
+	    --out $(DETECTOR_MC)/detect
+	$(PYTHON) -m fleck.studies.detector_mismatch --after $(DETECTOR_MC)/bias $(DETECTOR_MC)/detect \
+	    --after-record designs/$(DETECTOR).record.toml \
+	    --before $(DETECTOR_BEFORE)/bias $(DETECTOR_BEFORE)/detect \
+	    --before-record $(DETECTOR_BEFORE)/$(DETECTOR).record.toml \
+	    --samples 300 --config $(DETECTOR_CONFIG) -o doc/reports/detector_mismatch_300.md
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
