@@ -21,10 +21,10 @@ alterparam vhold = $vq_v
 alterparam rhold = 1
 {%- else %}
 
-* Holding OUT freezes the bias of the input device, which follows OUT through
-* the node that RO shares with the diode stack. So OUT is held once more at
-* the change that the first hold predicts, and the post script finds where
-* the net holding current with the carrier falls to zero.
+* The branch currents depend a little on OUT, which the first hold keeps at
+* rest. So OUT is held once more at the change that the first hold predicts,
+* and the post script finds where the net holding current with the carrier
+* falls to zero.
 let rect = (($ih_1_0) + ($ih_1_180)) / 2 - ($ibase_1) + ($gm_1) * (($dg_1_0) + ($dg_1_180)) / 2
 let offset = rect * $rout_v
 let vhold2 = $vq_v - offset

@@ -46,6 +46,8 @@ def test_committed_design_input_loads():
     ("reference_um       = 100.0", "reference_um       = -100.0", "must be positive"),
     ("devices            = 2", "devices            = 0", "output.devices = 0 must be at least 1"),
     ("reltol          = 1e-4", "reltol          = 1.0", "below 1"),
+    ("sigmas          = 5.0", "sigmas          = 0.0", "mismatch.sigmas = 0.0 must be positive"),
+    ("supply_limit_na = 40.0", "supply_limit = 40.0", "unknown key mismatch.supply_limit"),
     ("steps_per_cycle = 100", "steps_per_cycle = 49", "steps_per_cycle = 49 must be at least 50"),
     ("ibias_na = 10.0", "ibias_na = \"ten\"", "must be of type float"),
     ('kit  = "sky130A"', 'kit  = "nokit"', "nokit"),
@@ -114,11 +116,106 @@ def test_rectified_current_is_square_law():
         4 * size.rectified_a(10e-9, 0.01, 25.0))
 
 
-def test_offset_sigma_adds_the_four_devices():
-    sigma = size.offset_sigma_v(10e-9, 20e6, 25.0, 1e-3, 15.0, 2e-3)
-    assert sigma == pytest.approx(0.2 * math.sqrt(2 * 0.025 ** 2 + 2 * 0.03 ** 2))
-    # the nfet and pfet terms in both orders
-    assert size.offset_sigma_v(10e-9, 20e6, 15.0, 2e-3, 25.0, 1e-3) == pytest.approx(sigma)
+# ------------------------------------------------------------------------------
+# Transfer of OUT, spread limits and network
+# ------------------------------------------------------------------------------
+
+def test_transfer_by_hand():
+    """Two units a branch (k = 2): 3/5 of the rectified current flows in
+    RO and 1/5 moves PB over gm of MPB. 20 Mohm and 100 nS give 12 + 2 Mohm."""
+    assert size.transfer_ohm(20e6, 2, 100e-9) == pytest.approx(14e6)
+    # one unit a branch: 2/3 and 1/3
+    assert size.transfer_ohm(30e6, 1, 100e-9) == pytest.approx(20e6 + 10e6 / 3)
+
+
+def test_transfer_with_output_conductance_by_hand():
+    """20 Mohm against 2 nS (500 Mohm) is 19.23 Mohm in the differential
+    half. The common half is 1 / (5 x 100 nS / 4 + 2 nS) = 7.87 Mohm against
+    8 Mohm without it, so the transfer is 13.55 Mohm against 14 Mohm."""
+    differential = 1 / (1 / 20e6 + 2e-9)
+    common = 1 / (5 * 100e-9 / (20e6 * 100e-9 + 2) + 2e-9)
+    assert size.transfer_ohm(20e6, 2, 100e-9, 2e-9) == pytest.approx((differential + common) / 2)
+    assert size.transfer_ohm(20e6, 2, 100e-9, 2e-9) == pytest.approx(13.55e6, rel=1e-3)
+    with pytest.raises(SizingError, match="at least 0"):
+        size.transfer_ohm(20e6, 2, 100e-9, -1e-12)
+
+
+def test_string_for_transfer_inverts_the_transfer():
+    for units in (1, 2, 4):
+        for output in (0.0, 2e-9):
+            string = size.string_for_transfer(10e6, units, 100e-9, output)
+            assert size.transfer_ohm(string, units, 100e-9, output) == pytest.approx(10e6,
+                                                                                     rel=1e-9)
+
+
+def test_transfer_beyond_the_output_conductance_fails():
+    # with 20 nS the branch alone caps the transfer near 50 Mohm
+    assert size.string_for_transfer(49e6, 2, 100e-9, 20e-9) > 0
+    with pytest.raises(SizingError, match="no string gives"):
+        size.string_for_transfer(50e6, 2, 100e-9, 20e-9)
+
+
+def test_transfer_that_the_mirror_alone_gives_fails():
+    # with k = 2 and 100 nS the mirror alone gives 2 Mohm
+    assert size.string_for_transfer(2.01e6, 2, 100e-9) > 0
+    with pytest.raises(SizingError, match="needs no string"):
+        size.string_for_transfer(2.0e6, 2, 100e-9)
+    with pytest.raises(SizingError, match="positive"):
+        size.transfer_ohm(-1.0, 2, 100e-9)
+
+
+MISMATCH = {"sigmas": 5.0, "offset_limit_mv": 50.0, "supply_limit_na": 40.0}
+
+
+def test_spread_scale_just_inside_and_past_each_limit():
+    # offset: 5 sigma of 10 mV is at the limit, a hair more asks for area
+    assert size.spread_scale(30e-9, 1e-9, 10e-3, MISMATCH) == (1.0, 1.0)
+    scale, offset = size.spread_scale(30e-9, 1e-9, 10.001e-3, MISMATCH)
+    assert scale == offset == pytest.approx(1.0002, rel=1e-6)
+    # supply: 30 nA and 5 sigma of 2 nA is at 40 nA, a hair more scales the pairs only
+    assert size.spread_scale(30e-9, 2e-9, 1e-3, MISMATCH) == (1.0, 1.0)
+    scale, offset = size.spread_scale(30e-9, 2.001e-9, 1e-3, MISMATCH)
+    assert scale == pytest.approx(1.001, rel=1e-3) and offset == 1.0
+
+
+def test_spread_scale_takes_the_larger_need_in_both_orders():
+    supply_first = size.spread_scale(30e-9, 4e-9, 12e-3, MISMATCH)
+    assert supply_first == (pytest.approx(4.0), pytest.approx(1.44))
+    offset_first = size.spread_scale(30e-9, 2.4e-9, 20e-3, MISMATCH)
+    assert offset_first == (pytest.approx(4.0), pytest.approx(4.0))
+
+
+def test_supply_current_at_its_limit_leaves_no_room():
+    with pytest.raises(SizingError, match="leaves no room"):
+        size.spread_scale(40e-9, 0.1e-9, 1e-3, MISMATCH)
+
+
+def test_tuned_network_keeps_the_shunt_c():
+    network = {"shunt_c_f": 241e-15, "capacitor_f": 215e-15, "capacitor_esr_ohm": 3.0}
+    tuned = size.tuned_network(network, 64.7e-15)
+    assert tuned["capacitor_f"] == pytest.approx(176.3e-15)
+    # the same Q, so the series loss grows as the part shrinks
+    assert tuned["capacitor_esr_ohm"] == pytest.approx(3.0 * 215 / 176.3)
+    with pytest.raises(SizingError, match="whole shunt C"):
+        size.tuned_network(network, 241e-15)
+
+
+def test_parts_area_by_hand():
+    record = {"input": {"unit_width_um": 4.0, "length_um": 1.0, "units": 2},
+              "mirror": {"unit_width_um": 2.0, "length_um": 4.0},
+              "output": {"count": 2, "length_um": 1000.0},
+              "coupling": {"width_um": 10.0, "length_um": 10.0},
+              "gate": {"length_um": 50.0}}
+    network = {"rt": {"device": "sky130_fd_pr__res_high_po_2p85", "count": 1, "length_um": 10.0}}
+    area = size.parts_area(record, network)
+    assert area["pair_um2"] == pytest.approx(2 * 2 * 5.0 * 2.0)
+    assert area["bias_um2"] == pytest.approx(2 * 2 * 5.0 * 2.0 + 5.0 * 2.0)
+    assert area["mirror_um2"] == pytest.approx(5 * 3.0 * 5.0)
+    assert area["strings_um2"] == pytest.approx(4000 * 22.76 * 105.15 / 2600, abs=0.1)
+    assert area["coupling_um2"] == pytest.approx(11.2 * 11.2, abs=0.1)
+    assert area["rt_um2"] == pytest.approx(4.85 * 12.0, abs=0.1)
+    parts = [value for key, value in area.items() if key != "total_um2"]
+    assert area["total_um2"] == pytest.approx(sum(parts), abs=0.5)
 
 
 OUTPUT = {"reference_um": 100.0, "devices": 2, "length_step_um": 10.0}
@@ -215,3 +312,25 @@ def test_measured_mim_capacitor_matches_the_model_card(tmp_path):
     # ten times the length is close to ten times the resistance
     assert passives["tt_27c"]["long_ohm"] == pytest.approx(10 * passives["tt_27c"]["segment_ohm"],
                                                            rel=0.01)
+
+
+@pytest.mark.ngspice
+def test_record_transfer_and_bandwidth_match_an_ac_run(tmp_path):
+    """Second opinion on the committed record: the transfer that sizes the
+    string against the resistance of OUT from an AC run of the committed
+    schematic at ff 85 C (within 2%), and the record's bandwidth at ss 85 C
+    against the same run there, within 2%. The transfer without the output
+    conductance of the branch reads about 3% high here."""
+    from fleck.design import read_toml
+    from fleck.detector.spread import operating_point
+    record = read_toml(RECORD, "design record")
+    cell = (ROOT / "cells" / "envelope_detector.spice").read_text()
+    corners = locked_corners()
+    runs = {}
+    for name in ("ff_85c", "ss_85c"):
+        runs[name] = operating_point("sky130A", corner_by_name(corners, name), cell,
+                                     "envelope_detector", 10e-9, 100e-15, tmp_path / name)
+    assert record["conversion"]["transfer_mohm"] * 1e6 == pytest.approx(
+        runs["ff_85c"]["rout_ohm"], rel=0.02)
+    assert record["output"]["bandwidth_ss_85c_khz"] * 1e3 == pytest.approx(
+        runs["ss_85c"]["bandwidth_hz"], rel=0.02)
