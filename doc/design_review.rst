@@ -17,8 +17,9 @@ by gm/ID from a 10 nA bias.
 
 Design review of the first release plan records the faults of this plan in three rounds. The table below
 holds the eleven of the first round, Section 4 the three cases that opened the second, and Section 5 the
-third round with the review of the later change of the pi stage. Sections 6 to 10 hold the later rounds
-and reviews, the last of them the finding on the division of the package. Each fault is
+third round with the review of the later change of the pi stage. Sections 6 to 12 hold the later rounds
+and reviews, the last of them the held-out draws of the detector's mismatch and the review of the detector's
+changed output return. Each fault is
 shown with a worked case from small ngspice runs on the combined SKY130 library or from lumped ABCD models.
 The plan was changed for each finding, and no limit of the specification was revised.
 
@@ -73,10 +74,10 @@ first release plan, and the section cited under the fix is a section of Fleck ar
      - A drawn element sets the output resistance between 40 and 159 Mohm. The pairs are sized for about
        3% sigma, or REF is built by offset cancellation (Section 5).
      - Partly covered. fleck.detector.size sizes the output string from the conversion at ff 85 C (two
-       devices of 1260 um, 18.6 Mohm at tt 27 C) and the pairs from the offset allowance at 5 sigma. On the
-       schematic the offset_mismatch row gives 35.9 mV in the worst of 30 samples, the bandwidth row
-       20.3 kHz at ss 85 C and the conversion_mismatch row 6.85 mV (signoff run at commit 9a14f24). The
-       rows after extraction wait for the detector layout.
+       devices of 1490 um, 22.0 Mohm at tt 27 C) and the pairs from the hand model of the offset at
+       5 sigma (Section 11). On the schematic the offset_mismatch row gives 19.8 mV in the worst of 30
+       samples, the bandwidth row 67.6 kHz at ss 85 C and the conversion_mismatch row 5.37 mV (signoff run
+       on the schematic of commit b05bb63). The rows after extraction wait for the detector layout.
    * - 3 Detector gm/ID target cannot hold at 85 C
      - Medium
      - At 85 C no device with L of 0.5 um or more exceeds a gm/ID of about 22.5. At L = 0.15 um, DIBL
@@ -387,12 +388,14 @@ signoff/envelope_detector.toml that make test makes, and from the design records
      - What was built
      - Covered by
    * - 12 A diode-connected output load follows its current, which mismatch moves
-     - The output element is a string of sky130_fd_pr__res_xhigh_po_0p35 segments from OUT, and an equal
-       one from REF, to the top of the diode stack that IBIAS feeds. No diode sets the output resistance.
+     - The output element is a string of sky130_fd_pr__res_xhigh_po_0p35 devices from OUT, and an equal
+       one from REF, to PB, the gate of the PMOS mirror (to the top of the diode stack that IBIAS feeds
+       until the resizing of Section 11). No diode sets the output resistance.
      - tests/test_detector.py::test_output_string_conductance_holds_over_the_offset_range holds the drawn
        string's conductance with OUT 50 mV below and above its node (within 10%; the run gives a change
        under 0.01%). The project's own row bandwidth_mismatch runs the baseband bench on 30 samples; on the
-       schematic its worst sample is 20.9 kHz. The row waits for the layout on the pending list.
+       schematic of commit b05bb63 its worst sample is 84.5 kHz. The row waits for the layout on the
+       pending list.
    * - 13 The detector did not load RFOUT, so the attenuator saw no 50 ohm load
      - RFDET is terminated in the drawn RT, and the L-match of the board brings 50 ohm up to RT. RT is sized
        by fleck.detector.network through the extracted attenuator in its four states
@@ -419,9 +422,14 @@ signoff/envelope_detector.toml that make test makes, and from the design records
        the lossy network at RT's ff 85 C value and the attenuator's 0 dB state at ff 85 C from its sparam
        bench, with a margin of 1.25 on 2 mV. The record estimates 2.51 mV there with two devices of
        1260 um a string.
-     - The conversion row at ff 85 C on the schematic: the detect bench gives 6.01 mV there (signoff run at
-       commit 9a14f24) against the sizing's estimate of 2.51 mV, which leaves out the second-order terms and
-       the resistance of the diode stack in OUT. The receiver_conversion row is not written yet.
+     - The conversion row at ff 85 C on the schematic. Before the resizing of Section 11 the detect bench
+       gave 6.01 mV there (signoff run at commit 9a14f24) against the sizing's estimate of 2.51 mV, which
+       left out the resistance of the diode stack in OUT. The resized detector returns its strings to PB,
+       the estimate takes the branch current of the drawn schematic and the transfer of the strings and
+       the mirror with the output conductance of the branch, and it gives 2.501 mV with the attenuator's
+       0 dB loss (Section 12). The detect bench, which has no attenuator, gives 3.16 mV on the schematic
+       of commit b05bb63, and its AC resistance of OUT equals the sizing's transfer of 12.84 Mohm. The
+       receiver_conversion row is not written yet.
    * - 17 RT = 1 kohm broke its own tolerance rule
      - RT is the largest value that holds 10 dB at RFIN with L and C at both ends of their tolerance. At 5%
        parts that is 600 ohm, below the about 600 ohm at which Fleck architecture, Section 5.1 asks for
@@ -607,3 +615,128 @@ the change.
        tree and fails on an import of a private name across packages, by a name, an alias, a relative import
        or an attribute of an imported module, and on an import that the rule above does not allow. Its
        cases in tests/cases/packages/ plant each of these once.
+
+11 Held-out draws: findings 28 and 29
+=====================================
+
+Two faults of the detector came from mismatch draws with seeds other than the project's own. The old
+schematic's 300 samples at tt 27 C (seeds 1 to 300, run with signoff sim before the resizing and kept in
+doc/reports/detector_mismatch_300/before/) show both. Gate-shift runs of the old schematic
+(doc/reports/detector_mismatch_300/sensitivity.py) gave their cause. The figures after the fix come from
+`make mc300-detector` on the schematic of commit b05bb63, which wrote Envelope detector on 300 mismatch
+samples, and from the run of `signoff run signoff/envelope_detector.toml` on the same schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 7 27 27 23
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix adopted
+     - Covered by
+   * - 28 The supply current is held at the corners only
+     - High
+     - Sample 28 of the project's 30 drew 44.48 nA, and two draws of 30 with other seeds gave worst samples
+       of 60.6 and 44.4 nA against the 40 nA row. The 300 samples give a mean of 30.56 nA, a sigma of
+       6.45 nA, a worst sample of 54.23 nA and 24 of 300 over 40 nA. The strings returned to the top of the
+       diode stack, so the current that both branches leave over raised the stack's current and every
+       current with it. A 1 mV shift of MB2 moved the supply current by 2.55 nA, against 0.15 nA for its
+       own current.
+     - The strings return to PB, the gate of the PMOS mirror, where the current left over turns the mirror
+       down. The supply current is then that of MB2, M1 and M2. A hand model of its spread holds one term
+       each for MB0, MB2, M1 and M2, and the devices are sized for 5 sigma within 40 nA. The project's own
+       row supply_current_mismatch holds the 30 samples.
+     - The row supply_current_mismatch (29.3 nA in the worst of 30 samples on the schematic) and the
+       300-sample report (mean 27.97 nA, sigma 0.681 nA against 0.680 nA by hand, worst 29.94 nA, none
+       over 40 nA). The row after extraction waits for the detector layout.
+   * - 29 The offset sigma of the sizing is low by a factor of 2
+     - High
+     - The record gave 9.99 mV from M1, M2, MP1 and MP2, each with the threshold sigma of its whole area.
+       The 300 samples give an rms of 16.88 mV, a worst sample of 53.89 mV and 1 of 300 over 50 mV. The
+       kit's model draws one threshold an instance unless mult is given, so each device of two units
+       drew the spread of one. The model also scales an nfet's threshold shift by a factor of its size
+       (1.09 at 4.43 by 1 um), and the positive loop of finding 28 raised the branch current to 11.6 nA.
+     - Every device carries mult equal to its units. The hand model takes each device's sigma from the
+       kit's constant with the nfet's size factor, and its sensitivity from the gm of an operating point of
+       the drawn schematic. It also holds a term for each string. The pairs and the mirror are sized for
+       5 sigma within 50 mV.
+     - The row offset_mismatch (19.8 mV in the worst of 30 samples on the schematic), the 300-sample
+       report (rms 8.56 mV against 9.06 mV by hand, worst 23.78 mV, none over 50 mV), and
+       tests/test_spread.py, which holds the threshold sigma to 200 drawn devices of each size within 15%
+       and the hand sensitivities to gate shifts of the committed schematic within 10%.
+
+
+12 Review of the detector's output return
+=========================================
+
+The fix of findings 28 and 29 returns the output strings RO and RR to PB, the gate of the PMOS mirror, where
+they had returned to the top of the diode stack. It also gives every device a mult equal to its units, and
+it sizes the pairs, the bias devices, the mirror and the strings with the hand model of Section 11. The
+change was given with the specification to one reviewer that had no part in it. The reviewer ran the
+resized schematic at the locked corners with one ngspice thread a run, about 245 runs in all, and drew
+mismatch samples with seeds 1001 to 1060, which are not the project's own.
+
+Two faults were reported, and both were mended before the figures of Section 11 were taken.
+
+1. The conversion estimate of the record was 7% high (medium). At ff 85 C the sizing gave 2.506 mV
+   through the attenuator's 0 dB state, which stands for 3.232 mV at the detect bench, and the bench read
+   3.001 mV. The receiver would have kept a margin of 1.16 on 2 mV, not the 1.25 of the design input.
+   Three terms made up the gap. The transfer relation left out the output conductance of M1 and MP1
+   (1.66 nS at ff 85 C, -2.4%), the coupling divider took CC at its tt 27 C value instead of the MIM's
+   low corner (0.889 for 0.900, -2.4%), and the square-law relation reads 1.3% above the bench. The
+   sizing now takes the output conductance from its operating point at ff 85 C and the divider at that
+   corner. The transfer of the record (12.84 Mohm) then equals the AC resistance of OUT in the detect run
+   at ff 85 C, and tests/test_detector.py::test_record_transfer_and_bandwidth_match_an_ac_run holds the
+   two within 2%. The strings grew from 1430 to 1490 um a device.
+2. The record's hand bandwidth belonged to the old return (low, on the safe side). It took the whole
+   string and 238.5 fF at OUT, which the long transient had measured when the strings joined OUT to REF,
+   and gave 27.5 kHz at ss -40 C against 71.9 kHz in the baseband bench. The sizing now takes the
+   bandwidth from an AC run of the drawn schematic at ss -40 C and ss 85 C, and the design input no
+   longer holds the old capacitance.
+
+The following checks found the change sound. The table lists the common-mode loop through PB, broken at
+the gates of MP1 and MP2 with replica gates on PB and the 100 fF loads in place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Loop gain at low frequency
+     - Unity gain
+     - Phase margin
+     - Gain margin
+   * - ss -40 C
+     - 3.62
+     - 59.2 kHz
+     - 75.3 deg
+     - 18.2 dB
+   * - tt 27 C
+     - 3.68
+     - 62.7 kHz
+     - 78.1 deg
+     - 19.4 dB
+   * - ff 85 C
+     - 3.73
+     - 70.8 kHz
+     - 79.7 deg
+     - 20.4 dB
+
+A 250 pA step at OUT settled without overshoot on OUT, within 2% in 12.7 us at ss -40 C. OUT stayed
+within 0.795 V and 1.088 V over the corners, and M1 and MP1 kept at least 0.71 V across them against
+saturation voltages under 0.05 V. The supply current's sensitivities to each threshold agreed with the
+hand model within 2%, and the PMOS devices and MB1 moved it by under 0.01 nA/mV, so they drop out as the
+model says. Sixty samples at tt 27 C gave 0.72 nA of supply sigma and 9.02 mV of offset rms against 0.71 nA
+and 9.05 mV by hand, and splitting every device of two units into two instances gave the same within the
+sampling error. The input capacitance runs from 56.3 fF at ff 85 C to 60.9 fF at ss -40 C, and with the
+simulated input admittance in place of the network record's fixed value the worst return loss at RFIN
+through the attenuator was 10.11 dB against the record's 10.06 dB. These figures are of the schematic
+before the two mends, whose strings were 1430 um a device.
+
+The reviewer noted two points that it did not show to fail. Whether Magic's extraction writes parallel
+units as separate devices or as one device with m and no mult is not known until the detector is laid out.
+If it wrote the latter, the extracted spread of every device of two units would rise by the root of 2. The
+offset rms on 30 samples was 9.93 mV at ss -40 C, where 5 sigma would reach the 50 mV row, while the row
+runs its samples at tt 27 C only. Not run were the receiver bench, which is not written, any extracted
+netlist, the detect bench on samples or away from ff 85 C, the noise bench and large-signal behaviour.

@@ -13,6 +13,7 @@ The project is driven by two make targets.
 | `make datasheet` | Runs the wide sparam sweep of the plots at tt 27 C and writes doc/step_attenuator.md and its plots, with the figures of the last signoff run |
 | `make redraw` | Draws the schematics and layouts of the stage and the block into build/ from the committed design record, without sizing |
 | `make mc300` | Runs the sparam bench on 300 mismatch samples and on 30 with `signoff sim`, and writes doc/reports/mismatch_300.md |
+| `make mc300-detector` | Runs the detector's bias and detect benches on 300 mismatch samples with `signoff sim`, and writes doc/reports/detector_mismatch_300.md, which compares them with the hand model of the design record and with the same samples before the resizing |
 
 `make build` does the first part of `make` without touching the committed files, which is what `make test` uses.
 
@@ -68,7 +69,7 @@ The detector is sized in three steps, each rebuilt by `make build`.
 
 1. `python -m fleck.detector.gmid` writes the gm/ID tables of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 (designs/tables/) over VGS at five lengths and the nine locked corners, one ngspice process per corner, for devices 1 um wide.
 2. `python -m fleck.detector.network size` sizes the input network: RT, which terminates RFDET, and the board's L-match (series L from 50 ohm, shunt C at RFDET). RT is the largest value that holds 10 dB of return loss at RFIN through the extracted attenuator in its four states, from the attenuator's sparam bench at the nine corners, over 2.40 to 2.50 GHz, with L and C at nominal and at both ends of their 2% tolerance and with inductor Q 30 and capacitor Q 100. The record is designs/envelope_detector_network.record.toml.
-3. `python -m fleck.detector.size size` sizes the detector from designs/envelope_detector.toml. The input device meets its gm/ID target at tt 27 C, read from an .op run of the drawn device because the kit bins its models by width. The output strings give the conversion at ff 85 C with the low resistor corner, the lossy network and the attenuator's 0 dB loss. Each string is two long devices of sky130_fd_pr__res_xhigh_po_0p35, each to be drawn as a serpentine of one poly strip, and their length is found from an .op run of the device at two lengths. The pairs are sized for the offset allowance. `python -m fleck.detector.size render` writes cells/envelope_detector.spice and the detector's benches.
+3. `python -m fleck.detector.size size` sizes the detector from designs/envelope_detector.toml. The input device meets its gm/ID target at tt 27 C, read from an .op run of the drawn device because the kit bins its models by width. The output strings give the conversion at ff 85 C with the low resistor corner, the lossy network and the attenuator's 0 dB loss. The rectified current is taken from the branch current and gm/ID of M1 in an .op run of the drawn schematic at ff 85 C, with the coupling divider at that corner, and the network's off-chip C is taken as retuned for the input capacitance of the round. The transfer of that current to OUT (Section 4) takes the output conductance of M1 and MP1 from the same run. The bandwidth is then held by an AC run of the drawn schematic at ss -40 C and ss 85 C, with the loads of the baseband bench. Each string is two long devices of sky130_fd_pr__res_xhigh_po_0p35, each to be drawn as a serpentine of one poly strip, and their length is found from an .op run of the device at two lengths. The pairs, the bias devices and the mirror are then sized for the mismatch spread (Section 4.1). The sizing stops with a named error when the input capacitance that it finds differs by more than 5% from the one that the network was sized for, because the benches' match holds only for that one. `python -m fleck.detector.size render` writes cells/envelope_detector.spice and the detector's benches.
 
 The detector's benches are rendered with its schematic, and each drives RFDET through the board's network from a 50 ohm source.
 
@@ -79,11 +80,17 @@ The detector's benches are rendered with its schematic, and each drives RFDET th
 | detect | OUT held at its quiescent voltage and at its predicted change; transients of the -40 dBm carrier at 0 and 180 degrees, each also at half the step and with reltol ten times tighter | dv_out_mv |
 | noise | the detect measurement at its first step and tolerance, then .noise at OUT from 100 Hz to 10 kHz | mds_dbm |
 
-The detect bench holds OUT with a 1 ohm source at its quiescent voltage and averages the holding current over the ninth period of the carrier, with the carrier at 0 and at 180 degrees, whose mean cancels the linear feedthrough of the input device. It runs at a fixed step of a 100th of a period with reltol 1e-4, vntol 1e-9, abstol 1e-13 and chgtol 1e-18, all set in the deck. The average is taken by the trapezoidal rule (`meas tran ... integ`), because ngspice's `meas avg` reads several percent off at these steps. After eight periods the gate's mean still lies a few microvolts below its bias, because RB1 returns the charge that the gate capacitance takes at the carrier's start over about 300 periods, so that offset times gm of the input device is added to the held current. Holding OUT also holds the input device's bias, which follows OUT through the node that the output string shares with the diode stack, so OUT is held a second time at the change that the first hold and the AC resistance of OUT predict, and the figure is where the net holding current with the carrier falls to zero between the two holds. The whole measurement runs again with the step halved and again with reltol ten times tighter, and the post script fails when either moves the figure by more than 2%. The noise bench repeats only the first run. `make quasistatic` compares the rectified current at tt 27 C with the quasi-static average of a DC sweep of the input device at the same bias, within 20%. The detect bench and its comparison with the long transient are described in Detect bench at a fraction of its time points.
+The detect bench holds OUT with a 1 ohm source at its quiescent voltage and averages the holding current over the ninth period of the carrier, with the carrier at 0 and at 180 degrees, whose mean cancels the linear feedthrough of the input device. It runs at a fixed step of a 100th of a period with reltol 1e-4, vntol 1e-9, abstol 1e-13 and chgtol 1e-18, all set in the deck. The average is taken by the trapezoidal rule (`meas tran ... integ`), because ngspice's `meas avg` reads several percent off at these steps. After eight periods the gate's mean still lies a few microvolts below its bias, because RB1 returns the charge that the gate capacitance takes at the carrier's start over about 300 periods, so that offset times gm of the input device is added to the held current. The branch currents depend a little on OUT, which the first hold keeps at rest, so OUT is held a second time at the change that the first hold and the AC resistance of OUT predict, and the figure is where the net holding current with the carrier falls to zero between the two holds. The whole measurement runs again with the step halved and again with reltol ten times tighter, and the post script fails when either moves the figure by more than 2%. The noise bench repeats only the first run. `make quasistatic` compares the rectified current at tt 27 C with the quasi-static average of a DC sweep of the input device at the same bias, within 20%. The detect bench and its comparison with the long transient are described in Detect bench at a fraction of its time points.
 
 `python -m fleck.studies.crossings envelope_detector` runs the bias and detect benches on the schematic at the crossing corners outside the locked table and writes doc/reports/detector_crossings.md.
 
-In the detector, the input device M1 takes RF from RFDET through the MIM capacitor CC. Its replica M2 gives REF. A PMOS mirror feeds both branches, and strings of two long poly devices return OUT and REF to the top of the diode stack that IBIAS feeds. The detector has no layout yet, so signoff/envelope_detector.toml holds its rows on the schematic. The rows that need a layout stay on the pending list. The stretch row sensitivity (at most -45 dBm) is missed on the schematic at tt 85 C, ff 27 C and ff 85 C. Detect bench at a fraction of its time points gives the figures and the run that made them.
+In the detector, the input device M1 takes RF from RFDET through the MIM capacitor CC. Its replica M2 gives REF. A PMOS mirror feeds both branches with the current that MB2 draws from its diode MPB, and strings of two long poly devices return OUT and REF to PB, the gate of the mirror. The current that the two branches leave over flows into MPB and turns the mirror down, a common-mode loop whose gain of 2k is set by the ratio k of the branch units to MPB's one unit. So OUT settles near PB, the supply current is that of MB2, M1 and M2 alone, and of a rectified current drawn at OUT a share of about (1 + k) / (1 + 2k) flows through RO, less what the output conductance of the branch takes, while the rest returns through the mirror and moves PB by its share over gm of MPB. The difference of OUT and REF carries the whole rectified current times RO. Until the resizing of the detector the strings returned to the top of the diode stack that IBIAS feeds. There the current left over raised the stack's current and with it every current of the detector, and the supply current of 300 mismatch samples spread with a sigma of 6.45 nA (Envelope detector on 300 mismatch samples).
+
+The detector has no layout yet, so signoff/envelope_detector.toml holds its rows on the schematic. The rows that need a layout stay on the pending list. The project's own rows bandwidth_mismatch and supply_current_mismatch hold the bandwidth and the supply current on the 30 samples as well. The stretch row sensitivity (at most -45 dBm) is met on the schematic at the nine corners, at worst -46.97 dBm at ff 85 C, in the run of `signoff run signoff/envelope_detector.toml` on the schematic of commit b05bb63. A stretch row gates nothing and is not on the pending list.
+
+### 4.1 Mismatch spread
+
+The sizing holds the offset of OUT against REF and the supply current each within its limit at 5 sigma of a hand model at tt 27 C. Each device's threshold sigma is the kit's constant (3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8) over the root of its gate area and unit count, and for the nfet times the size factor of its model, about 1.05 at the drawn unit of 10.4 by 1 um. Every device carries `mult` equal to its units, so that the schematic draws the spread of its units in parallel as a layout of separate units would. The sensitivities come from an .op run of the drawn schematic at tt 27 C. The offset holds one term for each of M1, M2, MP1 and MP2 (gm times the threshold sigma times RO) and one for each string (its current at rest times RO times its own mismatch, zero at rest). The bias devices and MPB feed both branches alike and drop out of it. The supply current holds MB0, whose shift moves NB under M1, M2 and MB2 together, and MB2, M1 and M2 each on its own. MB1 carries IBIAS, and the PMOS devices only divide the current between the branches. A device short of its bound is widened, the pairs and the mirror for the offset and the nfet devices for the supply current, and the round is sized again. The record names every term, the area of the drawn parts against the area row, and the bounds, and doc/reports/detector_mismatch_300.md compares the hand sigmas with 300 samples.
 
 ## 5 Sign-off
 
