@@ -135,8 +135,9 @@ def test_string_term_follows_its_current():
 def test_hand_sensitivities_match_gate_shifts_of_the_schematic(tmp_path):
     """Each term of the record over its device's threshold sigma is the
     sensitivity that the hand model claims. Moving each gate of the committed
-    schematic by 1 mV at tt 27 C gives the simulated one: within 10%, and
-    the PMOS devices move the supply current by under 1% of MB0's share."""
+    schematic by 1 mV at tt 27 C gives the simulated one: within 10%. The
+    PMOS devices and MB1 move the supply current by under 1% of MB0's share,
+    and the bias devices and MPB move the offset by under 5% of M1's."""
     import re
     from pathlib import Path
     from fleck.design import read_toml
@@ -175,5 +176,8 @@ def test_hand_sensitivities_match_gate_shifts_of_the_schematic(tmp_path):
     for name in ("M1", "M2", "MP1", "MP2"):
         term = mismatch["offset_terms_mv"][name]
         assert term * 1e-3 / sigma[name] == pytest.approx(offset[name], rel=0.10), name
+    # the terms that the model leaves out are small
     for name in ("MPB", "MP1", "MP2", "MB1"):
         assert supply[name] < 0.01 * supply["MB0"], name
+    for name in ("MB0", "MB1", "MB2", "MPB"):
+        assert offset[name] < 0.05 * offset["M1"], name

@@ -84,7 +84,7 @@ The detect bench holds OUT with a 1 ohm source at its quiescent voltage and aver
 
 `python -m fleck.studies.crossings envelope_detector` runs the bias and detect benches on the schematic at the crossing corners outside the locked table and writes doc/reports/detector_crossings.md.
 
-In the detector, the input device M1 takes RF from RFDET through the MIM capacitor CC. Its replica M2 gives REF. A PMOS mirror feeds both branches with the current that MB2 draws from its diode MPB, and strings of two long poly devices return OUT and REF to PB, the gate of the mirror. The current that the two branches leave over flows into MPB and turns the mirror down, a common-mode loop whose gain of 2k is set by the ratio k of the branch units to MPB's one unit. So OUT settles near PB, the supply current is that of MB2, M1 and M2 alone, and of a rectified current drawn at OUT a share of about (1 + k) / (1 + 2k) flows through RO, less what the output conductance of the branch takes, while the rest returns through the mirror and moves PB by its share over gm of MPB. The difference of OUT and REF carries the whole rectified current times RO. Until the resizing of the detector the strings returned to the top of the diode stack that IBIAS feeds. There the current left over raised the stack's current and with it every current of the detector, and the supply current of 300 mismatch samples spread with a sigma of 6.45 nA (Envelope detector on 300 mismatch samples).
+In the detector, the input device M1 takes RF from RFDET through the MIM capacitor CC. Its replica M2 gives REF. A PMOS mirror feeds both branches with the current that MB2 draws from its diode MPB, and strings of two long poly devices return OUT and REF to PB, the gate of the mirror. The current that the two branches leave over flows into MPB and turns the mirror down, a common-mode loop whose gain of about 2k is set by the ratio k of the branch units to MPB's one unit (3.6 to 3.7 at the corners that Fleck first release plan findings, Section 12 gives). So OUT settles near PB, the supply current is that of MB2, M1 and M2 alone, and of a rectified current drawn at OUT a share of about (1 + k) / (1 + 2k) flows through RO, less what the output conductance of the branch takes, while the rest returns through the mirror and moves PB by its share over gm of MPB. The difference of OUT and REF carries the whole rectified current times RO. Until the resizing of the detector the strings returned to the top of the diode stack that IBIAS feeds. There the current left over raised the stack's current and with it every current of the detector, and the supply current of 300 mismatch samples spread with a sigma of 6.45 nA (Envelope detector on 300 mismatch samples).
 
 The detector has no layout yet, so signoff/envelope_detector.toml holds its rows on the schematic. The rows that need a layout stay on the pending list. The project's own rows bandwidth_mismatch and supply_current_mismatch hold the bandwidth and the supply current on the 30 samples as well. The stretch row sensitivity (at most -45 dBm) is met on the schematic at the nine corners, at worst -46.97 dBm at ff 85 C, in the run of `signoff run signoff/envelope_detector.toml` on the schematic of commit b05bb63. A stretch row gates nothing and is not on the pending list.
 

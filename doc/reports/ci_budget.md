@@ -4,7 +4,7 @@
 
 CI must end within 60 minutes on a machine of two cores, with every block in it (Fleck architecture, Section 9). Section 9 gives each part of a CI run a share of 5100 CPU s, of which the parts built so far hold 3500: pytest 600, the build 600, the step attenuator's sign-off with its faults 900 and the envelope detector's 1400. The fine stage (700), the reflective load (400) and the attenuator of 0 to 11 dB (500) are not built yet. A part's CPU time is the user and system time of its processes and all their children, and on two cores its wall time is about half of it.
 
-`.ci/run` prints the wall and CPU time of its installation, of `make build` and of the whole of `make test`, and `make test` prints them for pytest, each `signoff run` and each check of the project's own. This page gives those figures for two runs and compares each part with its share. Section 6 gives a third run, made after a planted fault changed, and Section 7 a fourth, made after the package was divided.
+`.ci/run` prints the wall and CPU time of its installation, of `make build` and of the whole of `make test`, and `make test` prints them for pytest, each `signoff run` and each check of the project's own. This page gives those figures for two runs and compares each part with its share. Section 6 gives a third run, made after a planted fault changed, Section 7 a fourth, made after the package was divided, and Section 8 a fifth, made after the detector was resized for its mismatch.
 
 ## 2 Runs
 
@@ -100,6 +100,22 @@ The package was divided by block, the two crossings modules became one, and test
 
 Each part is within its share. The step attenuator's sign-off is 29 CPU s (3%) under its share, where it was 41 CPU s over in the run of Section 6 with the same benches, which shows how far its figure moves from run to run. The whole run is 21 minutes of the 60.
 
-## 8 Not run
+## 8 Run after the detector was resized
+
+The detector's output strings now return to the gate of its PMOS mirror, and its sizing runs an operating point of the drawn schematic at tt 27 C and ff 85 C in each round and AC runs at ss -40 C and ss 85 C. The sign-off of the detector gained the row supply_current_mismatch, which reads the bias bench's 30 samples that the offset row runs already, so it adds no bench run. pytest gained 66 cases, five of which run ngspice. A run of CI at commit b2fd202, made in the same way as those of Section 2, exited 0 with pytest passing 1279 cases. The following table gives its parts.
+
+| Part | Wall (s) | CPU (s) | Share (CPU s) |
+|---|---:|---:|---:|
+| Installation (venv and pip) | 52.7 | 51.5 | part of the whole |
+| Build (`make build`) | 283.0 | 469.9 | 600 |
+| pytest | 214.2 | 306.4 | 600 |
+| `signoff run signoff/envelope_detector.toml` | 168.5 | 331.2 | 1400 |
+| `signoff run signoff/step_attenuator.toml` | 470.0 | 887.1 | 900 |
+| Guard rings, Verilog-A, quasi-static and datasheet checks | 3.7 | 3.9 | part of the whole |
+| Whole of `.ci/run` | 1192.1 | 2049.5 | 5100 |
+
+Each part is within its share. The detector's sizing adds a few seconds to the build, and the detector's sign-off took 331 CPU s against 346 CPU s at a9d4e75. The whole run is 20 minutes of the 60.
+
+## 9 Not run
 
 Repeated runs on this machine moved the CPU time of one bench by up to 20% when other work shared it, and the CPU time of the detector's sign-off by 65% between the two runs above. The step attenuator's sign-off took 895 CPU s in the run at b5a6fe4, with one compression power more. No run was made on a machine that has two cores alone. The time of installing apt packages is not in the figures, because the machine had them.
