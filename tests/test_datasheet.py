@@ -180,6 +180,12 @@ def test_datasheet_rows_and_run(sheet):
     assert "signoff run at abc1234" in text.split("## 5 Run", 1)[1]
 
 
+def test_ports_section_names_the_vss_return(sheet):
+    ports = sheet.read_text().split("## 1 Ports", 1)[1].split("## 2 ", 1)[0]
+    assert "VSS joined to the ground of the 50 ohm ports" in ports
+    assert "as little inductance as the package allows" in ports
+
+
 def test_stretch_row_is_printed_as_stretch(sheet):
     text = sheet.read_text()
     assert sheet_line(text, "insertion_loss_stretch")[-1] == "met (stretch)"

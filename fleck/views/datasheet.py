@@ -555,6 +555,8 @@ The ports of the cell are listed below.
 
 {ports}
 
+The rows of Section 3 hold with VSS joined to the ground of the {z0:g} ohm ports, as it is in every bench of the sign-off. VSS carries the RF current of every shunt leg, so an inductance in series with it, such as a bond wire or a package lead, is shared by all of them and moves the steps and the insertion phase. VSS must therefore be returned to the RF ground of the ports with as little inductance as the package allows.
+
 ## 2 Attenuation states
 
 The two control bits select the attenuation as listed below. The step is given against the 0 dB state, whose insertion loss is specified in Section 3.
