@@ -740,3 +740,21 @@ If it wrote the latter, the extracted spread of every device of two units would 
 offset rms on 30 samples was 9.93 mV at ss -40 C, where 5 sigma would reach the 50 mV row, while the row
 runs its samples at tt 27 C only. Not run were the receiver bench, which is not written, any extracted
 netlist, the detect bench on samples or away from ff 85 C, the noise bench and large-signal behaviour.
+
+13 Use of the step attenuator: finding 30
+=========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 30 20 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix adopted
+     - Covered by
+   * - 30 The datasheet left the VSS return unstated
+     - Low
+     - VSS returns every shunt leg, so an inductance in series with it moves the steps and phase.
+     - Section 1 of the step attenuator's datasheet states the condition.
+     - tests/test_datasheet.py

@@ -21,6 +21,8 @@ The ports of the cell are listed below.
 | VDD   | supply    | 1.8 V supply of the two control inverters                     |
 | VSS   | ground    | Ground of the shunt legs, the inverters and the p+ guard ring |
 
+The rows of Section 3 hold with VSS joined to the ground of the 50 ohm ports, as it is in every bench of the sign-off. VSS carries the RF current of every shunt leg, so an inductance in series with it, such as a bond wire or a package lead, is shared by all of them and moves the steps and the insertion phase. VSS must therefore be returned to the RF ground of the ports with as little inductance as the package allows.
+
 ## 2 Attenuation states
 
 The two control bits select the attenuation as listed below. The step is given against the 0 dB state, whose insertion loss is specified in Section 3.
@@ -39,13 +41,13 @@ The rows are judged on the extracted layout. A row at the corners is judged at e
 | Row                      | Parameter                                                       | Limit         | Worst     | Unit | Statistic           | Where                               | Status        |
 |--------------------------|-----------------------------------------------------------------|---------------|-----------|------|---------------------|-------------------------------------|---------------|
 | `step_error`             | Worst error of the 4 dB and 8 dB steps against the 0 dB state   | at most 0.5   | 0.3034    | dB   | worst of 9 corners  | ff_m40c                             | met           |
-| `step_error_mismatch`    | Step error in each of 30 fixed-seed mismatch samples            | at most 0.5   | 0.1283    | dB   | worst of 30 samples | tt_27c sample 11                    | met           |
+| `step_error_mismatch`    | Step error in each of 30 fixed-seed mismatch samples            | at most 0.5   | 0.1284    | dB   | worst of 30 samples | tt_27c sample 11                    | met           |
 | `insertion_loss`         | Insertion loss of the 0 dB reference state                      | at most 3     | 1.355     | dB   | worst of 9 corners  | ss_85c                              | met           |
 | `return_loss`            | Input return loss in every state (S11 at most -10 dB)           | at least 10   | 15.47     | dB   | worst of 9 corners  | ss_85c                              | met           |
 | `phase_difference`       | Largest insertion-phase difference between any two states       | at most 8     | 1.098     | deg  | worst of 9 corners  | ff_85c                              | met           |
 | `static_current`         | Static current from the 1.8 V control supply, worst state       | at most 100   | 0.01571   | nA   | worst of 9 corners  | ff_85c                              | met           |
 | `area`                   | Layout area (0.02 mm2)                                          | at most 20000 | 6095      | um2  | single figure       | the bounding box of step_attenuator | met           |
-| `sparam_crosscheck`      | scikit-rf against ngspice on \|S21\| and \|S11\| of every state | at most 0.05  | 2.697e-06 | dB   | worst of 9 corners  | ss_27c                              | met           |
+| `sparam_crosscheck`      | scikit-rf against ngspice on \|S21\| and \|S11\| of every state | at most 0.05  | 2.659e-06 | dB   | worst of 9 corners  | tt_85c                              | met           |
 | `insertion_loss_stretch` | Insertion loss of the 0 dB reference state                      | at most 2     | 1.355     | dB   | worst of 9 corners  | ss_85c                              | met (stretch) |
 | `input_p1db`             | Input 1 dB compression point, 0 dB state                        | at least 0    | 10.00     | dBm  | worst of 9 corners  | tt_27c                              | met (stretch) |
 | `output_return_loss`     | Output return loss in every state (S22 at most -10 dB)          | at least 10   | 15.53     | dB   | worst of 9 corners  | ss_85c                              | met (stretch) |
@@ -66,4 +68,4 @@ The plots below show S21 and S11 of the four states on the extracted layout at t
 
 The figures and plots were produced by the following runs.
 
-The figures come from `signoff run signoff/step_attenuator.toml --only spec -j 3`. The plots come from `signoff sim signoff/step_attenuator.toml sparam --corner tt_27c -D sparam=build/datasheet/sparam.sp` of make datasheet, on the deck of the wide sweep. Both ran on the layouts that make build drew into build/gds, and make datasheet ran at commit eae4bd2.
+The figures come from `signoff run signoff/step_attenuator.toml --only spec -j 3`. The plots come from `signoff sim signoff/step_attenuator.toml sparam --corner tt_27c -D sparam=build/datasheet/sparam.sp` of make datasheet, on the deck of the wide sweep. Both ran on the layouts that make build drew into build/gds, and make datasheet ran at commit 2b3cc57.
